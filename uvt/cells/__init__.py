@@ -1,0 +1,147 @@
+"""Cell descriptions: a hand-written SPICE schematic plus placement intent.
+
+The library (library.yaml) lists each cell's schematic subckt, its gate slots (left to right,
+each an (nmos, pmos) pair of schematic device names, '-' for none, or 'break' for a diffusion
+break) and the kit cell it is compared with. Nothing here is geometry.
+"""
+from dataclasses import dataclass, field
+from pathlib import Path
+import re
+import yaml
+
+CELLS_DIR = Path(__file__).resolve().parent
+LIBRARY_FILE = CELLS_DIR / "library.yaml"
+POWER_PORTS = ("VGND", "VNB", "VPB", "VPWR")
+
+
+class CellError(ValueError):
+    """A cell description or schematic is malformed: the message names the file and field."""
+
+
+@dataclass
+class Device:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    model: str
+    w: float
+    l: float
+
+    @property
+    def kind(self):
+        return "p" if "pfet" in self.model else "n"
+
+
+@dataclass
+class Schematic:
+    name: str
+    ports: list
+    devices: dict = field(default_factory=dict)
+
+
+def _param(path, dev, text, key):
+    m = re.search(rf"\b{key}\s*=\s*([0-9.eE+-]+)", text)
+    if not m:
+        raise CellError(f"{path}: device {dev} has no '{key}='")
+    return float(m.group(1))
+
+
+def read_schematic(path, subckt):
+    """Parse one .subckt of a hand-written SPICE file into a Schematic (X-instance devices)."""
+    path = Path(path)
+    if not path.exists():
+        raise CellError(f"{path}: schematic file not found")
+    lines, cur = [], None
+    for raw in path.read_text().splitlines():
+        line = raw.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    sch = None
+    for line in lines:
+        tok = line.split()
+        if tok[0].lower() == ".subckt" and tok[1] == subckt:
+            sch = Schematic(subckt, tok[2:])
+            cur = True
+        elif tok[0].lower() == ".ends" and cur:
+            cur = None
+        elif cur and tok[0][0] in "xX" and len(tok) >= 6:
+            name = tok[0]
+            sch.devices[name] = Device(name, tok[1], tok[2], tok[3], tok[4], tok[5],
+                                       _param(path, name, line, "w"), _param(path, name, line, "l"))
+    if sch is None:
+        raise CellError(f"{path}: no .subckt {subckt}")
+    return sch
+
+
+@dataclass
+class CellSpec:
+    name: str           # short name, e.g. aoi21_1
+    library: str
+    spice: Path
+    slots: list
+    kit: str
+    schematic: Schematic
+
+    @property
+    def full_name(self):
+        return f"{self.library}__{self.name}"
+
+
+def load_library(path=LIBRARY_FILE):
+    """All cells of the library, checked against their schematics."""
+    path = Path(path)
+    try:
+        data = yaml.safe_load(path.read_text())
+    except FileNotFoundError:
+        raise CellError(f"{path}: library file not found") from None
+    lib = data.get("library") if isinstance(data, dict) else None
+    if not isinstance(lib, str):
+        raise CellError(f"{path}: field 'library' must be a name")
+    cells = []
+    for i, entry in enumerate(data.get("cells") or []):
+        for key in ("name", "slots", "kit"):
+            if key not in entry:
+                raise CellError(f"{path}: cells[{i}] has no field '{key}'")
+        spice = CELLS_DIR / "spice" / f"{entry['name']}.spice"
+        full = f"{lib}__{entry['name']}"
+        sch = read_schematic(spice, full)
+        spec = CellSpec(entry["name"], lib, spice, entry["slots"], entry["kit"], sch)
+        check_slots(path, spec)
+        cells.append(spec)
+    return cells
+
+
+def check_slots(path, spec):
+    """Every schematic device is placed exactly once, in the row of its type."""
+    used = []
+    for k, slot in enumerate(spec.slots):
+        if slot == "break":
+            continue
+        if not (isinstance(slot, list) and len(slot) == 2):
+            raise CellError(f"{path}: {spec.name}.slots[{k}] must be [nmos, pmos] or 'break'")
+        for row, dev in zip("np", slot):
+            if dev == "-":
+                continue
+            d = spec.schematic.devices.get(dev)
+            if d is None:
+                raise CellError(f"{path}: {spec.name}.slots[{k}] names unknown device '{dev}'")
+            if d.kind != row:
+                raise CellError(f"{path}: {spec.name}.slots[{k}] puts {dev} in the {row} row")
+            used.append(dev)
+    missing = set(spec.schematic.devices) - set(used)
+    twice = {d for d in used if used.count(d) > 1}
+    if missing or twice:
+        raise CellError(f"{path}: {spec.name}.slots: unplaced {sorted(missing)}, twice {sorted(twice)}")
+
+
+def find_cell(name, path=LIBRARY_FILE):
+    for spec in load_library(path):
+        if spec.name == name or spec.full_name == name:
+            return spec
+    raise CellError(f"{path}: no cell '{name}'")

@@ -1,0 +1,1 @@
+"""Layout generation: column planning from placement intent, the grid router, cell assembly."""

@@ -1,0 +1,302 @@
+"""Cell generator: schematic + placement intent -> routed layout on a row template.
+
+Steps: plan columns (plan.py), set up the routing grid from the template and rules, claim the
+terminals (diffusion contacts, gate pads, rails), route every net (router.py), then draw with
+the PCells and add the template's bands, rails, pins and labels. A cell that does not route at
+its minimum width is retried one site wider.
+"""
+import random
+
+import klayout.db as db
+
+from ..cells import POWER_PORTS
+from ..pcells import ShapeSet, dbu
+from ..pcells.contacts import poly_contact, mcon_via
+from ..pcells.mos import island as diff_island, gate_line
+from .plan import make_plan, cell_width
+from .router import Grid, RouteError, LI, M1
+
+MAX_EXTRA_SITES = 3
+ORDER_ATTEMPTS = 40      # net orders tried per width (the first is fewest-terminals first)
+
+
+def rows_up(y0, y1, first_gap, pitch, size):
+    """Row centres from y0 upward while a feature of `size` plus `first_gap` fits below y1."""
+    rows, y = [], y0 + first_gap + size / 2
+    while y + size / 2 + first_gap <= y1 + 1e-9:
+        rows.append(round(y, 4))
+        y += pitch
+    return rows
+
+
+def rows_down(y1, y0, first_gap, pitch, size):
+    rows, y = [], y1 - first_gap - size / 2
+    while y - size / 2 - first_gap >= y0 - 1e-9:
+        rows.append(round(y, 4))
+        y -= pitch
+    return rows[::-1]
+
+
+class Geometry:
+    """Vertical geometry of the template: diffusion anchors, licon rows, gate row, rails."""
+
+    def __init__(self, tech):
+        r, t = tech.rules, tech.template
+        self.height = t.height
+        c, e = r["licon.1"], r["licon.5c"]
+        pitch = c + r["licon.2"]
+        self.nbot = t.num("devices.ndiff_bottom")
+        self.ptop = t.num("devices.pdiff_top")
+        self.nmax = t.num("devices.ndiff_max_top")
+        self.pmin = t.num("devices.pdiff_min_bottom")
+        self.nrows = rows_up(self.nbot, self.nmax, e, pitch, c)
+        self.prows = rows_down(self.ptop, self.pmin, e, pitch, c)
+        self.gate_y = round(self.nmax + r["licon.14"] + c / 2, 4)
+        if self.gate_y + c / 2 + r["licon.14"] > self.pmin + 1e-9:
+            raise ValueError(f"{t.path}: no room for gate contacts between "
+                             f"devices.ndiff_max_top and devices.pdiff_min_bottom")
+        self.rows = [0.0] + self.nrows + [self.gate_y] + self.prows + [self.height]
+
+    def diff_span(self, row, w):
+        return (self.nbot, self.nbot + w) if row == "n" else (self.ptop - w, self.ptop)
+
+
+def licon_box(tech, x, y, horizontal=False):
+    """li1 cover of a licon: li.5 on top and bottom, or on left and right if horizontal."""
+    r = tech.rules
+    h = r["licon.1"] / 2
+    if horizontal:
+        return (x - h - r["li.5"], y - r["li.1"] / 2, x + h + r["li.5"], y + r["li.1"] / 2)
+    return (x - r["li.1"] / 2, y - h - r["li.5"], x + r["li.1"] / 2, y + h + r["li.5"])
+
+
+class CellLayout:
+    """The result of generating one cell: shapes, width, and what the report needs."""
+
+    def __init__(self, spec, tech, shapes, width, grid):
+        self.spec, self.tech, self.shapes, self.width, self.grid = spec, tech, shapes, width, grid
+
+    @property
+    def sites(self):
+        return int(round(self.width / self.tech.template.site_width))
+
+    def to_layout(self):
+        layout = db.Layout()
+        layout.dbu = 0.001
+        cell = layout.create_cell(self.spec.full_name)
+        self.shapes.write(layout, cell, self.tech.layers)
+        return layout, cell
+
+    def write_gds(self, path):
+        layout, _ = self.to_layout()
+        layout.write(str(path))
+
+
+def generate(spec, tech):
+    """Generate a cell; widen by a site at a time until it routes."""
+    plan = make_plan(spec, tech)
+    errors = []
+    for extra in range(MAX_EXTRA_SITES + 1):
+        width = cell_width(plan, tech, extra)
+        for contacts in ("all", "one"):
+            for attempt in range(ORDER_ATTEMPTS):
+                try:
+                    return _generate(spec, tech, plan, width, contacts, attempt)
+                except RouteError as e:
+                    last = e
+        errors.append(f"{width:.2f} um: {last}")
+    raise RouteError(f"{spec.name}: does not route: " + "; ".join(errors))
+
+
+def net_order(nets, groups, rails, attempt):
+    """Rails first, then nets by terminal count; later attempts shuffle the signal nets."""
+    signal = sorted((n for n in nets if n not in rails), key=lambda n: (len(groups[n]), n))
+    if attempt:
+        random.Random(attempt).shuffle(signal)
+    return [n for n in nets if n in rails] + signal
+
+
+def _generate(spec, tech, plan, width, contacts_mode="all", attempt=0):
+    r, t = tech.rules, tech.template
+    g = Geometry(tech)
+    xs = []
+    i = 0
+    while plan.x(i) + r["li.1"] / 2 + r["li.3"] / 2 <= width + 1e-9:
+        xs.append(plan.x(i))
+        i += 1
+    rail_rows = {0: "VGND", len(g.rows) - 1: "VPWR"}
+    grid = Grid(tech, xs, g.rows, rail_rows, width)
+    rail_boxes(tech, grid, width)
+    gate_j = g.rows.index(g.gate_y)
+    groups = {}
+
+    # rails: every column of the rail row belongs to the rail net
+    for j, net in rail_rows.items():
+        group = [(LI, i, j) for i in range(len(xs))]
+        for node in group:
+            grid.owner[node] = net
+        groups.setdefault(net, []).append(group)
+
+    # terminal counts: a diffusion node needs a contact if it is used anywhere else
+    uses = {}
+    for isl in plan.islands:
+        for net in isl.nets:
+            uses[net] = uses.get(net, 0) + 1
+    for net in plan.gate_cols.values():
+        uses[net] = uses.get(net, 0) + 1
+    ports = set(spec.schematic.ports)
+
+    # gate pads, all on the gate row (column_step keeps them apart)
+    for col, net in plan.gate_cols.items():
+        box = licon_box(tech, plan.x(col), g.gate_y, horizontal=True)
+        grid.claim((LI, col, gate_j), net, box)
+        groups.setdefault(net, []).append([(LI, col, gate_j)])
+
+    # diffusion contacts
+    contacts = []
+    for isl in plan.islands:
+        y0, y1 = g.diff_span(isl.row, isl.w)
+        for k, (col, net) in enumerate(zip(isl.cols, isl.nets)):
+            inner = 0 < k < len(isl.cols) - 1
+            if inner and uses[net] == 1 and net not in ports and net not in rail_rows.values():
+                continue
+            rows = [j for j, y in enumerate(g.rows) if j not in rail_rows and j != gate_j
+                    and y - r["licon.1"] / 2 - r["licon.5c"] >= y0 - 1e-9
+                    and y + r["licon.1"] / 2 + r["licon.5c"] <= y1 + 1e-9]
+            if contacts_mode == "one" and net not in rail_rows.values():
+                rows = sorted(rows, key=lambda j: abs(g.rows[j] - g.gate_y))[:1]
+            group = []
+            for j in rows:
+                node, box = (LI, col, j), licon_box(tech, plan.x(col), g.rows[j], horizontal=True)
+                if grid.usable(node, net, box):
+                    grid.claim(node, net, box)
+                    group.append(node)
+                    contacts.append((plan.x(col), g.rows[j]))
+            if not group:
+                raise RouteError(f"no room for a contact of net {net} at column {col}")
+            groups.setdefault(net, []).append(group)
+
+    for net in net_order(sorted(groups), groups, set(rail_rows.values()), attempt):
+        if len(groups[net]) > 1:
+            grid.route(net, groups[net])
+
+    shapes = draw(spec, tech, plan, g, grid, width, contacts)
+    return CellLayout(spec, tech, shapes, width, grid)
+
+
+def rail_boxes(tech, grid, width):
+    t = tech.template
+    for net, y in (("VGND", 0.0), ("VPWR", t.height)):
+        hl = t.num("rails.li1_width") / 2
+        hm = t.num("rails.met1_width") / 2
+        grid.rail_shapes.append((LI, net, (-1e3, y - hl, 1e3, y + hl)))
+        grid.rail_shapes.append((M1, net, (-1e3, y - hm, 1e3, y + hm)))
+
+
+def draw(spec, tech, plan, g, grid, width, contacts):
+    r, t = tech.rules, tech.template
+    s = ShapeSet()
+    H = t.height
+    # diffusion and gates
+    for isl in plan.islands:
+        y0, y1 = g.diff_span(isl.row, isl.w)
+        s.extend(diff_island(tech, plan.x(isl.cols[0]), plan.x(isl.cols[-1]), y0, y1))
+    for col, net in plan.gate_cols.items():
+        rows = plan.gate_devices[col]
+        ys = [g.gate_y]
+        for row, dev in rows.items():
+            y0, y1 = g.diff_span(row, dev.w)
+            ys += [y0 - r["poly.8"], y1 + r["poly.8"]]
+        s.extend(gate_line(tech, plan.x(col), plan.length, min(ys), max(ys)))
+        s.extend(poly_contact(tech, plan.x(col), g.gate_y))
+    for x, y in contacts:
+        s.add_centered("licon1", x, y, r["licon.1"], r["licon.1"])
+    # routing, one region per net and layer, closed so that no same-net notch is left
+    wires = {}
+    for node, net in grid.owner.items():
+        layer, i, j = node
+        if j not in grid.rail_rows:
+            wires.setdefault((layer, net), ShapeSet()).add("w", *grid.node_box(node))
+    for edge in grid.merged_edges():
+        a, b = sorted(edge)
+        half = r["li.1"] / 2 if a[0] == LI else grid.via_h / 2
+        if a[0] == M1 and a[1] == b[1]:
+            half = grid.via_w / 2
+        xa, ya, xb, yb = grid.xs[a[1]], grid.rows[a[2]], grid.xs[b[1]], grid.rows[b[2]]
+        wires.setdefault((a[0], grid.owner[a]), ShapeSet()).add(
+            "w", min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+    for (layer, net), ws in sorted(wires.items()):
+        name = "li1" if layer == LI else "met1"
+        s.add_region(name, close_notches(ws.region("w"), grid.space[layer]))
+    for i, j in grid.vias:
+        s.extend(mcon_via(tech, grid.xs[i], grid.rows[j]))
+    # npc band over the gate contacts (licon.15)
+    npc_half = r["licon.1"] / 2 + r["licon.15"]
+    s.add("npc", 0, g.gate_y - npc_half, width, g.gate_y + npc_half)
+    draw_template(tech, s, width)
+    draw_pins(spec, tech, s, grid)
+    return s
+
+
+def close_notches(region, space):
+    """Fill gaps narrower than `space` inside one net (morphological closing, square corners)."""
+    d = dbu(space / 2)
+    return region.sized(d, d, 2).sized(-d, -d, 2)
+
+
+def draw_template(tech, s, width):
+    t = tech.template
+    H = t.height
+    for layer in ("nsdm", "psdm", "hvtp"):
+        y0, y1 = t.band(layer)
+        s.add(layer, 0, y0, width, y1)
+    y0, y1 = t.band("nwell")
+    ov = t.num("bands.nwell.x_overhang")
+    s.add("nwell", -ov, y0, width + ov, y1)
+    hl, hm = t.num("rails.li1_width") / 2, t.num("rails.met1_width") / 2
+    site = t.site_width
+    ct = tech.rules["ct.1"]
+    for y in (0.0, H):
+        s.add("li1", 0, y - hl, width, y + hl)
+        s.add("met1", 0, y - hm, width, y + hm)
+        for k in range(int(round(width / site))):   # one mcon per site joins li1 and met1 rails
+            s.add_centered("mcon", (k + 0.5) * site, y, ct, ct)
+    s.add("areaid.standardc", 0, 0, width, H)
+    s.add("prBoundary", 0, 0, width, H)
+
+
+def draw_pins(spec, tech, s, grid):
+    """li1 pins with labels for signal ports; met1 rails, nwell and pwell pins for power."""
+    t = tech.template
+    H = t.height
+    hm = t.num("rails.met1_width") / 2
+    width = grid.width
+    for net, y in (("VGND", 0.0), ("VPWR", H)):
+        s.add("met1.pin", 0, y - hm, width, y + hm)
+        s.text("met1.label", net, width / 2, y)
+        s.text("met1.pin", net, width / 2, y)
+    y0, y1 = t.band("nwell")
+    s.add("nwell.pin", 0, y0 + 0.1, min(width, 0.46), y1 - 0.1)
+    s.text("nwell.label", "VPB", min(width, 0.46) / 2, (y0 + y1) / 2)
+    s.add("pwell.pin", 0, 0.1, min(width, 0.46), 0.2)
+    s.text("pwell.label", "VNB", min(width, 0.46) / 2, 0.15)
+    for net in spec.schematic.ports:
+        if net in POWER_PORTS:
+            continue
+        nodes = sorted(n for n, o in grid.owner.items() if o == net and n[0] == LI)
+        if not nodes:
+            raise RouteError(f"port {net} has no li1")
+        for n in nodes:
+            s.add("li1.pin", *grid.node_box(n))
+        for edge in grid.merged_edges():
+            a, b = sorted(edge)
+            if a[0] == LI and grid.owner.get(a) == net:
+                half = tech.rules["li.1"] / 2
+                xa, ya, xb, yb = grid.xs[a[1]], grid.rows[a[2]], grid.xs[b[1]], grid.rows[b[2]]
+                s.add("li1.pin", min(xa, xb) - half, min(ya, yb) - half,
+                      max(xa, xb) + half, max(ya, yb) + half)
+        _, i, j = nodes[0]
+        box = grid.node_box(nodes[0])
+        x, y = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
+        s.text("li1.label", net, x, y)
+        s.text("li1.pin", net, x, y)

@@ -1,0 +1,140 @@
+"""Column plan: from a cell's gate slots to gate columns, diffusion islands and their nodes.
+
+Columns sit on a half-pitch grid: x = x0 + i * step, gates on odd offsets from an island's first
+contact, diffusion contacts between gates. step is half the gate pitch (column_step); x0 keeps diffusion half a diffusion spacing (difftap.3) from the cell edge.
+"""
+from dataclasses import dataclass, field
+import math
+
+from ..pcells.mos import contact_pitch, diff_end_extension
+
+
+class PlanError(ValueError):
+    """Placement intent that cannot be drawn (names the cell and slot)."""
+
+
+@dataclass
+class Island:
+    row: str                 # 'n' or 'p'
+    cols: list               # contact columns, left to right
+    nets: list               # diffusion net at each contact column
+    gates: list              # (gate column, device) between consecutive contacts
+    w: float
+
+
+@dataclass
+class Plan:
+    step: float
+    x0: float
+    length: float
+    islands: list = field(default_factory=list)
+    gate_cols: dict = field(default_factory=dict)   # column -> gate net
+    gate_devices: dict = field(default_factory=dict)  # column -> {'n': dev, 'p': dev}
+    last_col: int = 0
+
+    def x(self, col):
+        return round(self.x0 + col * self.step, 4)
+
+
+def orient_chain(cell, devices):
+    """Node sequence n0..nk along a chain of devices sharing diffusion; PlanError if impossible."""
+    first = devices[0]
+    for start in (first.source, first.drain):
+        nodes, ok = [start], True
+        for d in devices:
+            if nodes[-1] == d.source:
+                nodes.append(d.drain)
+            elif nodes[-1] == d.drain:
+                nodes.append(d.source)
+            else:
+                ok = False
+                break
+        if ok:
+            return nodes
+    names = " ".join(d.name for d in devices)
+    raise PlanError(f"{cell}: devices {names} cannot share one diffusion; add 'break'")
+
+
+def column_step(tech, length):
+    """Half the gate pitch: the largest of the contacted pitch (licon.11 both sides of the gate)
+    and the pitch at which gate contacts side by side keep poly.2 and li.3."""
+    r = tech.rules
+    c = r["licon.1"]
+    poly_pad = c + 2 * r["licon.8"]
+    li_pad = c + 2 * r["li.5"]
+    pitch = max(contact_pitch(tech, length), poly_pad + r["poly.2"], li_pad + r["li.3"])
+    return math.ceil(pitch / 2 / r["grid"] - 1e-9) * r["grid"]
+
+
+def make_plan(spec, tech):
+    r = tech.rules
+    devs = spec.schematic.devices
+    lengths = {d.l for d in devs.values()}
+    if len(lengths) != 1:
+        raise PlanError(f"{spec.name}: all devices must share one L for now, got {sorted(lengths)}")
+    length = lengths.pop()
+    step = column_step(tech, length)
+    x0 = tech.template.num("columns.edge_clearance") + diff_end_extension(tech)
+    plan = Plan(step, x0, length)
+    runs = {"n": [], "p": []}        # current run per row: list of (gate col, device)
+    finished = []
+
+    def close(row):
+        if runs[row]:
+            finished.append((row, runs[row]))
+            runs[row] = []
+
+    pos = 0
+    for k, slot in enumerate(spec.slots):
+        if slot == "break":
+            close("n"); close("p")
+            pos += 3
+            continue
+        gcol = pos + 1
+        nets = set()
+        plan.gate_devices[gcol] = {}
+        for row, name in zip("np", slot):
+            if name == "-":
+                close(row)
+                continue
+            runs[row].append((gcol, devs[name]))
+            plan.gate_devices[gcol][row] = devs[name]
+            nets.add(devs[name].gate)
+        if len(nets) != 1:
+            raise PlanError(f"{spec.name}.slots[{k}]: n and p gates must share one net, got {nets}")
+        plan.gate_cols[gcol] = nets.pop()
+        pos += 2
+    close("n"); close("p")
+    plan.last_col = pos
+    for row, run in finished:
+        chain = [d for _, d in run]
+        widths = {d.w for d in chain}
+        if len(widths) != 1:
+            raise PlanError(f"{spec.name}: one diffusion island needs one W, got {sorted(widths)}")
+        nodes = orient_chain(spec.name, chain)
+        cols = [run[0][0] - 1] + [g + 1 for g, _ in run]
+        for (g, _), c in zip(run, cols[1:]):
+            if c != g + 1:
+                raise PlanError(f"{spec.name}: gaps inside an island")
+        plan.islands.append(Island(row, cols, nodes, run, widths.pop()))
+    check_island_spacing(spec.name, plan, tech)
+    return plan
+
+
+def check_island_spacing(cell, plan, tech):
+    """Islands in one row keep difftap.3 between them."""
+    gap_needed = tech.rules["difftap.3"]
+    ext = diff_end_extension(tech)
+    for row in "np":
+        isl = sorted((i for i in plan.islands if i.row == row), key=lambda i: i.cols[0])
+        for a, b in zip(isl, isl[1:]):
+            gap = (b.cols[0] - a.cols[-1]) * plan.step - 2 * ext
+            if gap < gap_needed - 1e-9:
+                raise PlanError(f"{cell}: {row} islands at columns {a.cols[-1]} and {b.cols[0]} "
+                                f"are {gap:.3f} um apart (difftap.3 needs {gap_needed}); add 'break'")
+
+
+def cell_width(plan, tech, extra_sites=0):
+    site = tech.template.site_width
+    need = plan.x(plan.last_col) + plan.x0
+    return round((math.ceil(need / site - 1e-9) + extra_sites) * site, 4)
