@@ -87,6 +87,21 @@ class CellSpec:
     slots: list
     kit: str
     schematic: Schematic
+    function: str = ""
+
+    @property
+    def outputs(self):
+        """{output: expression} from the function string."""
+        out = {}
+        for part in self.function.split(";"):
+            if part.strip():
+                lhs, rhs = part.split("=", 1)
+                out[lhs.strip()] = rhs.strip()
+        return out
+
+    @property
+    def inputs(self):
+        return [p for p in self.schematic.ports if p not in POWER_PORTS and p not in self.outputs]
 
     @property
     def full_name(self):
@@ -105,14 +120,16 @@ def load_library(path=LIBRARY_FILE):
         raise CellError(f"{path}: field 'library' must be a name")
     cells = []
     for i, entry in enumerate(data.get("cells") or []):
-        for key in ("name", "slots", "kit"):
+        for key in ("name", "slots", "kit", "function"):
             if key not in entry:
                 raise CellError(f"{path}: cells[{i}] has no field '{key}'")
         spice = CELLS_DIR / "spice" / f"{entry['name']}.spice"
         full = f"{lib}__{entry['name']}"
         sch = read_schematic(spice, full)
-        spec = CellSpec(entry["name"], lib, spice, entry["slots"], entry["kit"], sch)
+        spec = CellSpec(entry["name"], lib, spice, entry["slots"], entry["kit"], sch,
+                        entry["function"])
         check_slots(path, spec)
+        check_function(path, spec)
         cells.append(spec)
     return cells
 
@@ -138,6 +155,17 @@ def check_slots(path, spec):
     twice = {d for d in used if used.count(d) > 1}
     if missing or twice:
         raise CellError(f"{path}: {spec.name}.slots: unplaced {sorted(missing)}, twice {sorted(twice)}")
+
+
+def check_function(path, spec):
+    """Outputs of the function are schematic ports."""
+    try:
+        outs = spec.outputs
+    except ValueError:
+        raise CellError(f"{path}: {spec.name}.function must be 'OUT = expr; ...'") from None
+    for out in outs:
+        if out not in spec.schematic.ports:
+            raise CellError(f"{path}: {spec.name}.function drives '{out}', not a port")
 
 
 def find_cell(name, path=LIBRARY_FILE):

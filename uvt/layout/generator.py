@@ -99,24 +99,29 @@ def generate(spec, tech):
     for extra in range(MAX_EXTRA_SITES + 1):
         width = cell_width(plan, tech, extra)
         for contacts in ("all", "one"):
+            first = []
             for attempt in range(ORDER_ATTEMPTS):
                 try:
-                    return _generate(spec, tech, plan, width, contacts, attempt)
+                    return _generate(spec, tech, plan, width, contacts, attempt, first)
                 except RouteError as e:
                     last = e
+                    if e.net and e.net not in first:
+                        first.insert(0, e.net)   # a net that failed is routed earlier next time
         errors.append(f"{width:.2f} um: {last}")
     raise RouteError(f"{spec.name}: does not route: " + "; ".join(errors))
 
 
-def net_order(nets, groups, rails, attempt):
-    """Rails first, then nets by terminal count; later attempts shuffle the signal nets."""
-    signal = sorted((n for n in nets if n not in rails), key=lambda n: (len(groups[n]), n))
-    if attempt:
+def net_order(nets, groups, rails, attempt, first=()):
+    """Rails first, then nets that failed before, then by terminal count; attempts past the
+    first ORDER_ATTEMPTS // 2 also shuffle the rest (seeded, so the result is reproducible)."""
+    signal = sorted((n for n in nets if n not in rails and n not in first),
+                    key=lambda n: (len(groups[n]), n))
+    if attempt >= ORDER_ATTEMPTS // 2:
         random.Random(attempt).shuffle(signal)
-    return [n for n in nets if n in rails] + signal
+    return [n for n in nets if n in rails] + [n for n in first if n in nets] + signal
 
 
-def _generate(spec, tech, plan, width, contacts_mode="all", attempt=0):
+def _generate(spec, tech, plan, width, contacts_mode="all", attempt=0, first=()):
     r, t = tech.rules, tech.template
     g = Geometry(tech)
     xs = []
@@ -176,7 +181,7 @@ def _generate(spec, tech, plan, width, contacts_mode="all", attempt=0):
                 raise RouteError(f"no room for a contact of net {net} at column {col}")
             groups.setdefault(net, []).append(group)
 
-    for net in net_order(sorted(groups), groups, set(rail_rows.values()), attempt):
+    for net in net_order(sorted(groups), groups, set(rail_rows.values()), attempt, first):
         if len(groups[net]) > 1:
             grid.route(net, groups[net])
 
@@ -219,9 +224,7 @@ def draw(spec, tech, plan, g, grid, width, contacts):
             wires.setdefault((layer, net), ShapeSet()).add("w", *grid.node_box(node))
     for edge in grid.merged_edges():
         a, b = sorted(edge)
-        half = r["li.1"] / 2 if a[0] == LI else grid.via_h / 2
-        if a[0] == M1 and a[1] == b[1]:
-            half = grid.via_w / 2
+        half = r["li.1"] / 2 if a[0] == LI else r["m1.1"] / 2
         xa, ya, xb, yb = grid.xs[a[1]], grid.rows[a[2]], grid.xs[b[1]], grid.rows[b[2]]
         wires.setdefault((a[0], grid.owner[a]), ShapeSet()).add(
             "w", min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)

@@ -36,10 +36,23 @@ class Plan:
         return round(self.x0 + col * self.step, 4)
 
 
+RAILS = ("VGND", "VPWR")
+
+
 def orient_chain(cell, devices):
-    """Node sequence n0..nk along a chain of devices sharing diffusion; PlanError if impossible."""
+    """Node sequence n0..nk along a chain of devices sharing diffusion; PlanError if impossible.
+    Where both orientations work, rails go inside and signal nets to the island ends, where they
+    can reach the gate row beside a break."""
+    options = [nodes for nodes in _chains(devices)]
+    if not options:
+        names = " ".join(d.name for d in devices)
+        raise PlanError(f"{cell}: devices {names} cannot share one diffusion; add 'break'")
+    return min(options, key=lambda nodes: (nodes[0] in RAILS) + (nodes[-1] in RAILS))
+
+
+def _chains(devices):
     first = devices[0]
-    for start in (first.source, first.drain):
+    for start in dict.fromkeys((first.source, first.drain)):
         nodes, ok = [start], True
         for d in devices:
             if nodes[-1] == d.source:
@@ -50,9 +63,7 @@ def orient_chain(cell, devices):
                 ok = False
                 break
         if ok:
-            return nodes
-    names = " ".join(d.name for d in devices)
-    raise PlanError(f"{cell}: devices {names} cannot share one diffusion; add 'break'")
+            yield nodes
 
 
 def column_step(tech, length):

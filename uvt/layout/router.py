@@ -12,7 +12,11 @@ LI, M1 = 0, 1
 
 
 class RouteError(RuntimeError):
-    """A net could not be connected on this grid."""
+    """A net could not be connected on this grid (net names it, when known)."""
+
+    def __init__(self, message, net=None):
+        super().__init__(message)
+        self.net = net
 
 
 def gap(a, b):
@@ -31,6 +35,7 @@ class Grid:
         self.ct = r["ct.1"]
         self.via_w = r["ct.1"] + 2 * r["m1.5"]
         self.via_h = r["ct.1"] + 2 * r["m1.4"]
+        self.m1_half = r["m1.1"] / 2
         self.owner = {}                         # (layer, i, j) -> net
         self.shape = {}                         # (layer, i, j) -> box override (contacts, pads)
         self.vias = set()                       # (i, j)
@@ -43,9 +48,11 @@ class Grid:
             return self.shape[node]
         layer, i, j = node
         x, y = self.xs[i], self.rows[j]
-        if layer == LI:
-            h = self.li_half
-            return (x - h, y - h, x + h, y + h)
+        h = self.li_half if layer == LI else self.m1_half
+        return (x - h, y - h, x + h, y + h)
+
+    def via_box(self, i, j):
+        x, y = self.xs[i], self.rows[j]
         return (x - self.via_w / 2, y - self.via_h / 2, x + self.via_w / 2, y + self.via_h / 2)
 
     def neighbours(self, node):
@@ -60,6 +67,10 @@ class Grid:
         own = self.owner.get(node)
         if own is not None:
             return own == net
+        return self.fits(node, net, box)
+
+    def fits(self, node, net, box=None):
+        """Geometric check of `box` at `node` against everything owned by other nodes."""
         layer, i, j = node
         if j in self.rail_rows:
             return False
@@ -70,7 +81,8 @@ class Grid:
                 return False
         adjacent = set(self.neighbours(node))
         for other, onet in self.owner.items():
-            if other[0] != layer or abs(other[1] - i) > 4 or other[2] in self.rail_rows:
+            if (other == node or other[0] != layer or abs(other[1] - i) > 4
+                    or other[2] in self.rail_rows):
                 continue
             if onet == net and other in adjacent:
                 continue
@@ -80,6 +92,9 @@ class Grid:
 
     def via_ok(self, i, j, net):
         if not (self.usable((LI, i, j), net) and self.usable((M1, i, j), net)):
+            return False
+        if self.owner.get((M1, i, j)) not in (None, net) or \
+                not self.fits((M1, i, j), net, self.via_box(i, j)):
             return False
         x, y = self.xs[i], self.rows[j]
         for vi, vj in self.vias:
@@ -104,10 +119,11 @@ class Grid:
         while pending:
             path = self._search(net, tree, set().union(*pending))
             if path is None:
-                raise RouteError(f"net {net}: no path")
+                raise RouteError(f"net {net}: no path", net)
             for a, b in zip(path, path[1:]):
                 if a[0] != b[0]:
                     self.vias.add((a[1], a[2]))
+                    self.shape[(M1, a[1], a[2])] = self.via_box(a[1], a[2])
                 else:
                     self.edges.add(frozenset((a, b)))
             for node in path:
