@@ -37,18 +37,24 @@ load {top}
 select top cell
 flatten {top}_flat
 load {top}_flat
+select top cell
 drc style drc(full)
 drc on
 drc check
 drc catchup
 set n [drc list count total]
+puts "UVT_DRC_AREA [box values]"
 puts "UVT_DRC_COUNT $n"
 foreach {{why boxes}} [drc listall why] {{ puts "UVT_DRC_WHY [llength $boxes] $why" }}
 """
     out = run_magic(script, workdir, "drc")
     m = re.search(r"UVT_DRC_COUNT (\d+)", out)
+    area = re.search(r"UVT_DRC_AREA (-?\d+) (-?\d+) (-?\d+) (-?\d+)", out)
     if not m:
         raise ToolError(f"magic drc: no count in {workdir}/drc.log")
+    # drc check only looks inside the box: an empty box would check nothing and "pass"
+    if not area or int(area.group(3)) <= int(area.group(1)) or int(area.group(4)) <= int(area.group(2)):
+        raise ToolError(f"magic drc: nothing was checked (empty box), see {workdir}/drc.log")
     why = re.findall(r"UVT_DRC_WHY (\d+ .*)", out)
     return DrcResult(int(m.group(1)), why)
 
