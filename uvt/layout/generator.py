@@ -228,9 +228,13 @@ def draw(spec, tech, plan, g, grid, width, contacts):
         xa, ya, xb, yb = grid.xs[a[1]], grid.rows[a[2]], grid.xs[b[1]], grid.rows[b[2]]
         wires.setdefault((a[0], grid.owner[a]), ShapeSet()).add(
             "w", min(xa, xb) - half, min(ya, yb) - half, max(xa, xb) + half, max(ya, yb) + half)
+    signal_ports = set(spec.schematic.ports) - set(POWER_PORTS)
     for (layer, net), ws in sorted(wires.items()):
         name = "li1" if layer == LI else "met1"
-        s.add_region(name, close_notches(ws.region("w"), grid.space[layer]))
+        region = close_notches(ws.region("w"), grid.space[layer])
+        s.add_region(name, region)
+        if layer == LI and net in signal_ports:
+            s.add_region("li1.pin", region)   # the pin is all of the net's li1
     for i, j in grid.vias:
         s.extend(mcon_via(tech, grid.xs[i], grid.rows[j]))
     # npc band over the gate contacts (licon.15)
@@ -279,26 +283,16 @@ def draw_pins(spec, tech, s, grid):
         s.text("met1.label", net, width / 2, y)
         s.text("met1.pin", net, width / 2, y)
     y0, y1 = t.band("nwell")
-    s.add("nwell.pin", 0, y0 + 0.1, min(width, 0.46), y1 - 0.1)
-    s.text("nwell.label", "VPB", min(width, 0.46) / 2, (y0 + y1) / 2)
-    s.add("pwell.pin", 0, 0.1, min(width, 0.46), 0.2)
-    s.text("pwell.label", "VNB", min(width, 0.46) / 2, 0.15)
+    s.add("nwell.pin", 0, y0, width, min(y1, H))          # the well inside the cell
+    s.text("nwell.label", "VPB", width / 2, (y0 + H) / 2)
+    s.add("pwell.pin", 0, 0, width, y0)                   # the substrate below the well
+    s.text("pwell.label", "VNB", width / 2, y0 / 2)
     for net in spec.schematic.ports:
         if net in POWER_PORTS:
             continue
         nodes = sorted(n for n, o in grid.owner.items() if o == net and n[0] == LI)
         if not nodes:
             raise RouteError(f"port {net} has no li1")
-        for n in nodes:
-            s.add("li1.pin", *grid.node_box(n))
-        for edge in grid.merged_edges():
-            a, b = sorted(edge)
-            if a[0] == LI and grid.owner.get(a) == net:
-                half = tech.rules["li.1"] / 2
-                xa, ya, xb, yb = grid.xs[a[1]], grid.rows[a[2]], grid.xs[b[1]], grid.rows[b[2]]
-                s.add("li1.pin", min(xa, xb) - half, min(ya, yb) - half,
-                      max(xa, xb) + half, max(ya, yb) + half)
-        _, i, j = nodes[0]
         box = grid.node_box(nodes[0])
         x, y = (box[0] + box[2]) / 2, (box[1] + box[3]) / 2
         s.text("li1.label", net, x, y)

@@ -111,3 +111,47 @@ class Tech:
         self.rules = Rules(rules) if rules else Rules()
         self.layers = Layers(layers) if layers else Layers()
         self.template = Template(template) if template else Template()
+
+
+class Corner:
+    """One PVT corner: model section, temperature and supply."""
+
+    def __init__(self, name, lib, temp, vdd):
+        self.name, self.lib, self.temp, self.vdd = name, lib, temp, vdd
+
+    @property
+    def liberty_name(self):
+        volts = f"{self.vdd:.2f}".replace(".", "v")
+        temp = f"n{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
+        return f"{self.name}_{temp}C_{volts}"
+
+    def __repr__(self):
+        return f"Corner({self.liberty_name})"
+
+
+MODEL_SECTIONS = ("tt", "ss", "ff", "sf", "fs", "tt_mm", "ss_mm", "ff_mm", "sf_mm", "fs_mm")
+
+
+def load_corners(path=TECH_DIR / "corners.yaml"):
+    """{name: Corner} from the corner table; unknown model sections are refused."""
+    path, data = _load(path)
+    corners = {}
+    for name, entry in data.items():
+        if not isinstance(entry, dict):
+            raise TechError(f"{path}: corner '{name}' must be a mapping")
+        for key in ("lib", "temp", "vdd"):
+            if key not in entry:
+                raise TechError(f"{path}: corner '{name}' has no field '{key}'")
+        if entry["lib"] not in MODEL_SECTIONS:
+            raise TechError(f"{path}: corner '{name}' field 'lib': unknown model section "
+                            f"'{entry['lib']}'")
+        corners[name] = Corner(name, entry["lib"], _number(path, f"{name}.temp", entry["temp"]),
+                               _number(path, f"{name}.vdd", entry["vdd"]))
+    return corners
+
+
+def corner(name, path=TECH_DIR / "corners.yaml"):
+    corners = load_corners(path)
+    if name not in corners:
+        raise TechError(f"{path}: unknown corner '{name}' (have {', '.join(corners)})")
+    return corners[name]

@@ -75,3 +75,34 @@ ext2spice -o {out_spice}
     if not out_spice.exists():
         raise ToolError(f"magic extraction wrote no netlist, see {workdir}/extract.log")
     return out_spice
+
+
+def extract_pex(gds, top, workdir):
+    """Extract with parasitics for simulation: coupling capacitance (cthresh 0) and resistance
+    through extresist. Returns the path of the extracted SPICE."""
+    workdir = Path(workdir).resolve()
+    out_spice = workdir / f"{top}.pex.spice"
+    script = f"""
+gds read {Path(gds).resolve()}
+load {top}
+select top cell
+extract do local
+extract do capacitance
+extract do coupling
+extract do resistance
+extract all
+ext2sim labels on
+ext2sim
+extresist tolerance 10
+extresist all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice extresist on
+ext2spice -o {out_spice}
+"""
+    if out_spice.exists():
+        out_spice.unlink()
+    run_magic(script, workdir, "pex")
+    if not out_spice.exists():
+        raise ToolError(f"magic parasitic extraction wrote no netlist, see {workdir}/pex.log")
+    return out_spice

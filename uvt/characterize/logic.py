@@ -1,0 +1,86 @@
+"""Extracted netlist against the Verilog model: every input vector (2^n) in one transient of one
+ngspice session per cell and corner; each output sampled just before the next vector must be a
+full-swing level equal to the model's value.
+
+Full swing: a 1 is at least HIGH_FRACTION x VDD, a 0 at most LOW_FRACTION x VDD.
+"""
+import itertools
+from pathlib import Path
+from dataclasses import dataclass, field
+
+from . import spice
+
+HIGH_FRACTION = 0.9
+LOW_FRACTION = 0.1
+PERIOD_NS = 2.0        # each vector is held this long (settles at ss with margin)
+EDGE_NS = 0.05
+LOAD_FF = 5.0          # on every output
+SAMPLE_AT = 0.9        # fraction of the period at which outputs are sampled
+
+
+def evaluate(expr, values):
+    """Value (0/1) of a Verilog-style expression (! ~ & | ^ parentheses) for input values."""
+    py = expr.replace("!", "~")
+    for ch in py:
+        if not (ch.isalnum() or ch in "_~&|^() "):
+            raise ValueError(f"unsupported character {ch!r} in function '{expr}'")
+    return eval(py, {"__builtins__": {}}, dict(values)) & 1  # noqa: S307 (checked above)
+
+
+def vectors(inputs):
+    return [dict(zip(inputs, bits)) for bits in itertools.product((0, 1), repeat=len(inputs))]
+
+
+def pwl(bits, vdd):
+    points, level = [], bits[0]
+    points.append(f"0 {level * vdd:g}")
+    for k, b in enumerate(bits[1:], 1):
+        t = k * PERIOD_NS
+        points.append(f"{t:g}n {level * vdd:g}")
+        points.append(f"{t + EDGE_NS:g}n {b * vdd:g}")
+        level = b
+    return "PWL(" + " ".join(points) + ")"
+
+
+@dataclass
+class LogicResult:
+    corner: str
+    vectors: int
+    mismatches: list = field(default_factory=list)   # (vector, output, expected, volts)
+
+    @property
+    def passed(self):
+        return self.vectors > 0 and not self.mismatches
+
+
+def check(spec, netlist, corner, workdir):
+    ports = spice.subckt_ports(netlist, spec.full_name)
+    vecs = vectors(spec.inputs)
+    outs = list(spec.outputs)
+    lines = [spice.header(corner, netlist)]
+    for name in spec.inputs:
+        lines.append(f"V{name} {name} 0 {pwl([v[name] for v in vecs], corner.vdd)}")
+    lines.append(spice.instance("dut", ports, spec.full_name))
+    for o in outs:
+        lines.append(f"C{o} {o} 0 {LOAD_FF:g}f")
+    stop = len(vecs) * PERIOD_NS
+    samples = [(k + SAMPLE_AT) * PERIOD_NS for k in range(len(vecs))]
+    data = "logic.dat"
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 5p {stop:g}n",
+              "linearize",
+              f"wrdata {data} " + " ".join(f"v({o})" for o in outs),
+              ".endc", ".end"]
+    spice.run("\n".join(lines) + "\n", workdir, f"logic_{corner.name}")
+    cols = spice.read_wrdata(Path(workdir).resolve() / data)
+    result = LogicResult(corner.name, len(vecs))
+    time = cols[next(iter(cols))]
+    for k, (vec, t) in enumerate(zip(vecs, samples)):
+        idx = min(range(len(time)), key=lambda i: abs(time[i] - t * 1e-9))
+        for o in outs:
+            volts = cols[f"v({o})"][idx]
+            want = evaluate(spec.outputs[o], vec)
+            ok = volts >= HIGH_FRACTION * corner.vdd if want else volts <= LOW_FRACTION * corner.vdd
+            if not ok:
+                result.mismatches.append((vec, o, want, round(volts, 3)))
+    return result

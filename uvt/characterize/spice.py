@@ -1,0 +1,69 @@
+"""ngspice plumbing shared by every bench: model header per corner, ports of an extracted
+subckt, one batch ngspice session per call."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from ..verify import PDK, ToolError
+
+MODELS = PDK / "libs.tech/combined/sky130.lib.spice"
+
+
+def subckt_ports(netlist, name):
+    """Port order of .subckt `name` in a SPICE file (continuation lines joined)."""
+    text = Path(netlist).read_text().replace("\n+", " ")
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
+    if not m:
+        raise ToolError(f"{netlist}: no .subckt {name}")
+    return [p for p in m.group(1).split() if "=" not in p]
+
+
+def header(corner, netlist):
+    """Models, the DUT netlist, temperature and supplies (VPB/VNB tied to the rails)."""
+    return "\n".join([
+        f"* bench at {corner.liberty_name}",
+        f".lib {MODELS} {corner.lib}",
+        f".include {Path(netlist).resolve()}",
+        f".temp {corner.temp:g}",
+        ".option scale=1.0u",
+        f"Vvpwr VPWR 0 {corner.vdd:g}",
+        "Vvgnd VGND 0 0",
+    ])
+
+
+def instance(name, ports, cell):
+    """DUT instance with power pins bound to the rails (VPB->VPWR, VNB->VGND)."""
+    bind = {"VPB": "VPWR", "VNB": "VGND"}
+    return f"Xdut {' '.join(bind.get(p, p) for p in ports)} {cell}"
+
+
+def run(deck, workdir, name):
+    """Run one ngspice batch session on `deck`; returns stdout. Fails on a missing model or a
+    simulation that did not run."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    path = workdir / f"{name}.spice"
+    path.write_text(deck)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    proc = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True,
+                          text=True, timeout=1800, env=env)
+    log = proc.stdout + proc.stderr
+    (workdir / f"{name}.log").write_text(log)
+    for bad in ("could not find a valid modelname", "Error: ", "simulation(s) aborted"):
+        if bad in log:
+            raise ToolError(f"ngspice: '{bad.strip()}' in {workdir}/{name}.log")
+    return log
+
+
+def read_wrdata(path):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    lines = Path(path).read_text().split("\n")
+    names = lines[0].split()
+    cols = {n: [] for n in names}
+    for line in lines[1:]:
+        vals = line.split()
+        if len(vals) == len(names):
+            for n, v in zip(names, vals):
+                cols[n].append(float(v))
+    return cols

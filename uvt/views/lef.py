@@ -1,0 +1,130 @@
+"""LEF abstracts read from a cell's GDS (not from the generator): SIZE from the prBoundary, the
+kit's SITE, signal pins from the li1 pin shapes under each label, power pins on the met1 rails,
+VPB/VNB on nwell/pwell, OBS for the rest of li1 and met1."""
+import re
+from pathlib import Path
+
+import klayout.db as db
+
+from ..cells import POWER_PORTS
+
+
+def _region(layout, cell, pair):
+    idx = layout.find_layer(*pair)
+    return db.Region() if idx is None else db.Region(cell.begin_shapes_rec(idx)).merged()
+
+
+def _texts(layout, cell, pair):
+    idx = layout.find_layer(*pair)
+    out = []
+    if idx is not None:
+        for shape in cell.shapes(idx).each():
+            if shape.is_text():
+                out.append((shape.text.string, shape.text.trans.disp))
+    return out
+
+
+def _rects(region, dbu):
+    boxes = [p.bbox() for p in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each()]
+    return sorted((b.left * dbu, b.bottom * dbu, b.right * dbu, b.top * dbu) for b in boxes)
+
+
+def _fmt(rect):
+    return "RECT " + " ".join(f"{v:.3f}" for v in rect) + " ;"
+
+
+def cell_abstract(gds, spec, tech):
+    """{'size': (w, h), 'pins': {name: [rects]}, 'obs': {layer: [rects]}} read from the GDS."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(spec.full_name)
+    if cell is None:
+        raise ValueError(f"{gds}: no cell {spec.full_name}")
+    dbu = layout.dbu
+    L = tech.layers
+    boundary = _region(layout, cell, L["prBoundary"]).bbox()
+    pin_region = _region(layout, cell, L["li1.pin"])
+    pins = {}
+    for name, point in _texts(layout, cell, L["li1.label"]):
+        probe = db.Region(db.Box(point, point).enlarged(1, 1))
+        shapes = pin_region.interacting(probe)
+        if shapes.is_empty():
+            raise ValueError(f"{gds}: label {name} is not on a li1 pin shape")
+        pins[name] = _rects(shapes, dbu)
+    missing = [p for p in spec.schematic.ports if p not in POWER_PORTS and p not in pins]
+    if missing:
+        raise ValueError(f"{gds}: no li1 pin for {missing}")
+    rails = _region(layout, cell, L["met1.pin"])
+    li_all = _region(layout, cell, L["li1"])
+    m1_all = _region(layout, cell, L["met1"])
+    obs = {"li1": _rects(li_all - pin_region, dbu), "met1": _rects(m1_all - rails, dbu)}
+    w, h = boundary.width() * dbu, boundary.height() * dbu
+    return {"size": (w, h), "pins": pins, "obs": obs, "rails": _rects(rails, dbu)}
+
+
+def macro(spec, abstract, tech):
+    t = tech.template
+    w, h = abstract["size"]
+    out = [f"MACRO {spec.full_name}", "  CLASS CORE ;", f"  FOREIGN {spec.full_name} ;",
+           "  ORIGIN 0.000 0.000 ;", f"  SIZE {w:.3f} BY {h:.3f} ;", "  SYMMETRY X Y R90 ;",
+           f"  SITE {t.site_name} ;"]
+    for name in sorted(abstract["pins"]):
+        direction = "OUTPUT" if name in spec.outputs else "INPUT"
+        out += [f"  PIN {name}", f"    DIRECTION {direction} ;", "    USE SIGNAL ;", "    PORT",
+                "      LAYER li1 ;"]
+        out += [f"        {_fmt(r)}" for r in abstract["pins"][name]]
+        out += ["    END", f"  END {name}"]
+    hm = t.num("rails.met1_width") / 2
+    nw0, nw1 = t.band("nwell")
+    ov = t.num("bands.nwell.x_overhang")
+    power = [("VGND", "GROUND", "met1", (0.0, -hm, w, hm), True),
+             ("VNB", "GROUND", "pwell", (0.0, 0.0, w, nw0), False),
+             ("VPB", "POWER", "nwell", (-ov, nw0, w + ov, nw1), False),
+             ("VPWR", "POWER", "met1", (0.0, h - hm, w, h + hm), True)]
+    for name, use, layer, rect, abut in power:
+        out += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;"]
+        if abut:
+            out.append("    SHAPE ABUTMENT ;")
+        out += ["    PORT", f"      LAYER {layer} ;", f"        {_fmt(rect)}", "    END", f"  END {name}"]
+    out.append("  OBS")
+    for layer in ("li1", "met1"):
+        if abstract["obs"][layer]:
+            out.append(f"    LAYER {layer} ;")
+            out += [f"      {_fmt(r)}" for r in abstract["obs"][layer]]
+    out += ["  END", f"END {spec.full_name}", ""]
+    return "\n".join(out)
+
+
+def write_lef(specs, gds_dir, tech, path):
+    """One LEF for the library (cells in library order); returns the text."""
+    parts = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    for spec in specs:
+        gds = Path(gds_dir) / f"{spec.full_name}.gds"
+        parts.append(macro(spec, cell_abstract(gds, spec, tech), tech))
+    parts.append("END LIBRARY\n")
+    text = "\n".join(parts)
+    Path(path).write_text(text)
+    return text
+
+
+def read_lef_pins(path):
+    """{macro: {pin: [(layer, rect)]}} from a LEF file (signal and power pins)."""
+    macros, macro_name, pin, layer = {}, None, None, None
+    for line in Path(path).read_text().splitlines():
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0] == "MACRO":
+            macro_name = tok[1]
+            macros[macro_name] = {}
+        elif tok[0] == "PIN" and macro_name:
+            pin = tok[1]
+            macros[macro_name][pin] = []
+        elif tok[0] == "END" and len(tok) > 1 and tok[1] == pin:
+            pin = None
+        elif tok[0] == "LAYER":
+            layer = tok[1]
+        elif tok[0] == "RECT" and pin:
+            vals = [float(v) for v in re.findall(r"-?\d+\.\d+|-?\d+", line)[:4]]
+            macros[macro_name][pin].append((layer, tuple(vals)))
+    return macros
