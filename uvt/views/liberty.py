@@ -1,0 +1,136 @@
+"""Liberty (NLDM) from characterization data: one file per corner. Delays at 50 %, transitions
+20-80 % (stated in the header), energies in pJ, leakage in nW, capacitance in pF."""
+from pathlib import Path
+
+from ..cells import POWER_PORTS
+from ..characterize.arcs import timing_sense
+from ..characterize.tables import SLEW_LOW, SLEW_HIGH, DELAY_THRESHOLD
+
+
+def _fmt(v):
+    return f"{v:.6g}"
+
+
+def _values(rows):
+    inner = ", \\\n".join('"' + ", ".join(_fmt(v) for v in row) + '"' for row in rows)
+    return f"values({inner});"
+
+
+def _table(kind, template, slews, loads, rows, indent):
+    pad = " " * indent
+    return [f"{pad}{kind} (\"{template}\") {{",
+            f"{pad}    index_1(\"{', '.join(_fmt(s) for s in slews)}\");",
+            f"{pad}    index_2(\"{', '.join(_fmt(c) for c in loads)}\");",
+            f"{pad}    {_values(rows)}",
+            f"{pad}}}"]
+
+
+def _grid(data, arc_keys, field):
+    """Worst (max) over the arcs of one pin pair, per slew x load."""
+    return [[max(getattr(data.points[(k, i, j)], field) for k in arc_keys)
+             for j in range(len(data.loads))] for i in range(len(data.slews))]
+
+
+def header(library, corner, data_any):
+    pct = lambda f: f"{f * 100:g}"  # noqa: E731
+    n = len(data_any.slews)
+    return [
+        f"library (\"{library}__{corner.liberty_name}\") {{",
+        '    technology ("cmos");',
+        '    delay_model : "table_lookup";',
+        '    time_unit : "1ns";', '    voltage_unit : "1V";', '    current_unit : "1mA";',
+        '    leakage_power_unit : "1nW";', '    pulling_resistance_unit : "1kohm";',
+        '    capacitive_load_unit(1, "pf");',
+        f"    nom_process : 1;", f"    nom_temperature : {corner.temp:g};",
+        f"    nom_voltage : {corner.vdd:g};",
+        f"    /* thresholds: delay at {pct(DELAY_THRESHOLD)} %, slew {pct(SLEW_LOW)}-{pct(SLEW_HIGH)} % */",
+        f"    input_threshold_pct_rise : {pct(DELAY_THRESHOLD)};",
+        f"    input_threshold_pct_fall : {pct(DELAY_THRESHOLD)};",
+        f"    output_threshold_pct_rise : {pct(DELAY_THRESHOLD)};",
+        f"    output_threshold_pct_fall : {pct(DELAY_THRESHOLD)};",
+        f"    slew_lower_threshold_pct_rise : {pct(SLEW_LOW)};",
+        f"    slew_lower_threshold_pct_fall : {pct(SLEW_LOW)};",
+        f"    slew_upper_threshold_pct_rise : {pct(SLEW_HIGH)};",
+        f"    slew_upper_threshold_pct_fall : {pct(SLEW_HIGH)};",
+        "    slew_derate_from_library : 1;",
+        "    default_max_transition : 1.5;",
+        f"    default_operating_conditions : \"{corner.liberty_name}\";",
+        f"    operating_conditions (\"{corner.liberty_name}\") {{",
+        f"        process : 1;", f"        temperature : {corner.temp:g};",
+        f"        voltage : {corner.vdd:g};", "    }",
+        f"    voltage_map (VPWR, {corner.vdd:g});", f"    voltage_map (VPB, {corner.vdd:g});",
+        "    voltage_map (VGND, 0);", "    voltage_map (VNB, 0);",
+        f"    lu_table_template (\"delay_{n}x{n}\") {{",
+        "        variable_1 : input_net_transition;",
+        "        variable_2 : total_output_net_capacitance;",
+        f"        index_1(\"{', '.join(str(k + 1) for k in range(n))}\");",
+        f"        index_2(\"{', '.join(str(k + 1) for k in range(n))}\");", "    }",
+        f"    power_lut_template (\"energy_{n}x{n}\") {{",
+        "        variable_1 : input_transition_time;",
+        "        variable_2 : total_output_net_capacitance;",
+        f"        index_1(\"{', '.join(str(k + 1) for k in range(n))}\");",
+        f"        index_2(\"{', '.join(str(k + 1) for k in range(n))}\");", "    }",
+    ]
+
+
+def _pg_pins():
+    kinds = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+    out = []
+    for p in POWER_PORTS:
+        out += [f"        pg_pin (\"{p}\") {{", f"            pg_type : \"{kinds[p]}\";",
+                f"            voltage_name : \"{p}\";", "        }"]
+    return out
+
+
+def cell(spec, data, area):
+    n = len(data.slews)
+    templ, etempl = f"delay_{n}x{n}", f"energy_{n}x{n}"
+    leak = data.leakage
+    mean_leak = sum(leak.values()) / len(leak)
+    out = [f"    cell (\"{spec.full_name}\") {{", f"        area : {area:.4f};",
+           f"        cell_leakage_power : {_fmt(mean_leak)};"]
+    out += _pg_pins()
+    for bits, value in sorted(leak.items()):
+        when = " & ".join(p if b else f"!{p}" for p, b in zip(spec.inputs, bits))
+        out += ["        leakage_power () {", f"            value : {_fmt(value)};",
+                f"            when : \"{when}\";", '            related_pg_pin : "VPWR";', "        }"]
+    for pin in spec.inputs:
+        c = data.pin_cap[pin]
+        out += [f"        pin (\"{pin}\") {{", "            direction : input;",
+                f"            capacitance : {_fmt(c)};", f"            rise_capacitance : {_fmt(c)};",
+                f"            fall_capacitance : {_fmt(c)};",
+                '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
+                "        }"]
+    for o, expr in spec.outputs.items():
+        out += [f"        pin (\"{o}\") {{", "            direction : output;",
+                f"            function : \"{expr}\";", '            related_power_pin : "VPWR";',
+                '            related_ground_pin : "VGND";', "            max_transition : 1.5;"]
+        for pin in spec.inputs:
+            keys = [a.key for a in data.arcs if a.pin == pin and a.out == o]
+            if not keys:
+                continue
+            sense = timing_sense(data.arcs, pin, o)
+            out += ["            timing () {", f"                related_pin : \"{pin}\";",
+                    f"                timing_sense : {sense};", "                timing_type : combinational;"]
+            for kind, field in (("cell_rise", "d_rise"), ("rise_transition", "t_rise"),
+                                ("cell_fall", "d_fall"), ("fall_transition", "t_fall")):
+                out += _table(kind, templ, data.slews, data.loads, _grid(data, keys, field), 16)
+            out.append("            }")
+            out += ["            internal_power () {", f"                related_pin : \"{pin}\";",
+                    '                related_pg_pin : "VPWR";']
+            out += _table("rise_power", etempl, data.slews, data.loads, _grid(data, keys, "e_rise"), 16)
+            out += _table("fall_power", etempl, data.slews, data.loads, _grid(data, keys, "e_fall"), 16)
+            out.append("            }")
+        out.append("        }")
+    out.append("    }")
+    return out
+
+
+def write_liberty(library, corner, specs, datas, areas, path):
+    lines = header(library, corner, next(iter(datas.values())))
+    for spec in specs:
+        lines += cell(spec, datas[spec.name], areas[spec.name])
+    lines.append("}")
+    text = "\n".join(lines) + "\n"
+    Path(path).write_text(text)
+    return text
