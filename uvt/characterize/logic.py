@@ -66,7 +66,7 @@ def check(spec, netlist, corner, workdir):
     stop = len(vecs) * PERIOD_NS
     samples = [(k + SAMPLE_AT) * PERIOD_NS for k in range(len(vecs))]
     data = "logic.dat"
-    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 5p {stop:g}n",
               "linearize",
               f"wrdata {data} " + " ".join(f"v({o})" for o in outs),

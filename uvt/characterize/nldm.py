@@ -89,7 +89,7 @@ def bench(spec, netlist, corner, ports, body):
     lines.append(spice.instance("dut", ports, spec.full_name))
     for o in spec.outputs:
         lines.append(f"C{o} {o} 0 {OTHER_LOAD_PF:g}p")
-    lines += [".control", "set noaskquit"] + body + [".endc", ".end", ""]
+    lines += [".control", "set noaskquit", "set num_threads=1"] + body + [".endc", ".end", ""]
     return "\n".join(lines)
 
 
