@@ -37,3 +37,18 @@ def generated(tmp_path_factory, tech):
             cache[name] = (spec, cell, gds)
         return cache[name]
     return get
+
+
+@pytest.fixture(scope="session")
+def extracted(tmp_path_factory, generated):
+    """Parasitic-extracted netlist of a cell (once per session and worker)."""
+    from uvt.verify.magic import extract_pex
+    cache = {}
+    root = tmp_path_factory.mktemp("pex")
+
+    def get(name):
+        if name not in cache:
+            spec, cell, gds = generated(name)
+            cache[name] = extract_pex(gds, spec.full_name, root / name)
+        return cache[name]
+    return get

@@ -1,5 +1,8 @@
 """Damaged copies of a generated cell, written next to the original in the test's temporary
 folder. Each returns the path of the damaged GDS; the sources are never touched."""
+import re
+from pathlib import Path
+
 import klayout.db as db
 
 from uvt.layout.router import LI, M1
@@ -102,3 +105,61 @@ def cut_inner_net(gds, name, tech, grid, net, out):
     cell.shapes(idx).insert(region)
     layout.write(str(out))
     return out
+
+
+def move_lef_pin(lef_in, lef_out, macro, pin, dx_um):
+    """Shift the first RECT of `pin` in `macro` by dx_um."""
+    lines = Path(lef_in).read_text().splitlines()
+    in_macro = in_pin = False
+    for k, line in enumerate(lines):
+        tok = line.split()
+        if tok[:2] == ["MACRO", macro]:
+            in_macro = True
+        elif in_macro and tok[:2] == ["PIN", pin]:
+            in_pin = True
+        elif in_pin and tok and tok[0] == "RECT":
+            x0, y0, x1, y1 = (float(v) for v in tok[1:5])
+            lines[k] = line.split("RECT")[0] + f"RECT {x0 + dx_um:.3f} {y0:.3f} {x1 + dx_um:.3f} {y1:.3f} ;"
+            Path(lef_out).write_text("\n".join(lines) + "\n")
+            return lef_out
+    raise ValueError(f"no pin {pin} in {macro}")
+
+
+def scale_liberty_table(lib_in, lib_out, cell, out_pin, related, kind, factor, only_first=False):
+    """Multiply the values of one table (or only its first value) of one arc by `factor`."""
+    text = Path(lib_in).read_text()
+    start = text.index(f'cell ("{cell}")')
+    pin_at = text.index(f'pin ("{out_pin}")', start)
+    timing_at = text.index(f'related_pin : "{related}"', pin_at)
+    table_at = text.index(f"{kind} (", timing_at)
+    values_at = text.index("values(", table_at)
+    end = text.index(");", values_at)
+    body = text[values_at:end]
+    count = [0]
+
+    def scale(m):
+        count[0] += 1
+        if only_first and count[0] > 1:
+            return m.group(0)
+        return f"{float(m.group(0)) * factor:.6g}"
+    new = re.sub(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?", scale, body)
+    Path(lib_out).write_text(text[:values_at] + new + text[end:])
+    return lib_out
+
+
+def swap_ports_in_netlist(netlist_in, netlist_out, subckt, a, b):
+    """Exchange two input nets inside an extracted netlist body (the .subckt port line stays), so
+    the pin called `a` now drives what `b` drove and vice versa."""
+    lines = Path(netlist_in).read_text().splitlines()
+    pattern = re.compile(rf"(?<![\w.])({re.escape(a)}|{re.escape(b)})(?=[.\s]|$)")
+    swapped = 0
+    for k, line in enumerate(lines):
+        if line.lower().startswith(".subckt") or line.startswith("*"):
+            continue
+        new = pattern.sub(lambda m: b if m.group(1) == a else a, line)
+        swapped += new != line
+        lines[k] = new
+    if not swapped:
+        raise ValueError(f"nets {a}, {b} not found in {netlist_in}")
+    Path(netlist_out).write_text("\n".join(lines) + "\n")
+    return netlist_out

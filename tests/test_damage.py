@@ -3,6 +3,7 @@ temporary folder, each caught by the check that should catch it."""
 import pytest
 
 import damage
+from conftest import ROOT
 from uvt.verify import signoff as so
 
 CELL = "aoi21_1"
@@ -53,3 +54,64 @@ def test_lone_cell_without_taps_caught_by_magic(cell, tmp_path):
     from uvt.verify import magic
     spec, layout, gds = cell
     assert not magic.drc(gds, spec.full_name, tmp_path).clean
+
+
+LIB_DIR = ROOT / "library" / "uvt272"
+
+
+def test_lef_pin_moved_off_its_shape_caught(cell, tech, tmp_path):
+    from uvt.verify.views_check import lef_pins_on_layout
+    spec, layout, gds = cell
+    bad = damage.move_lef_pin(LIB_DIR / "lef" / "uvt272.lef", tmp_path / "bad.lef",
+                              spec.full_name, "A1", 1.0)
+    problems = lef_pins_on_layout(bad, gds, spec.full_name, tech)
+    assert any(p.startswith("A1:") for p in problems), problems
+
+
+def test_liberty_delay_halved_caught_by_resimulation(cell, extracted, tmp_path):
+    from uvt.characterize.check import resimulate, TOLERANCE
+    from uvt.characterize.arcs import arcs
+    from uvt.tech import corner
+    spec, layout, gds = cell
+    c = corner("tt")
+    arc = arcs(spec)[0]
+    good = LIB_DIR / "lib" / f"uvt272__{c.liberty_name}.lib"
+    bad = damage.scale_liberty_table(good, tmp_path / "bad.lib", spec.full_name, arc.out, arc.pin,
+                                     "cell_rise", 0.5)
+    result = resimulate(spec, extracted(CELL), c, bad, tmp_path)
+    assert result["cell_rise"][2] > TOLERANCE, result
+
+
+def test_liberty_single_value_halved_caught_by_comparison(tmp_path):
+    from test_views import numbers_differ
+    from uvt.views.liberty_read import cell_block
+    from uvt.tech import corner
+    good = LIB_DIR / "lib" / f"uvt272__{corner('tt').liberty_name}.lib"
+    bad = damage.scale_liberty_table(good, tmp_path / "bad.lib", "uvt272__aoi21_1", "Y", "A1",
+                                     "cell_fall", 0.5, only_first=True)
+    assert numbers_differ(cell_block(good, "uvt272__aoi21_1"), cell_block(bad, "uvt272__aoi21_1"))
+
+
+def test_swapped_inputs_in_extracted_netlist_caught_by_simulation(cell, extracted, tmp_path):
+    from uvt.characterize import logic
+    from uvt.tech import corner
+    spec, layout, gds = cell
+    bad = damage.swap_ports_in_netlist(extracted(CELL), tmp_path / "bad.spice", spec.full_name,
+                                       "A1", "B1")
+    result = logic.check(spec, bad, corner("tt"), tmp_path)
+    assert not result.passed and result.mismatches
+
+
+def test_kit_cell_caught_by_xor(tech, tmp_path):
+    """The XOR check finds a kit cell equal to itself (so it can find a copied one)."""
+    import klayout.db as db
+    from uvt.verify.rows import kit_layout
+    from uvt.verify.views_check import equal_kit_cells
+    name = "sky130_fd_sc_hd__inv_1"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    copy = layout.create_cell(name)
+    copy.copy_tree(kit_layout().cell(name))
+    gds = tmp_path / "kit_inv.gds"
+    layout.write(str(gds))
+    assert name in equal_kit_cells(gds, name, tech)

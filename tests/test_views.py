@@ -1,0 +1,120 @@
+"""Views stay true: committed LEF and Liberty equal the regenerated ones, the extracted netlist
+matches the Verilog model at every corner, a table point re-simulated from scratch agrees with
+its Liberty table, LEF pins lie on the layout's pins, no cell equals a kit cell, OpenSTA reads
+and times with every Liberty file."""
+import re
+import subprocess
+
+import pytest
+
+from conftest import CELLS, ROOT
+from uvt.tech import load_corners
+from uvt.characterize import logic, nldm
+from uvt.characterize.check import resimulate, TOLERANCE
+from uvt.views.lef import write_lef
+from uvt.views.liberty import write_liberty
+from uvt.views.liberty_read import cell_block
+from uvt.verify.views_check import lef_pins_on_layout, equal_kit_cells
+
+LIBRARY = next(iter(CELLS.values())).library
+COMMITTED = ROOT / "library" / LIBRARY
+CORNERS = load_corners()
+# Liberty numbers are compared with this tolerance (relative, plus an absolute floor): ngspice
+# is deterministic on one machine; the margin covers floating-point differences between hosts.
+LIB_REL, LIB_ABS = 1e-3, 1e-6
+NUMBER = re.compile(r"-?\d+\.?\d*(?:[eE][-+]?\d+)?")
+
+
+def liberty_path(corner):
+    return COMMITTED / "lib" / f"{LIBRARY}__{corner.liberty_name}.lib"
+
+
+def numbers_differ(a, b):
+    """First difference between two Liberty cell blocks: same words, numbers within tolerance."""
+    if NUMBER.sub("#", a) != NUMBER.sub("#", b):
+        return "structure differs"
+    for x, y in zip(NUMBER.findall(a), NUMBER.findall(b)):
+        x, y = float(x), float(y)
+        if abs(x - y) > LIB_ABS + LIB_REL * max(abs(x), abs(y)):
+            return f"{x} != {y}"
+    return None
+
+
+def test_committed_lef_equals_regenerated(generated, tech, tmp_path):
+    specs = list(CELLS.values())
+    for s in specs:
+        spec, cell, gds = generated(s.name)
+        (tmp_path / gds.name).write_bytes(gds.read_bytes())
+    text = write_lef(specs, tmp_path, tech, tmp_path / "regen.lef")
+    assert text == (COMMITTED / "lef" / f"{LIBRARY}.lef").read_text()
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_lef_pins_on_layout_pins(name, generated, tech):
+    spec, cell, gds = generated(name)
+    assert lef_pins_on_layout(COMMITTED / "lef" / f"{LIBRARY}.lef", gds, spec.full_name, tech) == []
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_no_cell_equals_a_kit_cell(name, generated, tech):
+    spec, cell, gds = generated(name)
+    assert equal_kit_cells(gds, spec.full_name, tech) == []
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_cell_at_corner(name, corner, generated, extracted, tmp_path):
+    """Model check, Liberty equality and the off-grid re-simulation for one cell and corner."""
+    spec, cell, gds = generated(name)
+    netlist = extracted(name)
+    c = CORNERS[corner]
+    result = logic.check(spec, netlist, c, tmp_path)
+    assert result.passed, result.mismatches
+    data = nldm.characterize(spec, netlist, c, tmp_path)
+    fresh = write_liberty(LIBRARY, c, [spec], {name: data}, {name: cell.width * 2.72},
+                          tmp_path / "fresh.lib")
+    assert fresh
+    diff = numbers_differ(cell_block(liberty_path(c), spec.full_name),
+                          cell_block(tmp_path / "fresh.lib", spec.full_name))
+    assert diff is None, diff
+    for kind, (table, sim, err) in resimulate(spec, netlist, c, liberty_path(c), tmp_path).items():
+        assert err <= TOLERANCE, f"{kind}: table {table:.4f} ns, simulated {sim:.4f} ns"
+
+
+def sta_script(lib, verilog):
+    return f"""
+read_liberty {lib}
+read_verilog {verilog}
+link_design chain
+create_clock -name vclk -period 2
+set_input_delay 0 -clock vclk [all_inputs]
+set_output_delay 0 -clock vclk [all_outputs]
+set_load 0.005 [all_outputs]
+report_checks -path_delay max -fields {{slew cap input_pins}} -digits 4
+"""
+
+
+CHAIN = f"""module chain (a, b, c, y, s, co);
+  input a, b, c; output y, s, co; wire n1, n2, n3, n4, n5;
+  {LIBRARY}__inv_1 u1 (.A(a), .Y(n1));
+  {LIBRARY}__aoi21_1 u2 (.A1(n1), .A2(b), .B1(c), .Y(n2));
+  {LIBRARY}__oai21_1 u3 (.A1(n2), .A2(b), .B1(c), .Y(n3));
+  {LIBRARY}__aoi21_2 u4 (.A1(n3), .A2(a), .B1(c), .Y(n4));
+  {LIBRARY}__oai21_2 u5 (.A1(n4), .A2(a), .B1(b), .Y(n5));
+  {LIBRARY}__ha_1 u6 (.A(n5), .B(a), .SUM(s), .COUT(co));
+  assign y = n5;
+endmodule
+"""
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_opensta_reads_and_times(corner, tmp_path):
+    v = tmp_path / "chain.v"
+    v.write_text(CHAIN)
+    tcl = tmp_path / "sta.tcl"
+    tcl.write_text(sta_script(liberty_path(CORNERS[corner]), v))
+    out = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                         timeout=300)
+    text = out.stdout + out.stderr
+    assert "Warning" not in text and "Error" not in text, text
+    assert "slack" in text and ("u6/SUM" in text or "u6/COUT" in text), text
