@@ -13,14 +13,16 @@ The EDA tools (magic 8.3, netgen, klayout, ngspice) come from PATH and the kit f
     make test         # the test suite (what .ci/run calls)
 
 `make library` writes the library in the kit's libs.ref layout under `build/uvt272/`
-(`gds/<cell>.gds`, `spice/` hand-written schematics, `verilog/` behavioural models, `lef/` and
-`lib/` to be filled by the views issue), the sign-off work folders under `build/verify/<cell>/`,
-and regenerates `reports/cells.md` (width, area and sign-off status against the kit's cells).
-Nothing generated is committed.
+(`gds/<cell>.gds`, `spice/` hand-written schematics, `verilog/` behavioural models, `lef/`,
+`lib/` one Liberty per corner), the sign-off and simulation work folders under
+`build/verify/<cell>/`, and regenerates `reports/cells.md` (width, area, DRC, LVS, model check
+against the kit's cells) and `reports/comparison.md` (delay and energy against the kit's
+Liberty). The small LEF and Liberty files are also written to `library/uvt272/` and committed;
+the tests check that they equal what the sources regenerate. Nothing else generated is committed.
 
-Measured on this machine (8 cores, shared): `make library` 15.6 s wall for 6 cells (about 14 s of
-tool time per cell: 2 Magic DRC runs, 2 KLayout deck runs, extraction and LVS);
-`make test` about 30 s wall with 8 workers.
+Measured on this machine (8 cores, shared): `make library` about 100 s wall (sign-off about 8 s
+per cell; characterization 8 to 72 s per cell and corner, the half adder's 150 points being the
+longest); `make test` about 2 min wall with 8 workers (61 tests, 12 min of CPU: expect about 6 to 7 min on 2 cores).
 
 ## Layout of the code
 
@@ -36,7 +38,14 @@ tool time per cell: 2 Magic DRC runs, 2 KLayout deck runs, extraction and LVS);
   generator (`generator.py`).
 - `uvt/verify/` Magic DRC/extraction, the kit KLayout deck, netgen LVS, the tap row and abutment
   array builders, and `signoff.py` which the main job and the tests both call.
-- `uvt/flow.py` the main job; `uvt/views.py` library folders and Verilog.
+- `uvt/characterize/` ngspice benches on Magic-extracted netlists: the exhaustive model check
+  (`logic.py`), timing arcs from the cell function (`arcs.py`), the NLDM characterizer
+  (`nldm.py`, one ngspice session per cell and corner), the off-grid re-simulation check
+  (`check.py`) and the comparison with the kit (`compare.py`).
+- `uvt/tech/corners.yaml` the corners as data: tt (25 C, 1.80 V) and ss (100 C, 1.60 V), models
+  from `libs.tech/combined/sky130.lib.spice`.
+- `uvt/views/` library folders, Verilog models, LEF read from the GDS, Liberty writer and reader.
+- `uvt/flow.py` the main job.
 - `tests/` the test suite; `tests/cases/` malformed inputs written by the project.
 
 ## What the sign-off checks
@@ -52,3 +61,23 @@ build folder only.
 The tests also damage copies of AOI21_1 and require each to be caught: an li1 spacing cut below
 li.3 (both DRC decks), the only contact of input A1 removed (LVS), A1 and B1 swapped (LVS), the
 internal node between the pull-up stacks cut (LVS); and the cell alone without taps (Magic).
+
+## Simulation and views
+
+- Extraction for simulation: Magic with coupling capacitance (`cthresh 0`) and resistance through
+  `extresist` (tolerance 10); ngspice 45 with `.option scale=1.0u`, one thread per job.
+- Model check: all 2^n input vectors in one transient per cell and corner, each held 2 ns, outputs
+  loaded with 5 fF and sampled at 90 % of the vector period; a 1 must be >= 0.9 VDD and a 0 <= 0.1
+  VDD.
+- Liberty: 5 x 5 NLDM tables, input slew 0.01 .. 1.5 ns (20-80 %), load 0.5 fF .. 0.1 pF times
+  the drive; delay 50 %-50 %; internal energy = supply energy minus C_load VDD^2 on a rising
+  output; input capacitance from the input source's charge; leakage per input vector. Non-unate
+  arcs (half-adder SUM) take the worse of both sensitizations. The committed Liberty is compared
+  with a fresh characterization with a relative tolerance of 1e-3 (plus 1e-6 absolute): ngspice is
+  deterministic on one machine, the margin covers floating-point differences between hosts. The
+  committed LEF must be equal byte for byte.
+- One arc per cell and corner is re-simulated from scratch at slew 0.1 ns and a load between the
+  second and third index and must be within 10 % of the table's bilinear interpolation.
+- OpenSTA reads each Liberty without warnings and times a chain of every cell.
+- A KLayout XOR of diffusion, poly, li1 and met1 against every kit cell of the same width finds no
+  equal cell (the test also shows it finds a kit cell compared with itself).
