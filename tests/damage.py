@@ -163,3 +163,22 @@ def swap_ports_in_netlist(netlist_in, netlist_out, subckt, a, b):
         raise ValueError(f"nets {a}, {b} not found in {netlist_in}")
     Path(netlist_out).write_text("\n".join(lines) + "\n")
     return netlist_out
+
+
+def remove_gate_contact_of(gds, name, tech, spec, device, out):
+    """Delete the licon of the gate contact of schematic `device` (located from the plan)."""
+    from uvt.layout.plan import make_plan
+    from uvt.layout.generator import Geometry
+    plan = make_plan(spec, tech)
+    col = next(c for c, devs in plan.gate_devices.items()
+               if any(d.name == device for d in devs.values()))
+    x, y = plan.x(col), Geometry(tech).gate_y
+    layout, cell = _load(gds, name)
+    licon = _layer(layout, tech, "licon1")
+    probe = db.Box(dbu(x) - 1, dbu(y) - 1, dbu(x) + 1, dbu(y) + 1)
+    hits = [s for s in cell.shapes(licon).each() if s.bbox().overlaps(probe)]
+    if len(hits) != 1:
+        raise ValueError(f"expected one gate licon of {device}, found {len(hits)}")
+    cell.shapes(licon).erase(hits[0])
+    layout.write(str(out))
+    return out

@@ -26,21 +26,21 @@ def test_spacing_cut_below_rule_caught_by_both_drc_decks(cell, tech, tmp_path):
 def test_only_gate_contact_removed_caught_by_lvs(cell, tech, tmp_path):
     spec, layout, gds = cell
     bad = damage.remove_gate_contact(gds, spec.full_name, tech, "A1", tmp_path / "bad.gds")
-    ok, detail = so.lvs_check(bad, spec.full_name, spec.spice, tmp_path / "lvs")["lvs"]
+    ok, detail = so.lvs_check(bad, spec, tmp_path / "lvs")["lvs"]
     assert not ok, detail
 
 
 def test_swapped_inputs_caught_by_lvs(cell, tech, tmp_path):
     spec, layout, gds = cell
     bad = damage.swap_labels(gds, spec.full_name, tech, "A1", "B1", tmp_path / "bad.gds")
-    ok, detail = so.lvs_check(bad, spec.full_name, spec.spice, tmp_path / "lvs")["lvs"]
+    ok, detail = so.lvs_check(bad, spec, tmp_path / "lvs")["lvs"]
     assert not ok, detail
 
 
 def test_inner_node_cut_caught_by_lvs(cell, tech, tmp_path):
     spec, layout, gds = cell
     bad = damage.cut_inner_net(gds, spec.full_name, tech, layout.grid, "pa", tmp_path / "bad.gds")
-    ok, detail = so.lvs_check(bad, spec.full_name, spec.spice, tmp_path / "lvs")["lvs"]
+    ok, detail = so.lvs_check(bad, spec, tmp_path / "lvs")["lvs"]
     assert not ok, detail
 
 
@@ -115,3 +115,14 @@ def test_kit_cell_caught_by_xor(tech, tmp_path):
     gds = tmp_path / "kit_inv.gds"
     layout.write(str(gds))
     assert name in equal_kit_cells(gds, name, tech)
+
+
+@pytest.mark.parametrize("cell_name, device, what", [
+    ("dfd_or8", "XM4", "footer pull-down gate net cut"),
+    ("dom_or8", "XMPkeep", "keeper gate contact removed"),
+])
+def test_domino_gate_cut_caught_by_lvs(cell_name, device, what, generated, tech, tmp_path):
+    spec, layout, gds = generated(cell_name)
+    bad = damage.remove_gate_contact_of(gds, spec.full_name, tech, spec, device, tmp_path / "bad.gds")
+    ok, detail = so.lvs_check(bad, spec, tmp_path / "lvs")["lvs"]
+    assert not ok, f"{what}: {detail}"

@@ -9,7 +9,7 @@ from uvt.verify.signoff import signoff
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_cell_signoff(name, generated, tmp_path):
     spec, cell, gds = generated(name)
-    result = signoff(gds, spec.full_name, spec.spice, tmp_path)
+    result = signoff(gds, spec, tmp_path)
     failed = {k: d for k, (ok, d) in result.checks.items() if not ok}
     assert set(result.checks) == {"drc.magic.taprow", "drc.klayout.taprow", "drc.magic.array",
                                   "drc.klayout.array", "lvs"}

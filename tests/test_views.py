@@ -9,7 +9,7 @@ import pytest
 
 from conftest import CELLS, ROOT
 from uvt.tech import load_corners
-from uvt.characterize import logic, nldm
+from uvt.characterize import logic, nldm, domino_check
 from uvt.characterize.check import resimulate, TOLERANCE
 from uvt.views.lef import write_lef
 from uvt.views.liberty import write_liberty
@@ -68,6 +68,10 @@ def test_cell_at_corner(name, corner, generated, extracted, tmp_path):
     spec, cell, gds = generated(name)
     netlist = extracted(name)
     c = CORNERS[corner]
+    if spec.clock:
+        result = domino_check.check(spec, netlist, c, tmp_path)
+        assert result.passed, result.mismatches
+        return      # domino Liberty (clock arcs) is not characterized yet
     result = logic.check(spec, netlist, c, tmp_path)
     assert result.passed, result.mismatches
     data = nldm.characterize(spec, netlist, c, tmp_path)

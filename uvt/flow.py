@@ -20,7 +20,7 @@ from .layout.generator import generate
 from .verify import PDK
 from .verify.magic import extract_pex
 from .verify.signoff import signoff
-from .characterize import logic, nldm
+from .characterize import logic, nldm, domino_check
 from .characterize.compare import compare_rows, write_comparison
 from . import views
 from .views.lef import write_lef
@@ -55,7 +55,7 @@ def build_cell(spec, base, workroot):
     gds = Path(base) / "gds" / f"{spec.full_name}.gds"
     cell.write_gds(gds)
     work = Path(workroot) / spec.name
-    result = signoff(gds, spec.full_name, spec.spice, work)
+    result = signoff(gds, spec, work)
     netlist = extract_pex(gds, spec.full_name, work / "pex") if result.passed else None
     return {"cell": spec.name, "width": cell.width, "sites": cell.sites,
             "area": cell.width * tech.template.height, "checks": result.checks,
@@ -69,10 +69,24 @@ def characterize_cell(spec, corner, netlist, workroot):
     """Logic check against the model and NLDM tables at one corner (worker process)."""
     start = time.monotonic()
     work = Path(workroot) / spec.name / corner.name
-    check = logic.check(spec, netlist, corner, work)
-    data = nldm.characterize(spec, netlist, corner, work)
+    if spec.clock:
+        check, data = domino_check.check(spec, netlist, corner, work), None
+    else:
+        check = logic.check(spec, netlist, corner, work)
+        data = nldm.characterize(spec, netlist, corner, work)
     return {"cell": spec.name, "corner": corner.name, "logic": check, "data": data,
             "seconds": time.monotonic() - start}
+
+
+def kit_equivalent(expr, sizes):
+    """(width, height) of a kit equivalent: 'cell' or a sum like 'a*2+b' (cells side by side)."""
+    width, height = 0.0, 0.0
+    for term in expr.split("+"):
+        name, _, count = term.strip().partition("*")
+        w, h = sizes.get(name, (0.0, 0.0))
+        width += w * (int(count) if count else 1)
+        height = max(height, h)
+    return width, height
 
 
 def write_cells_report(results, logic_results, specs, corners, path):
@@ -88,7 +102,7 @@ def write_cells_report(results, logic_results, specs, corners, path):
              "", head, "|" + "---|" * (9 + len(corners))]
     for spec in specs:
         r = results[spec.name]
-        kw, kh = kit.get(spec.kit, (0.0, 0.0))
+        kw, kh = kit_equivalent(spec.kit, kit)
         ksites = round(kw / 0.46)
         models = []
         for c in corners:
@@ -106,16 +120,18 @@ def write_cells_report(results, logic_results, specs, corners, path):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def write_library_views(specs, results, datas, corners, base, tech):
-    """LEF and one Liberty per corner into the build library and the committed copy."""
+def write_library_views(specs, results, datas, corners, base, tech, commit=True):
+    """LEF and one Liberty per corner into the build library and (whole library) the committed
+    copy."""
     library = specs[0].library
     built = [s for s in specs if results[s.name].get("passed")]
     if not built:
         return {}
     lef = write_lef(built, base / "gds", tech, base / "lef" / f"{library}.lef")
     out = {"lef": lef}
-    (COMMITTED / library / "lef").mkdir(parents=True, exist_ok=True)
-    (COMMITTED / library / "lef" / f"{library}.lef").write_text(lef)
+    if commit:
+        (COMMITTED / library / "lef").mkdir(parents=True, exist_ok=True)
+        (COMMITTED / library / "lef" / f"{library}.lef").write_text(lef)
     areas = {s.name: results[s.name]["area"] for s in built}
     for name, corner in corners.items():
         have = [s for s in built if (s.name, name) in datas]
@@ -124,8 +140,9 @@ def write_library_views(specs, results, datas, corners, base, tech):
         fname = f"{library}__{corner.liberty_name}.lib"
         text = write_liberty(library, corner, have, {s.name: datas[(s.name, name)] for s in have},
                              areas, base / "lib" / fname)
-        (COMMITTED / library / "lib").mkdir(parents=True, exist_ok=True)
-        (COMMITTED / library / "lib" / fname).write_text(text)
+        if commit:
+            (COMMITTED / library / "lib").mkdir(parents=True, exist_ok=True)
+            (COMMITTED / library / "lib" / fname).write_text(text)
         out[name] = base / "lib" / fname
     return out
 
@@ -164,10 +181,13 @@ def main(argv=None):
                 r = fut.result()
                 if "corner" in r:
                     key = (r["cell"], r["corner"])
-                    logic_results[key], datas[key] = r["logic"], r["data"]
+                    logic_results[key] = r["logic"]
+                    if r["data"]:
+                        datas[key] = r["data"]
                     status = "ok" if r["logic"].passed else f"FAIL {r['logic'].mismatches[:2]}"
+                    points = len(r["data"].points) if r["data"] else 0
                     print(f"  {r['cell']:<10} {r['corner']:<3} model {status}, characterized "
-                          f"{len(r['data'].points)} points in {r['seconds']:.1f} s", flush=True)
+                          f"{points} points in {r['seconds']:.1f} s", flush=True)
                     continue
                 results[r["cell"]] = r
                 if "error" in r:
@@ -180,7 +200,7 @@ def main(argv=None):
                     for c in corners.values():
                         pending.add(pool.submit(characterize_cell, by_name[r["cell"]], c,
                                                 r["netlist"], workroot))
-    libs = write_library_views(specs, results, datas, corners, base, tech)
+    libs = write_library_views(specs, results, datas, corners, base, tech, commit=not args.cells)
     Path(args.reports).mkdir(parents=True, exist_ok=True)
     write_cells_report(results, logic_results, specs, list(corners), Path(args.reports) / "cells.md")
     rows = []

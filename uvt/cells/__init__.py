@@ -48,13 +48,15 @@ def _param(path, dev, text, key):
     return float(m.group(1))
 
 
-def read_schematic(path, subckt):
-    """Parse one .subckt of a hand-written SPICE file into a Schematic (X-instance devices)."""
+def read_schematic(path, subckt, text=None):
+    """Parse one .subckt of a hand-written SPICE file (or its rendered `text`) into a Schematic."""
     path = Path(path)
-    if not path.exists():
-        raise CellError(f"{path}: schematic file not found")
+    if text is None:
+        if not path.exists():
+            raise CellError(f"{path}: schematic file not found")
+        text = path.read_text()
     lines, cur = [], None
-    for raw in path.read_text().splitlines():
+    for raw in text.splitlines():
         line = raw.split("$")[0].rstrip()
         if not line.strip() or line.lstrip().startswith("*"):
             continue
@@ -88,6 +90,18 @@ class CellSpec:
     kit: str
     schematic: Schematic
     function: str = ""
+    spice_text: str = ""        # the schematic with its sizes filled in
+    family: str = "static"
+    params: dict = field(default_factory=dict)
+    matched: list = field(default_factory=list)   # device groups drawn as matched pairs
+
+    def write_spice(self, path):
+        Path(path).write_text(self.spice_text)
+        return Path(path)
+
+    @property
+    def clock(self):
+        return "CLK" if self.family == "domino" else None
 
     @property
     def outputs(self):
@@ -101,7 +115,9 @@ class CellSpec:
 
     @property
     def inputs(self):
-        return [p for p in self.schematic.ports if p not in POWER_PORTS and p not in self.outputs]
+        """Data inputs (the clock of a domino cell excluded)."""
+        return [p for p in self.schematic.ports
+                if p not in POWER_PORTS and p not in self.outputs and p != self.clock]
 
     @property
     def full_name(self):
@@ -125,9 +141,22 @@ def load_library(path=LIBRARY_FILE):
                 raise CellError(f"{path}: cells[{i}] has no field '{key}'")
         spice = CELLS_DIR / "spice" / f"{entry['name']}.spice"
         full = f"{lib}__{entry['name']}"
-        sch = read_schematic(spice, full)
+        if not spice.exists():
+            raise CellError(f"{path}: cells[{i}] ({entry['name']}): no schematic {spice}")
+        family = entry.get("family", "static")
+        text = spice.read_text()
+        if family == "domino":
+            from . import domino
+            try:
+                text = domino.render(text, entry.get("params") or {})
+            except (KeyError, ValueError) as e:
+                raise CellError(f"{path}: {entry['name']}.params: {e}") from None
+        elif family != "static":
+            raise CellError(f"{path}: {entry['name']}.family: unknown family '{family}'")
+        sch = read_schematic(spice, full, text)
         spec = CellSpec(entry["name"], lib, spice, entry["slots"], entry["kit"], sch,
-                        entry["function"])
+                        entry["function"], text, family, entry.get("params") or {},
+                        entry.get("matched") or [])
         check_slots(path, spec)
         check_function(path, spec)
         cells.append(spec)
@@ -138,10 +167,10 @@ def check_slots(path, spec):
     """Every schematic device is placed exactly once, in the row of its type."""
     used = []
     for k, slot in enumerate(spec.slots):
-        if slot == "break":
+        if slot in ("break", "tap"):
             continue
         if not (isinstance(slot, list) and len(slot) == 2):
-            raise CellError(f"{path}: {spec.name}.slots[{k}] must be [nmos, pmos] or 'break'")
+            raise CellError(f"{path}: {spec.name}.slots[{k}] must be [nmos, pmos], 'break' or 'tap'")
         for row, dev in zip("np", slot):
             if dev == "-":
                 continue

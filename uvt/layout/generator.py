@@ -12,7 +12,8 @@ import klayout.db as db
 from ..cells import POWER_PORTS
 from ..pcells import ShapeSet, dbu
 from ..pcells.contacts import poly_contact, mcon_via
-from ..pcells.mos import island as diff_island, gate_line
+from ..pcells.mos import island as diff_island, gate_line, licon_rows
+from ..pcells.contacts import licon_column
 from .plan import make_plan, cell_width
 from .router import Grid, RouteError, LI, M1
 
@@ -181,12 +182,49 @@ def _generate(spec, tech, plan, width, contacts_mode="all", attempt=0, first=())
                 raise RouteError(f"no room for a contact of net {net} at column {col}")
             groups.setdefault(net, []).append(group)
 
+    # taps inside the cell: their column belongs to the rail of each half (VGND below the gate
+    # row, VPWR above); draw_taps puts the licons and the li1 strip to the rail
+    for col in plan.taps:
+        for j in range(len(g.rows)):
+            if j in rail_rows or j == gate_j:
+                continue
+            net = "VGND" if g.rows[j] < g.gate_y else "VPWR"
+            grid.claim((LI, col, j), net)
+            groups.setdefault(net, []).append([(LI, col, j)])
+
     for net in net_order(sorted(groups), groups, set(rail_rows.values()), attempt, first):
         if len(groups[net]) > 1:
             grid.route(net, groups[net])
 
     shapes = draw(spec, tech, plan, g, grid, width, contacts)
     return CellLayout(spec, tech, shapes, width, grid)
+
+
+def tap_span(tech, kind):
+    return tech.template.num(f"tap.{kind}.y0"), tech.template.num(f"tap.{kind}.y1")
+
+
+def draw_taps(tech, s, plan, width):
+    """Tap diffusion and the implant windows that replace the bands across each tap column."""
+    t = tech.template
+    half_tap = tech.rules["licon.1"] / 2 + tech.rules["licon.5a"]
+    half_win = t.num("tap.window_width") / 2
+    windows = []
+    for col in plan.taps:
+        x = plan.x(col)
+        for kind in ("ptap", "ntap"):
+            y0, y1 = tap_span(tech, kind)
+            s.add("tap", x - half_tap, y0, x + half_tap, y1)
+            rows = licon_rows(tech, y0, y1)
+            s.extend(licon_column(tech, x, rows))
+            rail = 0.0 if kind == "ptap" else t.height       # li1 strip down/up to the rail
+            s.add("li1", x - tech.rules["li.1"] / 2, min(rail, rows[0]),
+                  x + tech.rules["li.1"] / 2, max(rail, rows[-1]))
+        for layer in ("nsdm", "psdm"):
+            for y0, y1 in t.get(f"tap.{layer}", kind=list):
+                s.add(layer, x - half_win, y0, x + half_win, y1)
+        windows.append((x - half_win, x + half_win))
+    return windows
 
 
 def rail_boxes(tech, grid, width):
@@ -212,7 +250,7 @@ def draw(spec, tech, plan, g, grid, width, contacts):
         for row, dev in rows.items():
             y0, y1 = g.diff_span(row, dev.w)
             ys += [y0 - r["poly.8"], y1 + r["poly.8"]]
-        s.extend(gate_line(tech, plan.x(col), plan.length, min(ys), max(ys)))
+        s.extend(gate_line(tech, plan.x(col), plan.gate_len[col], min(ys), max(ys)))
         s.extend(poly_contact(tech, plan.x(col), g.gate_y))
     for x, y in contacts:
         s.add_centered("licon1", x, y, r["licon.1"], r["licon.1"])
@@ -240,7 +278,8 @@ def draw(spec, tech, plan, g, grid, width, contacts):
     # npc band over the gate contacts (licon.15)
     npc_half = r["licon.1"] / 2 + r["licon.15"]
     s.add("npc", 0, g.gate_y - npc_half, width, g.gate_y + npc_half)
-    draw_template(tech, s, width)
+    windows = draw_taps(tech, s, plan, width)
+    draw_template(tech, s, width, windows)
     draw_pins(spec, tech, s, grid)
     return s
 
@@ -251,12 +290,18 @@ def close_notches(region, space):
     return region.sized(d, d, 2).sized(-d, -d, 2)
 
 
-def draw_template(tech, s, width):
+def draw_template(tech, s, width, windows=()):
     t = tech.template
     H = t.height
     for layer in ("nsdm", "psdm", "hvtp"):
         y0, y1 = t.band(layer)
-        s.add(layer, 0, y0, width, y1)
+        edges = [0.0]
+        if layer != "hvtp":
+            for a, b in sorted(windows):     # implant bands stop at tap windows
+                edges += [a, b]
+        edges.append(width)
+        for a, b in zip(edges[::2], edges[1::2]):
+            s.add(layer, a, y0, b, y1)
     y0, y1 = t.band("nwell")
     ov = t.num("bands.nwell.x_overhang")
     s.add("nwell", -ov, y0, width + ov, y1)

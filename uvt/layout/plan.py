@@ -24,16 +24,20 @@ class Island:
 
 @dataclass
 class Plan:
-    step: float
+    step: float                                     # base step (minimum L)
     x0: float
-    length: float
     islands: list = field(default_factory=list)
     gate_cols: dict = field(default_factory=dict)   # column -> gate net
+    gate_len: dict = field(default_factory=dict)    # column -> gate L
     gate_devices: dict = field(default_factory=dict)  # column -> {'n': dev, 'p': dev}
+    xs: dict = field(default_factory=dict)          # column -> x (gate slots widen with L)
+    taps: list = field(default_factory=list)        # columns of 'tap' slots
     last_col: int = 0
 
     def x(self, col):
-        return round(self.x0 + col * self.step, 4)
+        if col in self.xs:
+            return self.xs[col]
+        return round(self.xs[self.last_col] + (col - self.last_col) * self.step, 4)
 
 
 RAILS = ("VGND", "VPWR")
@@ -80,13 +84,10 @@ def column_step(tech, length):
 def make_plan(spec, tech):
     r = tech.rules
     devs = spec.schematic.devices
-    lengths = {d.l for d in devs.values()}
-    if len(lengths) != 1:
-        raise PlanError(f"{spec.name}: all devices must share one L for now, got {sorted(lengths)}")
-    length = lengths.pop()
-    step = column_step(tech, length)
+    step = column_step(tech, r["poly.1a"])
     x0 = tech.template.num("columns.edge_clearance") + diff_end_extension(tech)
-    plan = Plan(step, x0, length)
+    plan = Plan(step, x0)
+    plan.xs[0] = round(x0, 4)
     runs = {"n": [], "p": []}        # current run per row: list of (gate col, device)
     finished = []
 
@@ -97,13 +98,25 @@ def make_plan(spec, tech):
 
     pos = 0
     for k, slot in enumerate(spec.slots):
-        if slot == "break":
+        if slot in ("break", "tap"):
             close("n"); close("p")
-            pos += 3
+            steps = 3 if slot == "break" else int(tech.template.num("tap.steps"))
+            for k3 in range(1, steps + 1):
+                plan.xs[pos + k3] = round(plan.xs[pos] + k3 * step, 4)
+            if slot == "tap":
+                plan.taps.append(pos + steps // 2)
+            pos += steps
             continue
         gcol = pos + 1
         nets = set()
         plan.gate_devices[gcol] = {}
+        lengths = {devs[n].l for n in slot if n != "-"}
+        if len(lengths) != 1:
+            raise PlanError(f"{spec.name}.slots[{k}]: n and p gates must share one L, got {lengths}")
+        plan.gate_len[gcol] = lengths.pop()
+        half = column_step(tech, plan.gate_len[gcol])
+        plan.xs[gcol] = round(plan.xs[pos] + half, 4)
+        plan.xs[gcol + 1] = round(plan.xs[pos] + 2 * half, 4)
         for row, name in zip("np", slot):
             if name == "-":
                 close(row)
@@ -139,7 +152,7 @@ def check_island_spacing(cell, plan, tech):
     for row in "np":
         isl = sorted((i for i in plan.islands if i.row == row), key=lambda i: i.cols[0])
         for a, b in zip(isl, isl[1:]):
-            gap = (b.cols[0] - a.cols[-1]) * plan.step - 2 * ext
+            gap = plan.x(b.cols[0]) - plan.x(a.cols[-1]) - 2 * ext
             if gap < gap_needed - 1e-9:
                 raise PlanError(f"{cell}: {row} islands at columns {a.cols[-1]} and {b.cols[0]} "
                                 f"are {gap:.3f} um apart (difftap.3 needs {gap_needed}); add 'break'")

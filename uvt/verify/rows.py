@@ -2,7 +2,8 @@
 
 - tap row: kit tapvpwrvgnd_1 | cell | kit tapvpwrvgnd_1
 - abutment array: two rows, the second flipped to share the VPWR rail; in each row the cell
-  abuts a kit inv_1, itself and its left-right mirror, with kit taps at both ends.
+  abuts a kit inv_1, itself, a kit tap and its left-right mirror, with kit taps at both ends
+  (so that every point of a wide cell stays within the latch-up tap distance).
 Kit cells are placed as instances read from the kit GDS; nothing of the kit is kept elsewhere.
 """
 from functools import lru_cache
@@ -92,8 +93,8 @@ def abutment_array(gds, name, out_gds, height=2.72):
     inv = _import_kit_cell(layout, KIT_NEIGHBOUR)
     top_name = f"{name}_array"
     top = layout.create_cell(top_name)
-    row = [(tap, False), (inv, False), (cell, False), (cell, False), (cell, True),
-           (inv, False), (tap, False)]
+    row = [(tap, False), (inv, False), (cell, False), (cell, False), (tap, False),
+           (cell, False), (cell, True), (inv, False), (tap, False)]
     _place_row(layout, top, row, 0.0, False, height)
     _place_row(layout, top, row[::-1], height, True, height)
     layout.write(str(out_gds))

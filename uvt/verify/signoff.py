@@ -40,17 +40,20 @@ def drc_checks(gds, name, workdir):
     return out
 
 
-def lvs_check(gds, name, schematic, workdir):
+def lvs_check(gds, spec, workdir):
+    """LVS of the layout against the cell's hand-written schematic (sizes filled in)."""
     workdir = Path(workdir)
-    extracted = magic.extract_lvs(gds, name, workdir / "extract")
-    result = lvs.lvs(extracted, schematic, name, workdir / "lvs")
+    workdir.mkdir(parents=True, exist_ok=True)
+    schematic = spec.write_spice(workdir / f"{spec.full_name}.schematic.spice")
+    extracted = magic.extract_lvs(gds, spec.full_name, workdir / "extract")
+    result = lvs.lvs(extracted, schematic, spec.full_name, workdir / "lvs")
     return {"lvs": (result.match, "unique match" if result.match else "; ".join(result.reasons))}
 
 
-def signoff(gds, name, schematic, workdir):
+def signoff(gds, spec, workdir):
     start = time.monotonic()
-    result = Signoff(name)
-    result.checks.update(drc_checks(gds, name, workdir))
-    result.checks.update(lvs_check(gds, name, schematic, workdir))
+    result = Signoff(spec.full_name)
+    result.checks.update(drc_checks(gds, spec.full_name, workdir))
+    result.checks.update(lvs_check(gds, spec, workdir))
     result.seconds = time.monotonic() - start
     return result

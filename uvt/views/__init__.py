@@ -1,6 +1,5 @@
 """Library views: the libs.ref-style folder layout (gds/, spice/, lef/, lib/, verilog/), Verilog
 models (verilog.py), LEF abstracts read from the GDS (lef.py) and Liberty (liberty.py)."""
-import shutil
 from pathlib import Path
 
 from .verilog import verilog_model
@@ -21,4 +20,4 @@ def write_views(specs, base):
         "// uvtrackshrink behavioural models (generated from cells/library.yaml)\n"
         + "\n".join(verilog_model(s) for s in specs))
     for s in specs:
-        shutil.copy(s.spice, base / "spice" / f"{s.full_name}.spice")
+        s.write_spice(base / "spice" / f"{s.full_name}.spice")

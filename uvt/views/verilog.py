@@ -3,8 +3,12 @@ from ..cells import POWER_PORTS
 
 
 def verilog_model(spec):
-    """Behavioural model with power pins under USE_POWER_PINS, as the kit does."""
+    """Behavioural model with power pins under USE_POWER_PINS, as the kit does. A domino cell
+    precharges OUT low while CLK is low and evaluates the OR while CLK is high, monotonically:
+    once high, OUT stays high until the next precharge."""
     ins, outs = spec.inputs, spec.outputs
+    if spec.clock:
+        ins = [spec.clock] + ins
     lines = [f"// {spec.full_name}: {spec.function}", f"module {spec.full_name} ("]
     ports = [f"    output {o}" for o in outs] + [f"    input {i}" for i in ins]
     lines.append(",\n".join(ports))
@@ -13,6 +17,13 @@ def verilog_model(spec):
     lines.append("`endif")
     lines.append(");")
     for o, expr in outs.items():
-        lines.append(f"    assign {o} = {expr.replace('!', '~')};")
+        expr = expr.replace('!', '~')
+        if spec.clock:
+            lines += [f"    reg {o}_q;", "    always @* begin",
+                      f"        if (!{spec.clock}) {o}_q = 1'b0;",
+                      f"        else if ({expr}) {o}_q = 1'b1;", "    end",
+                      f"    assign {o} = {o}_q;"]
+        else:
+            lines.append(f"    assign {o} = {expr};")
     lines.append("endmodule\n")
     return "\n".join(lines)

@@ -638,4 +638,861 @@ MACRO uvt272__ha_1
   END
 END uvt272__ha_1
 
+MACRO uvt272__dom_or8
+  CLASS CORE ;
+  FOREIGN uvt272__dom_or8 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 6.900 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 5.345 1.075 5.675 1.245 ;
+    END
+  END CLK
+  PIN IN0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.345 1.075 0.675 1.245 ;
+    END
+  END IN0
+  PIN IN1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.845 1.075 1.175 1.245 ;
+    END
+  END IN1
+  PIN IN2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.345 1.075 1.675 1.245 ;
+    END
+  END IN2
+  PIN IN3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.845 1.075 2.175 1.245 ;
+    END
+  END IN3
+  PIN IN4
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.345 1.075 2.675 1.245 ;
+    END
+  END IN4
+  PIN IN5
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.845 1.075 3.175 1.245 ;
+    END
+  END IN5
+  PIN IN6
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.345 1.075 3.675 1.245 ;
+    END
+  END IN6
+  PIN IN7
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.845 1.075 4.175 1.245 ;
+    END
+  END IN7
+  PIN OUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.595 0.295 4.925 0.805 ;
+        RECT 4.925 0.635 5.945 0.805 ;
+        RECT 5.865 1.075 6.385 1.245 ;
+        RECT 5.945 0.635 6.115 1.075 ;
+    END
+  END OUT
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 6.900 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 6.900 1.305 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 7.090 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 6.900 2.960 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 6.900 0.085 ;
+      RECT 0.000 2.635 6.900 2.805 ;
+      RECT 0.095 0.295 0.425 0.805 ;
+      RECT 0.175 0.085 0.345 0.295 ;
+      RECT 0.595 0.295 0.925 0.805 ;
+      RECT 1.095 0.295 1.425 0.805 ;
+      RECT 1.175 0.085 1.345 0.295 ;
+      RECT 1.595 0.295 1.925 0.805 ;
+      RECT 2.095 0.295 2.425 0.805 ;
+      RECT 2.175 0.085 2.345 0.295 ;
+      RECT 2.595 0.295 2.925 0.805 ;
+      RECT 3.095 0.295 3.425 0.805 ;
+      RECT 3.175 0.085 3.345 0.295 ;
+      RECT 3.595 0.295 3.925 0.805 ;
+      RECT 4.095 0.295 4.425 0.805 ;
+      RECT 4.095 1.575 4.425 2.425 ;
+      RECT 4.175 0.085 4.345 0.295 ;
+      RECT 4.175 2.425 4.345 2.635 ;
+      RECT 4.345 1.075 5.175 1.245 ;
+      RECT 5.095 1.575 5.425 2.425 ;
+      RECT 5.175 2.425 5.345 2.635 ;
+      RECT 5.595 1.575 5.925 2.425 ;
+      RECT 6.135 1.575 6.465 2.425 ;
+      RECT 6.215 2.425 6.385 2.635 ;
+    LAYER met1 ;
+      RECT 0.615 0.605 0.905 0.650 ;
+      RECT 0.615 0.650 3.615 0.790 ;
+      RECT 0.615 0.790 0.905 0.835 ;
+      RECT 1.615 0.605 1.905 0.650 ;
+      RECT 1.615 0.790 1.905 0.835 ;
+      RECT 2.615 0.605 2.905 0.650 ;
+      RECT 2.615 0.790 2.905 0.835 ;
+      RECT 3.615 0.605 3.905 0.835 ;
+      RECT 3.690 0.835 3.830 1.090 ;
+      RECT 3.690 1.090 5.690 1.230 ;
+      RECT 4.365 1.045 4.655 1.090 ;
+      RECT 4.365 1.230 4.655 1.275 ;
+      RECT 4.615 1.885 4.905 1.930 ;
+      RECT 4.615 1.930 4.905 2.115 ;
+      RECT 4.905 1.930 6.230 2.070 ;
+      RECT 5.615 1.545 5.905 1.775 ;
+      RECT 5.690 1.090 5.830 1.545 ;
+      RECT 6.155 1.045 6.445 1.275 ;
+      RECT 6.230 1.275 6.370 2.070 ;
+  END
+END uvt272__dom_or8
+
+MACRO uvt272__dom_or16
+  CLASS CORE ;
+  FOREIGN uvt272__dom_or16 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 10.580 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 9.345 1.075 9.675 1.245 ;
+    END
+  END CLK
+  PIN IN0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.345 1.075 0.675 1.245 ;
+    END
+  END IN0
+  PIN IN1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.845 1.075 1.175 1.245 ;
+    END
+  END IN1
+  PIN IN10
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 5.345 1.075 5.675 1.245 ;
+    END
+  END IN10
+  PIN IN11
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 5.845 1.075 6.175 1.245 ;
+    END
+  END IN11
+  PIN IN12
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 6.345 1.075 6.675 1.245 ;
+    END
+  END IN12
+  PIN IN13
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 6.845 1.075 7.175 1.245 ;
+    END
+  END IN13
+  PIN IN14
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 7.345 1.075 7.675 1.245 ;
+    END
+  END IN14
+  PIN IN15
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 7.845 1.075 8.175 1.245 ;
+    END
+  END IN15
+  PIN IN2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.345 1.075 1.675 1.245 ;
+    END
+  END IN2
+  PIN IN3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.845 1.075 2.175 1.245 ;
+    END
+  END IN3
+  PIN IN4
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.345 1.075 2.675 1.245 ;
+    END
+  END IN4
+  PIN IN5
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.845 1.075 3.175 1.245 ;
+    END
+  END IN5
+  PIN IN6
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.345 1.075 3.675 1.245 ;
+    END
+  END IN6
+  PIN IN7
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.845 1.075 4.175 1.245 ;
+    END
+  END IN7
+  PIN IN8
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.345 1.075 4.675 1.245 ;
+    END
+  END IN8
+  PIN IN9
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.845 1.075 5.175 1.245 ;
+    END
+  END IN9
+  PIN OUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 8.595 0.295 8.925 0.805 ;
+        RECT 8.925 0.635 9.945 0.805 ;
+        RECT 9.865 1.075 10.385 1.245 ;
+        RECT 9.945 0.635 10.115 1.075 ;
+    END
+  END OUT
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 10.580 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 10.580 1.305 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 10.770 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 10.580 2.960 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 10.580 0.085 ;
+      RECT 0.000 2.635 10.580 2.805 ;
+      RECT 0.095 0.295 0.425 0.805 ;
+      RECT 0.175 0.085 0.345 0.295 ;
+      RECT 0.595 0.295 0.925 0.805 ;
+      RECT 1.095 0.295 1.425 0.805 ;
+      RECT 1.175 0.085 1.345 0.295 ;
+      RECT 1.595 0.295 1.925 0.805 ;
+      RECT 2.095 0.295 2.425 0.805 ;
+      RECT 2.175 0.085 2.345 0.295 ;
+      RECT 2.595 0.295 2.925 0.805 ;
+      RECT 3.095 0.295 3.425 0.805 ;
+      RECT 3.175 0.085 3.345 0.295 ;
+      RECT 3.595 0.295 3.925 0.805 ;
+      RECT 4.095 0.295 4.425 0.805 ;
+      RECT 4.175 0.085 4.345 0.295 ;
+      RECT 4.595 0.295 4.925 0.805 ;
+      RECT 5.095 0.295 5.425 0.805 ;
+      RECT 5.175 0.085 5.345 0.295 ;
+      RECT 5.595 0.295 5.925 0.805 ;
+      RECT 6.095 0.295 6.425 0.805 ;
+      RECT 6.175 0.085 6.345 0.295 ;
+      RECT 6.595 0.295 6.925 0.805 ;
+      RECT 7.095 0.295 7.425 0.805 ;
+      RECT 7.175 0.085 7.345 0.295 ;
+      RECT 7.595 0.295 7.925 0.805 ;
+      RECT 8.095 0.295 8.425 0.805 ;
+      RECT 8.095 1.575 8.425 2.425 ;
+      RECT 8.175 0.085 8.345 0.295 ;
+      RECT 8.175 2.425 8.345 2.635 ;
+      RECT 8.345 1.075 9.175 1.245 ;
+      RECT 9.095 1.575 9.425 2.425 ;
+      RECT 9.175 2.425 9.345 2.635 ;
+      RECT 9.595 1.575 9.925 2.425 ;
+      RECT 10.135 1.575 10.465 2.425 ;
+      RECT 10.215 2.425 10.385 2.635 ;
+    LAYER met1 ;
+      RECT 0.615 0.605 0.905 0.650 ;
+      RECT 0.615 0.650 7.615 0.790 ;
+      RECT 0.615 0.790 0.905 0.835 ;
+      RECT 1.615 0.605 1.905 0.650 ;
+      RECT 1.615 0.790 1.905 0.835 ;
+      RECT 2.615 0.605 2.905 0.650 ;
+      RECT 2.615 0.790 2.905 0.835 ;
+      RECT 3.615 0.605 3.905 0.650 ;
+      RECT 3.615 0.790 3.905 0.835 ;
+      RECT 4.615 0.605 4.905 0.650 ;
+      RECT 4.615 0.790 4.905 0.835 ;
+      RECT 5.615 0.605 5.905 0.650 ;
+      RECT 5.615 0.790 5.905 0.835 ;
+      RECT 6.615 0.605 6.905 0.650 ;
+      RECT 6.615 0.790 6.905 0.835 ;
+      RECT 7.615 0.605 7.905 0.835 ;
+      RECT 7.690 0.835 7.830 1.090 ;
+      RECT 7.690 1.090 9.690 1.230 ;
+      RECT 8.365 1.045 8.655 1.090 ;
+      RECT 8.365 1.230 8.655 1.275 ;
+      RECT 8.615 1.885 8.905 1.930 ;
+      RECT 8.615 1.930 8.905 2.115 ;
+      RECT 8.905 1.930 10.230 2.070 ;
+      RECT 9.615 1.545 9.905 1.775 ;
+      RECT 9.690 1.090 9.830 1.545 ;
+      RECT 10.155 1.045 10.445 1.275 ;
+      RECT 10.230 1.275 10.370 2.070 ;
+  END
+END uvt272__dom_or16
+
+MACRO uvt272__dfd_or8
+  CLASS CORE ;
+  FOREIGN uvt272__dfd_or8 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 12.420 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.345 1.075 1.175 1.245 ;
+    END
+  END CLK
+  PIN IN0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.845 1.075 2.175 1.245 ;
+    END
+  END IN0
+  PIN IN1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.345 1.075 2.675 1.245 ;
+    END
+  END IN1
+  PIN IN2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.845 1.075 3.175 1.245 ;
+    END
+  END IN2
+  PIN IN3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.345 1.075 3.675 1.245 ;
+    END
+  END IN3
+  PIN IN4
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.845 1.075 4.175 1.245 ;
+    END
+  END IN4
+  PIN IN5
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.345 1.075 4.675 1.245 ;
+    END
+  END IN5
+  PIN IN6
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.845 1.075 5.175 1.245 ;
+    END
+  END IN6
+  PIN IN7
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 5.345 1.075 5.675 1.245 ;
+    END
+  END IN7
+  PIN OUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 6.275 1.075 6.605 1.245 ;
+        RECT 6.355 1.245 6.525 1.745 ;
+        RECT 6.525 1.575 11.035 1.745 ;
+    END
+  END OUT
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 12.420 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 12.420 1.305 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 12.610 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 12.420 2.960 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 12.420 0.085 ;
+      RECT 0.000 2.635 12.420 2.805 ;
+      RECT 0.095 1.575 0.425 1.745 ;
+      RECT 0.175 1.745 0.345 2.085 ;
+      RECT 0.595 0.635 0.925 0.805 ;
+      RECT 0.595 1.575 0.925 2.425 ;
+      RECT 0.675 2.425 0.845 2.635 ;
+      RECT 1.095 0.295 1.425 0.805 ;
+      RECT 1.095 1.575 1.595 1.745 ;
+      RECT 1.175 0.085 1.345 0.295 ;
+      RECT 1.175 1.915 9.705 2.085 ;
+      RECT 1.345 1.075 1.675 1.245 ;
+      RECT 1.425 1.245 1.595 1.575 ;
+      RECT 1.595 0.635 1.925 0.805 ;
+      RECT 2.095 0.635 2.425 0.805 ;
+      RECT 2.175 0.295 5.095 0.465 ;
+      RECT 2.175 0.465 2.425 0.635 ;
+      RECT 2.595 0.635 2.925 0.805 ;
+      RECT 3.095 0.465 3.425 0.805 ;
+      RECT 3.595 0.635 3.925 0.805 ;
+      RECT 4.095 0.465 4.425 0.805 ;
+      RECT 4.595 0.635 4.925 0.805 ;
+      RECT 5.095 0.295 5.345 0.635 ;
+      RECT 5.095 0.635 5.425 0.805 ;
+      RECT 5.175 1.575 5.345 1.915 ;
+      RECT 5.595 0.635 6.525 0.805 ;
+      RECT 5.595 2.255 5.925 2.425 ;
+      RECT 5.675 2.425 5.845 2.635 ;
+      RECT 6.955 0.295 7.285 0.805 ;
+      RECT 6.955 2.085 7.285 2.425 ;
+      RECT 7.035 0.085 7.205 0.295 ;
+      RECT 7.205 1.075 10.035 1.245 ;
+      RECT 7.455 0.635 7.785 0.805 ;
+      RECT 7.535 0.805 7.705 1.075 ;
+      RECT 7.955 0.295 8.285 0.805 ;
+      RECT 8.035 0.085 8.205 0.295 ;
+      RECT 8.455 0.635 8.785 0.805 ;
+      RECT 8.535 0.805 8.705 1.075 ;
+      RECT 8.955 0.295 9.285 0.805 ;
+      RECT 9.035 0.085 9.205 0.295 ;
+      RECT 9.455 0.635 9.785 0.805 ;
+      RECT 9.955 0.295 10.285 0.805 ;
+      RECT 10.035 0.085 10.205 0.295 ;
+      RECT 10.285 1.075 11.785 1.245 ;
+      RECT 10.705 0.295 11.035 0.805 ;
+      RECT 10.785 0.085 10.955 0.295 ;
+      RECT 11.205 1.575 11.535 2.425 ;
+      RECT 11.285 2.425 11.455 2.635 ;
+    LAYER met1 ;
+      RECT 0.115 1.885 0.405 1.930 ;
+      RECT 0.115 1.930 1.115 2.070 ;
+      RECT 0.115 2.070 0.405 2.115 ;
+      RECT 0.615 0.605 0.905 0.835 ;
+      RECT 0.690 0.835 0.830 1.090 ;
+      RECT 0.690 1.090 1.365 1.230 ;
+      RECT 1.115 1.885 1.405 2.115 ;
+      RECT 1.365 1.045 1.655 1.275 ;
+      RECT 1.615 0.605 1.905 0.650 ;
+      RECT 1.615 0.650 4.615 0.790 ;
+      RECT 1.615 0.790 1.905 0.835 ;
+      RECT 2.615 0.605 2.905 0.650 ;
+      RECT 2.615 0.790 2.905 0.835 ;
+      RECT 3.615 0.605 3.905 0.650 ;
+      RECT 3.615 0.790 3.905 0.835 ;
+      RECT 4.615 0.605 4.905 0.835 ;
+      RECT 4.690 0.835 4.830 1.930 ;
+      RECT 4.690 1.930 6.370 2.070 ;
+      RECT 5.115 0.605 5.405 0.835 ;
+      RECT 5.115 1.545 5.405 1.775 ;
+      RECT 5.190 0.835 5.330 1.545 ;
+      RECT 6.295 0.605 6.585 0.650 ;
+      RECT 6.295 0.650 7.475 0.790 ;
+      RECT 6.295 0.790 6.585 0.835 ;
+      RECT 6.370 0.835 6.510 2.070 ;
+      RECT 7.475 0.605 7.765 0.835 ;
+      RECT 9.475 0.605 9.765 0.835 ;
+      RECT 9.475 1.885 9.765 2.115 ;
+      RECT 9.550 0.835 9.690 1.090 ;
+      RECT 9.550 1.090 10.225 1.230 ;
+      RECT 9.550 1.230 9.690 1.885 ;
+      RECT 10.225 1.045 10.515 1.275 ;
+      RECT 10.725 1.545 11.015 1.590 ;
+      RECT 10.725 1.590 11.725 1.730 ;
+      RECT 10.725 1.730 11.015 1.775 ;
+      RECT 11.725 1.545 12.015 1.775 ;
+  END
+END uvt272__dfd_or8
+
+MACRO uvt272__ckd_or8
+  CLASS CORE ;
+  FOREIGN uvt272__ckd_or8 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 11.040 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 8.525 1.075 9.355 1.245 ;
+    END
+  END CLK
+  PIN IN0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.345 1.075 0.675 1.245 ;
+    END
+  END IN0
+  PIN IN1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.845 1.075 1.175 1.245 ;
+    END
+  END IN1
+  PIN IN2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.345 1.075 1.675 1.245 ;
+    END
+  END IN2
+  PIN IN3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.845 1.075 2.175 1.245 ;
+    END
+  END IN3
+  PIN IN4
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.345 1.075 2.675 1.245 ;
+    END
+  END IN4
+  PIN IN5
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.845 1.075 3.175 1.245 ;
+    END
+  END IN5
+  PIN IN6
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.345 1.075 3.675 1.245 ;
+    END
+  END IN6
+  PIN IN7
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.845 1.075 4.175 1.245 ;
+    END
+  END IN7
+  PIN OUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.595 0.295 4.925 0.805 ;
+        RECT 4.925 0.635 5.640 0.805 ;
+        RECT 5.560 1.075 5.890 1.245 ;
+        RECT 5.640 0.635 5.810 1.075 ;
+    END
+  END OUT
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 11.040 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 11.040 1.305 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.305 11.230 2.910 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 11.040 2.960 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 11.040 0.085 ;
+      RECT 0.000 2.635 11.040 2.805 ;
+      RECT 0.095 0.295 0.425 0.805 ;
+      RECT 0.175 0.085 0.345 0.295 ;
+      RECT 0.595 0.295 0.925 0.805 ;
+      RECT 1.095 0.295 1.425 0.805 ;
+      RECT 1.175 0.085 1.345 0.295 ;
+      RECT 1.595 0.295 1.925 0.805 ;
+      RECT 2.095 0.295 2.425 0.805 ;
+      RECT 2.175 0.085 2.345 0.295 ;
+      RECT 2.595 0.295 2.925 0.805 ;
+      RECT 3.095 0.295 3.425 0.805 ;
+      RECT 3.175 0.085 3.345 0.295 ;
+      RECT 3.595 0.295 3.925 0.805 ;
+      RECT 4.095 0.295 4.425 0.805 ;
+      RECT 4.095 1.575 4.425 2.425 ;
+      RECT 4.175 0.085 4.345 0.295 ;
+      RECT 4.175 2.425 4.345 2.635 ;
+      RECT 4.345 1.075 5.345 1.245 ;
+      RECT 5.095 1.575 5.425 2.425 ;
+      RECT 5.175 2.425 5.345 2.635 ;
+      RECT 5.640 1.575 6.355 1.745 ;
+      RECT 6.025 1.745 6.355 2.425 ;
+      RECT 6.275 1.075 6.605 1.245 ;
+      RECT 6.525 0.295 6.855 0.805 ;
+      RECT 6.525 1.575 6.855 2.425 ;
+      RECT 6.605 0.085 6.775 0.295 ;
+      RECT 6.605 2.425 6.775 2.635 ;
+      RECT 6.775 1.075 7.105 1.245 ;
+      RECT 7.025 1.575 7.355 2.425 ;
+      RECT 7.105 0.635 7.855 0.805 ;
+      RECT 7.275 1.075 8.275 1.245 ;
+      RECT 7.525 0.295 7.855 0.635 ;
+      RECT 7.525 1.575 7.855 2.425 ;
+      RECT 7.605 2.425 7.775 2.635 ;
+      RECT 8.105 1.245 8.275 2.085 ;
+      RECT 8.275 1.575 8.605 2.425 ;
+      RECT 8.775 0.295 9.105 0.805 ;
+      RECT 8.775 1.575 9.105 2.425 ;
+      RECT 8.855 0.085 9.025 0.295 ;
+      RECT 8.855 2.425 9.025 2.635 ;
+      RECT 9.275 0.295 9.605 0.805 ;
+      RECT 9.275 1.575 9.605 2.425 ;
+      RECT 9.605 0.635 9.775 1.745 ;
+      RECT 9.775 1.075 10.605 1.245 ;
+      RECT 10.025 0.295 10.355 0.805 ;
+      RECT 10.025 1.575 10.355 2.425 ;
+      RECT 10.105 0.085 10.275 0.295 ;
+      RECT 10.105 2.425 10.275 2.635 ;
+      RECT 10.525 0.295 10.855 0.805 ;
+      RECT 10.525 1.575 10.855 2.425 ;
+    LAYER met1 ;
+      RECT 0.615 0.605 0.905 0.650 ;
+      RECT 0.615 0.650 3.615 0.790 ;
+      RECT 0.615 0.790 0.905 0.835 ;
+      RECT 1.615 0.605 1.905 0.650 ;
+      RECT 1.615 0.790 1.905 0.835 ;
+      RECT 2.615 0.605 2.905 0.650 ;
+      RECT 2.615 0.790 2.905 0.835 ;
+      RECT 3.615 0.605 3.905 0.835 ;
+      RECT 3.690 0.835 3.830 1.930 ;
+      RECT 3.690 1.930 8.045 2.070 ;
+      RECT 4.615 0.605 4.905 0.835 ;
+      RECT 4.615 1.545 4.905 1.775 ;
+      RECT 4.690 0.835 4.830 1.545 ;
+      RECT 5.115 1.045 5.405 1.230 ;
+      RECT 5.115 1.230 5.405 1.275 ;
+      RECT 5.405 1.090 5.795 1.230 ;
+      RECT 5.580 1.545 5.870 1.775 ;
+      RECT 5.655 1.230 5.795 1.545 ;
+      RECT 5.655 1.775 5.795 1.930 ;
+      RECT 6.295 1.045 6.585 1.275 ;
+      RECT 6.370 0.650 7.045 0.790 ;
+      RECT 6.370 0.790 6.510 1.045 ;
+      RECT 6.370 1.275 6.510 1.590 ;
+      RECT 6.370 1.590 7.045 1.730 ;
+      RECT 6.795 1.045 7.085 1.090 ;
+      RECT 6.795 1.090 10.620 1.230 ;
+      RECT 6.795 1.230 7.085 1.275 ;
+      RECT 7.045 0.605 7.335 0.835 ;
+      RECT 7.045 1.545 7.335 1.775 ;
+      RECT 8.045 1.885 8.335 2.115 ;
+      RECT 10.545 0.605 10.835 0.835 ;
+      RECT 10.545 1.545 10.835 1.775 ;
+      RECT 10.620 0.835 10.760 1.545 ;
+  END
+END uvt272__ckd_or8
+
 END LIBRARY

@@ -1,0 +1,80 @@
+"""The domino wide-OR family: sizes of the hand-written schematics from the ratios of the DFD
+paper (Alvandpour-style definitions, reference 000):
+
+  keeper ratio  K = (mu_p * W_keeper / L_keeper) / (mu_n * W_eval / L_eval)        (paper eq. 1)
+  mirror ratio  M = (W / L)_mirror / (W / L)_diode footer                          (paper eq. 3)
+
+mu_n / mu_p is the n/p drive ratio measured in this process (tech/process.yaml). Keepers keep the
+pfet row's width and are weakened by length; the diode footer and the mirror share L and finger
+width (a matched pair) and M is set by their finger counts.
+"""
+from fractions import Fraction
+import math
+
+from ..tech import _load, _number, TECH_DIR, TechError
+
+NMOS = "sky130_fd_pr__nfet_01v8"
+L_MIN = 0.15
+L_STEP = 0.01           # two grid steps: the gate's half-length stays on the 0.005 grid
+DEFAULTS = {"w_eval": 0.65, "w_p": 1.0}
+
+
+def drive_ratio(path=TECH_DIR / "process.yaml"):
+    path, data = _load(path)
+    if "drive_ratio_n_over_p_hvt" not in data:
+        raise TechError(f"{path}: missing field 'drive_ratio_n_over_p_hvt'")
+    return _number(path, "drive_ratio_n_over_p_hvt", data["drive_ratio_n_over_p_hvt"])
+
+
+def keeper_length(ratio, w_keeper, w_eval, l_eval=L_MIN, r=None):
+    """L of a keeper of width w_keeper that gives keeper ratio `ratio` (eq. 1)."""
+    r = drive_ratio() if r is None else r
+    length = w_keeper / (ratio * r * w_eval / l_eval)
+    if length < L_MIN - 1e-9:
+        raise ValueError(f"keeper ratio {ratio} needs L {length:.3f} < {L_MIN} at W {w_keeper}")
+    return round(math.ceil(length / L_STEP - 1e-6) * L_STEP, 4)
+
+
+def keeper_ratio(l_keeper, w_keeper, w_eval, l_eval=L_MIN, r=None):
+    """The ratio a drawn keeper gives (eq. 1), for reports."""
+    r = drive_ratio() if r is None else r
+    return (w_keeper / l_keeper) / (r * w_eval / l_eval)
+
+
+def mirror_fingers(ratio, max_fingers=10):
+    """(diode fingers, mirror fingers) whose ratio is M (eq. 3), smallest counts."""
+    f = Fraction(ratio).limit_denominator(max_fingers)
+    if f <= 0:
+        raise ValueError(f"mirror ratio must be > 0, got {ratio}")
+    return f.denominator, f.numerator
+
+
+def _fingers(prefix, count, drain, gate, w):
+    return "\n".join(f"X{prefix}{chr(ord('a') + k)} {drain} {gate} VGND VNB {NMOS} w={w:g} l={L_MIN:g}"
+                     for k in range(count))
+
+
+def sizes(params):
+    """Format fields of a domino schematic from its parameters."""
+    p = dict(DEFAULTS, **params)
+    out = {"w_eval": p["w_eval"], "w_p": p["w_p"], "w_keep": p.get("keeper_w", p["w_p"])}
+    out["l_keep"] = keeper_length(p["keeper_ratio"], out["w_keep"], p["w_eval"])
+    if "keeper2_ratio" in p:
+        out["l_keep2"] = keeper_length(p["keeper2_ratio"], p["w_p"], p["w_eval"])
+    if "mirror_ratio" in p:
+        n_diode, n_mirror = mirror_fingers(p["mirror_ratio"])
+        if "diode_fingers" in p:                 # scale both, keeping M
+            n_mirror = n_mirror * p["diode_fingers"] / n_diode
+            n_diode = p["diode_fingers"]
+            if n_mirror != int(n_mirror):
+                raise ValueError(f"mirror ratio {p['mirror_ratio']} needs a whole number of "
+                                 f"mirror fingers with {n_diode} diode fingers")
+            n_mirror = int(n_mirror)
+        out.update(n_diode=n_diode, n_mirror=n_mirror,
+                   diode_fingers=_fingers("M1", n_diode, "foot", "foot", p["w_eval"]),
+                   mirror_fingers=_fingers("M2", n_mirror, "dyn", "foot", p["w_eval"]))
+    return out
+
+
+def render(text, params):
+    return text.format(**sizes(params))

@@ -20,9 +20,9 @@ against the kit's cells) and `reports/comparison.md` (delay and energy against t
 Liberty). The small LEF and Liberty files are also written to `library/uvt272/` and committed;
 the tests check that they equal what the sources regenerate. Nothing else generated is committed.
 
-Measured on this machine (8 cores, shared): `make library` about 100 s wall (sign-off about 8 s
+Measured on this machine (8 cores, shared): `make library` about 110 s wall for 10 cells (sign-off about 8 s
 per cell; characterization 8 to 72 s per cell and corner, the half adder's 150 points being the
-longest); `make test` about 2 min wall with 8 workers (61 tests, 12 min of CPU: expect about 6 to 7 min on 2 cores).
+longest); `make test` about 3.5 min wall with 8 workers (87 tests, 16 min of CPU: expect about 9 min on 2 cores).
 
 ## Layout of the code
 
@@ -81,3 +81,24 @@ internal node between the pull-up stacks cut (LVS); and the cell alone without t
 - OpenSTA reads each Liberty without warnings and times a chain of every cell.
 - A KLayout XOR of diffusion, poly, li1 and met1 against every kit cell of the same width finds no
   equal cell (the test also shows it finds a kit cell compared with itself).
+
+## Domino cells
+
+`dom_or8`, `dom_or16` (footless), `dfd_or8` (diode-footed) and `ckd_or8` (conditional keeper),
+family `domino` in `uvt/cells/library.yaml`: pins CLK, IN0..IN(N-1), OUT and the kit's power
+pins; pfet_01v8_hvt precharge and keepers. `uvt/cells/domino.py` sizes the hand-written
+schematics from the DFD paper's ratios: keeper ratio K = (mu_p Wk/Lk)/(mu_n We/Le) with
+mu_n/mu_p = 3.57 measured here (`uvt/tech/process.yaml`), mirror ratio M = (W/L)mirror/(W/L)diode
+set by finger counts of the matched diode footer and mirror (marked `matched`). Nominal: DOM K 0.25,
+CKD K1 0.1 and K2 0.4, DFD K 0.03 with 4 diode fingers and M 0.5 (at K 0.1 the keeper holds the
+dynamic node against the diode-footed evaluation at 1.8 V; see the issue notes).
+
+Their model check (`uvt/characterize/domino_check.py`) runs one clocked transient per corner:
+each input alone, all low, all high, with 4 ns precharge and 4 ns evaluation (DFD_OR8 evaluates in
+about 2.3 ns at ss), inputs low during precharge; OUT is checked at the end of every phase and
+every nanosecond of a 20 ns evaluation with all inputs low (the dynamic node holds OUT below
+0.1 VDD for 20 ns). Their Liberty (clock arcs) is not written yet; LEF, Verilog, DRC and LVS are.
+
+Wide cells may take a `tap` slot (well and substrate taps inside the cell, implant windows from the
+template); every test row keeps kit taps between copies of the cell so that each diffusion stays
+within Magic's 15 um latch-up distance.
