@@ -9,8 +9,8 @@ import pytest
 
 from conftest import CELLS, ROOT
 from uvt.tech import load_corners
-from uvt.characterize import logic, nldm, domino_check
-from uvt.characterize.check import resimulate, TOLERANCE
+from uvt.characterize import logic, nldm, domino_check, domino_nldm
+from uvt.characterize.check import resimulate, resimulate_domino, TOLERANCE
 from uvt.views.lef import write_lef
 from uvt.views.liberty import write_liberty
 from uvt.views.liberty_read import cell_block
@@ -68,20 +68,18 @@ def test_cell_at_corner(name, corner, generated, extracted, tmp_path):
     spec, cell, gds = generated(name)
     netlist = extracted(name)
     c = CORNERS[corner]
-    if spec.clock:
-        result = domino_check.check(spec, netlist, c, tmp_path)
-        assert result.passed, result.mismatches
-        return      # domino Liberty (clock arcs) is not characterized yet
-    result = logic.check(spec, netlist, c, tmp_path)
+    checker, characterizer, resim = ((domino_check, domino_nldm, resimulate_domino) if spec.clock
+                                     else (logic, nldm, resimulate))
+    result = checker.check(spec, netlist, c, tmp_path)
     assert result.passed, result.mismatches
-    data = nldm.characterize(spec, netlist, c, tmp_path)
+    data = characterizer.characterize(spec, netlist, c, tmp_path)
     fresh = write_liberty(LIBRARY, c, [spec], {name: data}, {name: cell.width * 2.72},
                           tmp_path / "fresh.lib")
     assert fresh
     diff = numbers_differ(cell_block(liberty_path(c), spec.full_name),
                           cell_block(tmp_path / "fresh.lib", spec.full_name))
     assert diff is None, diff
-    for kind, (table, sim, err) in resimulate(spec, netlist, c, liberty_path(c), tmp_path).items():
+    for kind, (table, sim, err) in resim(spec, netlist, c, liberty_path(c), tmp_path).items():
         assert err <= TOLERANCE, f"{kind}: table {table:.4f} ns, simulated {sim:.4f} ns"
 
 
@@ -122,3 +120,42 @@ def test_opensta_reads_and_times(corner, tmp_path):
     text = out.stdout + out.stderr
     assert "Warning" not in text and "Error" not in text, text
     assert "slack" in text and ("u6/SUM" in text or "u6/COUT" in text), text
+
+
+DOMINO_CHAIN = f"""module dchain (clk, a, b, y);
+  input clk, a, b; output y; wire n1, n2, n3, n4;
+  {LIBRARY}__dom_or8 u1 (.CLK(clk), .IN0(a), .IN1(b), .IN2(b), .IN3(b), .IN4(b), .IN5(b), .IN6(b), .IN7(b), .OUT(n1));
+  {LIBRARY}__dfd_or8 u2 (.CLK(clk), .IN0(n1), .IN1(b), .IN2(b), .IN3(b), .IN4(b), .IN5(b), .IN6(b), .IN7(b), .OUT(n2));
+  {LIBRARY}__ckd_or8 u3 (.CLK(clk), .IN0(n2), .IN1(b), .IN2(b), .IN3(b), .IN4(b), .IN5(b), .IN6(b), .IN7(b), .OUT(n3));
+  {LIBRARY}__dom_or16 u4 (.CLK(clk), .IN0(n3), .IN1(b), .IN2(b), .IN3(b), .IN4(b), .IN5(b), .IN6(b), .IN7(b),
+    .IN8(b), .IN9(b), .IN10(b), .IN11(b), .IN12(b), .IN13(b), .IN14(b), .IN15(b), .OUT(n4));
+  {LIBRARY}__inv_1 u5 (.A(n4), .Y(y));
+endmodule
+"""
+
+
+@pytest.mark.parametrize("corner", sorted(CORNERS))
+def test_opensta_times_domino_clock_arcs(corner, tmp_path):
+    """A path launched by the domino clock arcs (precharge: CLK falling) and the evaluate arcs
+    through every domino cell."""
+    v = tmp_path / "dchain.v"
+    v.write_text(DOMINO_CHAIN)
+    tcl = tmp_path / "sta.tcl"
+    tcl.write_text(f"""
+read_liberty {liberty_path(CORNERS[corner])}
+read_verilog {v}
+link_design dchain
+create_clock -name clk -period 20 [get_ports clk]
+set_input_delay 1 -clock clk [get_ports {{a b}}]
+set_output_delay 0 -clock clk [all_outputs]
+set_load 0.005 [all_outputs]
+report_checks -path_delay max -digits 4
+report_checks -from [get_ports a] -digits 4
+""")
+    out = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+                         timeout=300)
+    text = out.stdout + out.stderr
+    assert "Warning" not in text and "Error" not in text, text
+    assert "edge-triggered" in text and "/CLK (" in text, text         # a clock arc starts a path
+    for inst in ("u1", "u2", "u3", "u4"):
+        assert f"{inst}/OUT" in text, text                           # evaluate arcs chain through

@@ -20,7 +20,7 @@ from .layout.generator import generate
 from .verify import PDK
 from .verify.magic import extract_pex
 from .verify.signoff import signoff
-from .characterize import logic, nldm, domino_check
+from .characterize import logic, nldm, domino_check, domino_nldm
 from .characterize.compare import compare_rows, write_comparison
 from . import views
 from .views.lef import write_lef
@@ -70,7 +70,12 @@ def characterize_cell(spec, corner, netlist, workroot):
     start = time.monotonic()
     work = Path(workroot) / spec.name / corner.name
     if spec.clock:
-        check, data = domino_check.check(spec, netlist, corner, work), None
+        check = domino_check.check(spec, netlist, corner, work)
+        try:
+            data = domino_nldm.characterize(spec, netlist, corner, work)
+        except Exception as e:   # reported as not characterized; the cell stays out of Liberty
+            data = None
+            print(f"  {spec.name:<10} {corner.name:<3} Liberty NOT characterized: {e}", flush=True)
     else:
         check = logic.check(spec, netlist, corner, work)
         data = nldm.characterize(spec, netlist, corner, work)
@@ -185,7 +190,9 @@ def main(argv=None):
                     if r["data"]:
                         datas[key] = r["data"]
                     status = "ok" if r["logic"].passed else f"FAIL {r['logic'].mismatches[:2]}"
-                    points = len(r["data"].points) if r["data"] else 0
+                    d = r["data"]
+                    points = (len(d.points) if hasattr(d, "points") else
+                              len(d.slews) * len(d.loads)) if d else 0
                     print(f"  {r['cell']:<10} {r['corner']:<3} model {status}, characterized "
                           f"{points} points in {r['seconds']:.1f} s", flush=True)
                     continue
@@ -206,7 +213,8 @@ def main(argv=None):
     rows = []
     kit_area = {k: w * h for k, (w, h) in kit_sizes().items()}
     for name, corner in corners.items():
-        have = [s for s in specs if (s.name, name) in datas]
+        # static cells against their kit cell (domino cells: see the domino rows of cells.md)
+        have = [s for s in specs if (s.name, name) in datas and not s.clock]
         if have and name in libs:
             rows += compare_rows(have, corner, libs[name],
                                  {s.name: results[s.name]["area"] for s in have}, kit_area)

@@ -7,19 +7,19 @@
   long before CLK rises for the gate to be precharged: measured as IN0 falling -> OUT falling with
   CLK low (the time the precharge needs once the input lets go), at each input slew;
 - pin capacitances (CLK and IN0, from the source charge) and leakage with the node held.
-
-Status: runs for DOM_OR8 and CKD_OR8; not yet wired into the Liberty writer, because DFD_OR8's
-OUT does not complete its rise into the largest load (0.1 pF) within the window (its dynamic
-node only falls fully once M4, which shares the keeper's long L, pulls the footer down).
 """
 from dataclasses import dataclass, field
 import re
 
 from . import spice
-from .tables import SLEWS_NS, SLEW_LOW, SLEW_HIGH, DELAY_THRESHOLD, loads, drive_of
+from .tables import SLEWS_NS, SLEW_LOW, SLEW_HIGH, DELAY_THRESHOLD
 
-PHASE_NS = 4.0
+PHASE_NS = 8.0          # DFD_OR8 at ss with 1.5 ns input slews needs over 4 ns to evaluate
 OTHER_NS = 0.02
+# Domino outputs drive a few gates: the load index stops at 0.05 pF (DFD_OR8's OUT does not
+# finish rising into 0.1 pF within an evaluation: its dynamic node only falls fully once OUT
+# has turned M4 on).
+DOMINO_LOADS_PF = (0.0005, 0.002, 0.008, 0.02, 0.05)
 
 
 @dataclass
@@ -70,9 +70,8 @@ def _point(tag, spec, vdd, slew, load):
     return lines
 
 
-def characterize(spec, netlist, corner, workdir, slews=SLEWS_NS):
+def characterize(spec, netlist, corner, workdir, slews=SLEWS_NS, load_index=DOMINO_LOADS_PF):
     ports = spice.subckt_ports(netlist, spec.full_name)
-    load_index = loads(drive_of(spec))
     vdd = corner.vdd
     lines = [spice.header(corner, netlist), "VCLK CLK 0 PWL(0 0 1n 0)"]
     for i in spec.inputs:
@@ -108,8 +107,9 @@ def characterize(spec, netlist, corner, workdir, slews=SLEWS_NS):
     data.tables["clk_fall_energy"] = [[-vals[f"s{a}l{b}"]["qf"] * vdd * 1e12 for b in range(len(load_index))]
                                       for a in range(len(slews))]
     data.setup = [max(vals[f"s{a}l0"]["su"] * 1e9, 0.0) for a in range(len(slews))]
-    data.pin_cap[spec.clock] = abs(vals["s1l0"]["qc"]) * 1e12 / vdd
-    cap_in = abs(vals["s1l0"]["qi"]) * 1e12 / vdd
+    cap_at = "s1l0" if len(slews) > 1 else "s0l0"
+    data.pin_cap[spec.clock] = abs(vals[cap_at]["qc"]) * 1e12 / vdd
+    cap_in = abs(vals[cap_at]["qi"]) * 1e12 / vdd
     for i in spec.inputs:
         data.pin_cap[i] = cap_in      # all evaluation inputs are drawn alike
     data.leakage = abs(vals["leak"]["ql"]) / 2e-9 * vdd * 1e9

@@ -65,6 +65,9 @@ def header(library, corner, data_any):
         "        variable_2 : total_output_net_capacitance;",
         f"        index_1(\"{', '.join(str(k + 1) for k in range(n))}\");",
         f"        index_2(\"{', '.join(str(k + 1) for k in range(n))}\");", "    }",
+        f"    lu_table_template (\"constraint_{n}\") {{",
+        "        variable_1 : constrained_pin_transition;",
+        f"        index_1(\"{', '.join(str(k + 1) for k in range(n))}\");", "    }",
         f"    power_lut_template (\"energy_{n}x{n}\") {{",
         "        variable_1 : input_transition_time;",
         "        variable_2 : total_output_net_capacitance;",
@@ -126,10 +129,67 @@ def cell(spec, data, area):
     return out
 
 
+def domino_cell(spec, data, area):
+    """A domino cell: CLK is a clock; OUT has a rising_edge arc (evaluate) and a falling_edge arc
+    (precharge) from CLK and a positive-unate rise arc from every input (evaluate, CLK high);
+    each input has a setup_rising fall constraint: once high it must fall that long before CLK
+    rises. All inputs share IN0's tables (they are drawn alike)."""
+    T = data.tables
+    n = len(data.slews)
+    templ, etempl = f"delay_{n}x{n}", f"energy_{n}x{n}"
+    out = [f"    cell (\"{spec.full_name}\") {{", f"        area : {area:.4f};",
+           f"        cell_leakage_power : {_fmt(data.leakage)};"]
+    out += _pg_pins()
+    pins = [spec.clock] + spec.inputs
+    for pin in pins:
+        c = data.pin_cap[pin]
+        out += [f"        pin (\"{pin}\") {{", "            direction : input;",
+                f"            capacitance : {_fmt(c)};",
+                '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";']
+        if pin == spec.clock:
+            out.append("            clock : true;")
+        else:
+            out += ["            timing () {", f"                related_pin : \"{spec.clock}\";",
+                    "                timing_type : setup_rising;",
+                    f"                fall_constraint (\"constraint_{n}\") {{",
+                    f"                    index_1(\"{', '.join(_fmt(s) for s in data.slews)}\");",
+                    f"                    values(\"{', '.join(_fmt(v) for v in data.setup)}\");",
+                    "                }", "            }"]
+        out.append("        }")
+    o = list(spec.outputs)[0]
+    out += [f"        pin (\"{o}\") {{", "            direction : output;",
+            '            related_power_pin : "VPWR";', '            related_ground_pin : "VGND";',
+            "            max_transition : 1.5;",
+            "            timing () {", f"                related_pin : \"{spec.clock}\";",
+            "                timing_type : rising_edge;"]
+    out += _table("cell_rise", templ, data.slews, data.loads, T["clk_rise"], 16)
+    out += _table("rise_transition", templ, data.slews, data.loads, T["clk_rise_tr"], 16)
+    out += ["            }", "            timing () {", f"                related_pin : \"{spec.clock}\";",
+            "                timing_type : falling_edge;"]
+    out += _table("cell_fall", templ, data.slews, data.loads, T["clk_fall"], 16)
+    out += _table("fall_transition", templ, data.slews, data.loads, T["clk_fall_tr"], 16)
+    out.append("            }")
+    for pin in spec.inputs:
+        out += ["            timing () {", f"                related_pin : \"{pin}\";",
+                "                timing_sense : positive_unate;", "                timing_type : combinational;"]
+        out += _table("cell_rise", templ, data.slews, data.loads, T["in_rise"], 16)
+        out += _table("rise_transition", templ, data.slews, data.loads, T["in_rise_tr"], 16)
+        out.append("            }")
+    out += ["            internal_power () {", f"                related_pin : \"{spec.clock}\";",
+            '                related_pg_pin : "VPWR";']
+    out += _table("rise_power", etempl, data.slews, data.loads, T["clk_rise_energy"], 16)
+    out += _table("fall_power", etempl, data.slews, data.loads, T["clk_fall_energy"], 16)
+    out += ["            }", "        }", "    }"]
+    return out
+
+
 def write_liberty(library, corner, specs, datas, areas, path):
     lines = header(library, corner, next(iter(datas.values())))
     for spec in specs:
-        lines += cell(spec, datas[spec.name], areas[spec.name])
+        if spec.clock:
+            lines += domino_cell(spec, datas[spec.name], areas[spec.name])
+        else:
+            lines += cell(spec, datas[spec.name], areas[spec.name])
     lines.append("}")
     text = "\n".join(lines) + "\n"
     Path(path).write_text(text)

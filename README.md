@@ -20,9 +20,8 @@ against the kit's cells) and `reports/comparison.md` (delay and energy against t
 Liberty). The small LEF and Liberty files are also written to `library/uvt272/` and committed;
 the tests check that they equal what the sources regenerate. Nothing else generated is committed.
 
-Measured on this machine (8 cores, shared): `make library` about 110 s wall for 10 cells (sign-off about 8 s
-per cell; characterization 8 to 72 s per cell and corner, the half adder's 150 points being the
-longest); `make test` about 3.5 min wall with 8 workers (87 tests, 16 min of CPU: expect about 9 min on 2 cores).
+Measured on this machine (8 cores, shared): `make library` about 260 s wall for 10 cells (sign-off about 8 to
+50 s per cell; characterization 8 to 250 s per cell and corner, DFD_OR8 at ss the longest); `make test` about 5.5 min wall with 8 workers (89 tests, 27 min of CPU: expect about 15 min on 2 cores).
 
 ## Layout of the code
 
@@ -97,7 +96,16 @@ Their model check (`uvt/characterize/domino_check.py`) runs one clocked transien
 each input alone, all low, all high, with 4 ns precharge and 4 ns evaluation (DFD_OR8 evaluates in
 about 2.3 ns at ss), inputs low during precharge; OUT is checked at the end of every phase and
 every nanosecond of a 20 ns evaluation with all inputs low (the dynamic node holds OUT below
-0.1 VDD for 20 ns). Their Liberty (clock arcs) is not written yet; LEF, Verilog, DRC and LVS are.
+0.1 VDD for 20 ns).
+
+Their Liberty (`uvt/characterize/domino_nldm.py`, one ngspice session per cell and corner): CLK is
+`clock : true`; OUT has a `rising_edge` arc from CLK (evaluate, IN0 rising with CLK), a
+`falling_edge` arc (precharge) and a positive-unate rise arc from every input (CLK high); every
+input has a `setup_rising` fall constraint (an input that was high must fall that long before CLK
+rises for the node to precharge). Tables: CLK or input slew 0.01 .. 1.5 ns by load 0.5 fF ..
+0.05 pF (domino outputs drive a few gates; DFD_OR8 does not finish its rise into 0.1 pF), 8 ns
+phases (DFD_OR8 at ss with 1.5 ns slews takes up to 7 ns). All inputs share IN0's tables.
+OpenSTA times a chain of the four domino cells launched by the clock arcs.
 
 Wide cells may take a `tap` slot (well and substrate taps inside the cell, implant windows from the
 template); every test row keeps kit taps between copies of the cell so that each diffusion stays
