@@ -21,15 +21,6 @@ MAX_EXTRA_SITES = 3
 ORDER_ATTEMPTS = 40      # net orders tried per width (the first is fewest-terminals first)
 
 
-def rows_up(y0, y1, first_gap, pitch, size):
-    """Row centres from y0 upward while a feature of `size` plus `first_gap` fits below y1."""
-    rows, y = [], y0 + first_gap + size / 2
-    while y + size / 2 + first_gap <= y1 + 1e-9:
-        rows.append(round(y, 4))
-        y += pitch
-    return rows
-
-
 def rows_down(y1, y0, first_gap, pitch, size):
     rows, y = [], y1 - first_gap - size / 2
     while y - size / 2 - first_gap >= y0 - 1e-9:
@@ -50,7 +41,7 @@ class Geometry:
         self.ptop = t.num("devices.pdiff_top")
         self.nmax = t.num("devices.ndiff_max_top")
         self.pmin = t.num("devices.pdiff_min_bottom")
-        self.nrows = rows_up(self.nbot, self.nmax, e, pitch, c)
+        self.nrows = licon_rows(tech, self.nbot, self.nmax)
         self.prows = rows_down(self.ptop, self.pmin, e, pitch, c)
         self.gate_y = round(self.nmax + r["licon.14"] + c / 2, 4)
         if self.gate_y + c / 2 + r["licon.14"] > self.pmin + 1e-9:

@@ -41,6 +41,16 @@ def _tokens(text):
             yield word
 
 
+def _args(toks, p):
+    """Arguments from toks[p] up to the closing ')': (args, index of the ')')."""
+    args = []
+    while toks[p] != ")":
+        if toks[p] != ",":
+            args.append(toks[p])
+        p += 1
+    return args, p
+
+
 def _parse_top(toks):
     """Top-level groups of a token list (each: kind ( args ) { attributes and groups })."""
     text_groups = []
@@ -49,12 +59,7 @@ def _parse_top(toks):
     def parse_group(start):
         # toks[start] is kind, then '(' args ')' '{'
         kind = toks[start]
-        p = start + 2
-        args = []
-        while toks[p] != ")":
-            if toks[p] != ",":
-                args.append(toks[p])
-            p += 1
+        args, p = _args(toks, start + 2)
         p += 2  # ')' '{'
         g = Group(kind, args)
         while toks[p] != "}":
@@ -65,12 +70,7 @@ def _parse_top(toks):
                 if toks[p] == ";":
                     p += 1
             elif toks[p + 1] == "(":
-                q = p + 2
-                args2 = []
-                while toks[q] != ")":
-                    if toks[q] != ",":
-                        args2.append(toks[q])
-                    q += 1
+                args2, q = _args(toks, p + 2)
                 if q + 1 < len(toks) and toks[q + 1] == "{":
                     sub, p = parse_group(p)
                     g.groups.append(sub)
