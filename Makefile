@@ -2,7 +2,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: deps library test clean
+.PHONY: deps library test block clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -14,6 +14,10 @@ library: deps
 # the test suite (sign-off of every cell, damaged copies, input checks), parallel per test
 test: deps
 	$(PYTHON) -m pytest -q -n $(JOBS) tests
+
+# a routed block with every cell (OpenROAD, merged GDS, both DRC decks, LVS, reports/block.md)
+block: deps
+	$(PYTHON) -m uvt.block --threads $(JOBS)
 
 clean:
 	rm -rf build

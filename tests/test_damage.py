@@ -119,6 +119,7 @@ def test_kit_cell_caught_by_xor(tech, tmp_path):
 
 @pytest.mark.parametrize("cell_name, device, what", [
     ("dfd_or8", "XM4", "footer pull-down gate net cut"),
+    ("dfd_or16", "XM4", "footer pull-down gate net cut"),
     ("dom_or8", "XMPkeep", "keeper gate contact removed"),
 ])
 def test_domino_gate_cut_caught_by_lvs(cell_name, device, what, generated, tech, tmp_path):

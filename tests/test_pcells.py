@@ -39,6 +39,9 @@ def test_mos_pcell_rejects_unknown_kind(tech):
 
 
 def test_tap_pcell_draws_tap_and_contacts(tech):
-    shapes = tap(tech, "substrate", 0.23, 0.3, 0.95)   # room for two licons (licon.2, licon.5c)
+    shapes = tap(tech, "substrate", 0.23, 0.3, 1.05)   # room for two licons (licon.2, licon.7)
     assert isinstance(shapes, ShapeSet)
     assert len(shapes.boxes["licon1"]) >= 2 and shapes.boxes["psdm"] and shapes.boxes["tap"]
+    # licon.7: the tap encloses its end contacts by 0.12 um (Magic flags less; KLayout does not)
+    ys = [b[1] for b in shapes.boxes["licon1"]] + [b[3] for b in shapes.boxes["licon1"]]
+    assert min(ys) - 0.3 >= tech.rules["licon.7"] - 1e-9 and 1.05 - max(ys) >= tech.rules["licon.7"] - 1e-9

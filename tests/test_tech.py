@@ -35,3 +35,10 @@ def test_library_refuses_device_in_wrong_row():
     with pytest.raises(CellError) as err:
         load_library(CASES / "library_bad_slot.yaml")
     assert "library_bad_slot.yaml" in str(err.value) and "aoi21_1.slots[0]" in str(err.value)
+
+
+def test_tapped_cell_with_well_pins_is_refused():
+    with pytest.raises(CellError) as err:
+        load_library(CASES / "library_tap_with_well_pins.yaml")
+    msg = str(err.value)
+    assert "library_tap_with_well_pins.yaml" in msg and "inv_1" in msg and "['VGND', 'VPWR']" in msg

@@ -123,13 +123,15 @@ def test_opensta_reads_and_times(corner, tmp_path):
 
 
 DOMINO_CHAIN = f"""module dchain (clk, a, b, y);
-  input clk, a, b; output y; wire n1, n2, n3, n4;
+  input clk, a, b; output y; wire n1, n2, n3, n4, n5;
   {LIBRARY}__dom_or8 u1 (.CLK(clk), .IN0(a), .IN1(b), .IN2(b), .IN3(b), .IN4(b), .IN5(b), .IN6(b), .IN7(b), .OUT(n1));
   {LIBRARY}__dfd_or8 u2 (.CLK(clk), .IN0(n1), .IN1(b), .IN2(b), .IN3(b), .IN4(b), .IN5(b), .IN6(b), .IN7(b), .OUT(n2));
   {LIBRARY}__ckd_or8 u3 (.CLK(clk), .IN0(n2), .IN1(b), .IN2(b), .IN3(b), .IN4(b), .IN5(b), .IN6(b), .IN7(b), .OUT(n3));
   {LIBRARY}__dom_or16 u4 (.CLK(clk), .IN0(n3), .IN1(b), .IN2(b), .IN3(b), .IN4(b), .IN5(b), .IN6(b), .IN7(b),
     .IN8(b), .IN9(b), .IN10(b), .IN11(b), .IN12(b), .IN13(b), .IN14(b), .IN15(b), .OUT(n4));
-  {LIBRARY}__inv_1 u5 (.A(n4), .Y(y));
+  {LIBRARY}__dfd_or16 u5 (.CLK(clk), .IN0(n4), .IN1(b), .IN2(b), .IN3(b), .IN4(b), .IN5(b), .IN6(b), .IN7(b),
+    .IN8(b), .IN9(b), .IN10(b), .IN11(b), .IN12(b), .IN13(b), .IN14(b), .IN15(b), .OUT(n5));
+  {LIBRARY}__inv_1 u6 (.A(n5), .Y(y));
 endmodule
 """
 
@@ -157,5 +159,5 @@ report_checks -from [get_ports a] -digits 4
     text = out.stdout + out.stderr
     assert "Warning" not in text and "Error" not in text, text
     assert "edge-triggered" in text and "/CLK (" in text, text         # a clock arc starts a path
-    for inst in ("u1", "u2", "u3", "u4"):
+    for inst in ("u1", "u2", "u3", "u4", "u5"):
         assert f"{inst}/OUT" in text, text                           # evaluate arcs chain through

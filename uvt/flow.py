@@ -21,7 +21,7 @@ from .verify import PDK
 from .verify.magic import extract_pex
 from .verify.signoff import signoff
 from .characterize import logic, nldm, domino_check, domino_nldm
-from .characterize.compare import compare_rows, write_comparison
+from .characterize.compare import compare_rows, compare_domino_rows, write_comparison
 from . import views
 from .views.lef import write_lef
 from .views.liberty import write_liberty
@@ -213,11 +213,14 @@ def main(argv=None):
     rows = []
     kit_area = {k: w * h for k, (w, h) in kit_sizes().items()}
     for name, corner in corners.items():
-        # static cells against their kit cell (domino cells: see the domino rows of cells.md)
-        have = [s for s in specs if (s.name, name) in datas and not s.clock]
+        # static cells against their kit cell, domino cells against their kit chain
+        have = [s for s in specs if (s.name, name) in datas]
+        areas = {s.name: results[s.name]["area"] for s in have}
         if have and name in libs:
-            rows += compare_rows(have, corner, libs[name],
-                                 {s.name: results[s.name]["area"] for s in have}, kit_area)
+            rows += compare_rows([s for s in have if not s.clock], corner, libs[name], areas,
+                                 kit_area)
+            rows += compare_domino_rows([s for s in have if s.clock], corner, libs[name], areas,
+                                        kit_area)
     write_comparison(rows, Path(args.reports) / "comparison.md")
     wall = time.monotonic() - start
     print(f"\n{'cell':<10} {'sites':>5} {'DRC':<6} {'LVS':<6} " +

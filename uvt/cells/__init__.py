@@ -120,6 +120,17 @@ class CellSpec:
                 if p not in POWER_PORTS and p not in self.outputs and p != self.clock]
 
     @property
+    def tapped(self):
+        """A cell with its own well and substrate taps ('tap' slot): its bodies are its rails."""
+        return "tap" in self.slots
+
+    @property
+    def power_pins(self):
+        """The kit's power pins this cell has: all four, or VGND and VPWR for a tapped cell
+        (its taps tie VNB and VPB to the rails inside it, like the kit's tapvpwrvgnd_1)."""
+        return [p for p in POWER_PORTS if p in self.schematic.ports]
+
+    @property
     def full_name(self):
         return f"{self.library}__{self.name}"
 
@@ -148,7 +159,7 @@ def load_library(path=LIBRARY_FILE):
         if family == "domino":
             from . import domino
             try:
-                text = domino.render(text, entry.get("params") or {})
+                text = domino.render(text, entry.get("params") or {}, "tap" in entry["slots"])
             except (KeyError, ValueError) as e:
                 raise CellError(f"{path}: {entry['name']}.params: {e}") from None
         elif family != "static":
@@ -158,6 +169,7 @@ def load_library(path=LIBRARY_FILE):
                         entry["function"], text, family, entry.get("params") or {},
                         entry.get("matched") or [])
         check_slots(path, spec)
+        check_power_pins(path, spec)
         check_function(path, spec)
         cells.append(spec)
     return cells
@@ -184,6 +196,15 @@ def check_slots(path, spec):
     twice = {d for d in used if used.count(d) > 1}
     if missing or twice:
         raise CellError(f"{path}: {spec.name}.slots: unplaced {sorted(missing)}, twice {sorted(twice)}")
+
+
+def check_power_pins(path, spec):
+    """Untapped cells have VGND, VNB, VPB, VPWR; a tapped cell only VGND and VPWR."""
+    want = ["VGND", "VPWR"] if spec.tapped else list(POWER_PORTS)
+    if spec.power_pins != want:
+        kind = "a tapped cell ('tap' slot)" if spec.tapped else "a cell without taps"
+        raise CellError(f"{path}: {spec.name}: schematic {spec.spice.name} has power pins "
+                        f"{spec.power_pins}; {kind} needs {want}")
 
 
 def check_function(path, spec):

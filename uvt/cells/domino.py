@@ -49,13 +49,15 @@ def mirror_fingers(ratio, max_fingers=10):
     return f.denominator, f.numerator
 
 
-def _fingers(prefix, count, drain, gate, w):
-    return "\n".join(f"X{prefix}{chr(ord('a') + k)} {drain} {gate} VGND VNB {NMOS} w={w:g} l={L_MIN:g}"
+def _fingers(prefix, count, drain, gate, w, body):
+    return "\n".join(f"X{prefix}{chr(ord('a') + k)} {drain} {gate} VGND {body} {NMOS} w={w:g} l={L_MIN:g}"
                      for k in range(count))
 
 
-def sizes(params):
-    """Format fields of a domino schematic from its parameters."""
+def sizes(params, tapped=False):
+    """Format fields of a domino schematic from its parameters (a tapped cell's nfet body is
+    VGND: its own taps tie the substrate to the rail)."""
+    body = "VGND" if tapped else "VNB"
     p = dict(DEFAULTS, **params)
     out = {"w_eval": p["w_eval"], "w_p": p["w_p"], "w_keep": p.get("keeper_w", p["w_p"])}
     out["l_keep"] = keeper_length(p["keeper_ratio"], out["w_keep"], p["w_eval"])
@@ -71,10 +73,10 @@ def sizes(params):
                                  f"mirror fingers with {n_diode} diode fingers")
             n_mirror = int(n_mirror)
         out.update(n_diode=n_diode, n_mirror=n_mirror,
-                   diode_fingers=_fingers("M1", n_diode, "foot", "foot", p["w_eval"]),
-                   mirror_fingers=_fingers("M2", n_mirror, "dyn", "foot", p["w_eval"]))
+                   diode_fingers=_fingers("M1", n_diode, "foot", "foot", p["w_eval"], body),
+                   mirror_fingers=_fingers("M2", n_mirror, "dyn", "foot", p["w_eval"], body))
     return out
 
 
-def render(text, params):
-    return text.format(**sizes(params))
+def render(text, params, tapped=False):
+    return text.format(**sizes(params, tapped))

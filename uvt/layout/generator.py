@@ -206,7 +206,7 @@ def draw_taps(tech, s, plan, width):
         for kind in ("ptap", "ntap"):
             y0, y1 = tap_span(tech, kind)
             s.add("tap", x - half_tap, y0, x + half_tap, y1)
-            rows = licon_rows(tech, y0, y1)
+            rows = licon_rows(tech, y0, y1, "licon.7")
             s.extend(licon_column(tech, x, rows))
             rail = 0.0 if kind == "ptap" else t.height       # li1 strip down/up to the rail
             s.add("li1", x - tech.rules["li.1"] / 2, min(rail, rows[0]),
@@ -319,10 +319,12 @@ def draw_pins(spec, tech, s, grid):
         s.text("met1.label", net, width / 2, y)
         s.text("met1.pin", net, width / 2, y)
     y0, y1 = t.band("nwell")
-    s.add("nwell.pin", 0, y0, width, min(y1, H))          # the well inside the cell
-    s.text("nwell.label", "VPB", width / 2, (y0 + H) / 2)
-    s.add("pwell.pin", 0, 0, width, y0)                   # the substrate below the well
-    s.text("pwell.label", "VNB", width / 2, y0 / 2)
+    if "VPB" in spec.power_pins:
+        s.add("nwell.pin", 0, y0, width, min(y1, H))          # the well inside the cell
+        s.text("nwell.label", "VPB", width / 2, (y0 + H) / 2)
+    if "VNB" in spec.power_pins:
+        s.add("pwell.pin", 0, 0, width, y0)                   # the substrate below the well
+        s.text("pwell.label", "VNB", width / 2, y0 / 2)
     for net in spec.schematic.ports:
         if net in POWER_PORTS:
             continue

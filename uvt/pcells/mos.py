@@ -19,10 +19,11 @@ def diff_end_extension(tech):
     return r["licon.1"] / 2 + r["licon.5a"]
 
 
-def licon_rows(tech, y0, y1):
-    """Contact centres (licon pitch) that fit in diffusion [y0, y1] with licon.5c at both ends."""
+def licon_rows(tech, y0, y1, end_rule="licon.5c"):
+    """Contact centres (licon pitch) that fit in diffusion [y0, y1] with `end_rule` at both
+    ends (licon.5c for diffusion, licon.7 for taps)."""
     r = tech.rules
-    c, s, e = r["licon.1"], r["licon.2"], r["licon.5c"]
+    c, s, e = r["licon.1"], r["licon.2"], r[end_rule]
     rows, y = [], y0 + e + c / 2
     while y + c / 2 + e <= y1 + 1e-9:
         rows.append(round(y, 4))

@@ -12,7 +12,7 @@ def tap(tech, kind, x, y0, y1):
     s = ShapeSet()
     half = r["licon.1"] / 2 + r["licon.5a"]
     s.add("tap", x - half, y0, x + half, y1)
-    s.extend(licon_column(tech, x, licon_rows(tech, y0, y1)))
+    s.extend(licon_column(tech, x, licon_rows(tech, y0, y1, "licon.7")))
     imp = r["nsd.5a"]
     s.add("psdm" if kind == "substrate" else "nsdm", x - half - imp, y0 - imp, x + half + imp, y1 + imp)
     return s

@@ -82,6 +82,8 @@ def macro(spec, abstract, tech):
              ("VPB", "POWER", "nwell", (-ov, nw0, w + ov, nw1), False),
              ("VPWR", "POWER", "met1", (0.0, h - hm, w, h + hm), True)]
     for name, use, layer, rect, abut in power:
+        if name not in spec.power_pins:
+            continue
         out += [f"  PIN {name}", "    DIRECTION INOUT ;", f"    USE {use} ;"]
         if abut:
             out.append("    SHAPE ABUTMENT ;")

@@ -2,7 +2,6 @@
 20-80 % (stated in the header), energies in pJ, leakage in nW, capacitance in pF."""
 from pathlib import Path
 
-from ..cells import POWER_PORTS
 from ..characterize.arcs import timing_sense
 from ..characterize.tables import SLEW_LOW, SLEW_HIGH, DELAY_THRESHOLD
 
@@ -76,10 +75,10 @@ def header(library, corner, data_any):
     ]
 
 
-def _pg_pins():
+def _pg_pins(spec):
     kinds = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
     out = []
-    for p in POWER_PORTS:
+    for p in spec.power_pins:
         out += [f"        pg_pin (\"{p}\") {{", f"            pg_type : \"{kinds[p]}\";",
                 f"            voltage_name : \"{p}\";", "        }"]
     return out
@@ -92,7 +91,7 @@ def cell(spec, data, area):
     mean_leak = sum(leak.values()) / len(leak)
     out = [f"    cell (\"{spec.full_name}\") {{", f"        area : {area:.4f};",
            f"        cell_leakage_power : {_fmt(mean_leak)};"]
-    out += _pg_pins()
+    out += _pg_pins(spec)
     for bits, value in sorted(leak.items()):
         when = " & ".join(p if b else f"!{p}" for p, b in zip(spec.inputs, bits))
         out += ["        leakage_power () {", f"            value : {_fmt(value)};",
@@ -139,7 +138,7 @@ def domino_cell(spec, data, area):
     templ, etempl = f"delay_{n}x{n}", f"energy_{n}x{n}"
     out = [f"    cell (\"{spec.full_name}\") {{", f"        area : {area:.4f};",
            f"        cell_leakage_power : {_fmt(data.leakage)};"]
-    out += _pg_pins()
+    out += _pg_pins(spec)
     pins = [spec.clock] + spec.inputs
     for pin in pins:
         c = data.pin_cap[pin]

@@ -1,5 +1,4 @@
 """Verilog behavioural models from the cell functions."""
-from ..cells import POWER_PORTS
 
 
 def verilog_model(spec):
@@ -13,7 +12,7 @@ def verilog_model(spec):
     ports = [f"    output {o}" for o in outs] + [f"    input {i}" for i in ins]
     lines.append(",\n".join(ports))
     lines.append("`ifdef USE_POWER_PINS")
-    lines.append("    ," + ", ".join(f"inout {p}" for p in POWER_PORTS))
+    lines.append("    ," + ", ".join(f"inout {p}" for p in spec.power_pins))
     lines.append("`endif")
     lines.append(");")
     for o, expr in outs.items():

@@ -1281,6 +1281,304 @@ MACRO uvt272__dfd_or8
   END
 END uvt272__dfd_or8
 
+MACRO uvt272__dfd_or16
+  CLASS CORE ;
+  FOREIGN uvt272__dfd_or16 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 20.700 BY 2.720 ;
+  SYMMETRY X Y R90 ;
+  SITE unithd ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.345 1.075 1.175 1.245 ;
+    END
+  END CLK
+  PIN IN0
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.845 1.075 2.175 1.245 ;
+    END
+  END IN0
+  PIN IN1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.345 1.075 2.675 1.245 ;
+    END
+  END IN1
+  PIN IN10
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 6.845 1.075 7.175 1.245 ;
+    END
+  END IN10
+  PIN IN11
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 7.345 1.075 7.675 1.245 ;
+    END
+  END IN11
+  PIN IN12
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 7.845 1.075 8.175 1.245 ;
+    END
+  END IN12
+  PIN IN13
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 8.345 1.075 8.675 1.245 ;
+    END
+  END IN13
+  PIN IN14
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 8.845 1.075 9.175 1.245 ;
+    END
+  END IN14
+  PIN IN15
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 9.345 1.075 9.675 1.245 ;
+    END
+  END IN15
+  PIN IN2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.845 1.075 3.175 1.245 ;
+    END
+  END IN2
+  PIN IN3
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.345 1.075 3.675 1.245 ;
+    END
+  END IN3
+  PIN IN4
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 3.845 1.075 4.175 1.245 ;
+    END
+  END IN4
+  PIN IN5
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.345 1.075 4.675 1.245 ;
+    END
+  END IN5
+  PIN IN6
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 4.845 1.075 5.175 1.245 ;
+    END
+  END IN6
+  PIN IN7
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 5.345 1.075 5.675 1.245 ;
+    END
+  END IN7
+  PIN IN8
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 5.845 1.075 6.175 1.245 ;
+    END
+  END IN8
+  PIN IN9
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 6.345 1.075 6.675 1.245 ;
+    END
+  END IN9
+  PIN OUT
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 10.275 1.075 10.605 1.245 ;
+        RECT 10.355 1.245 10.525 1.745 ;
+        RECT 10.525 1.575 11.455 1.745 ;
+    END
+  END OUT
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 20.700 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.480 20.700 2.960 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 20.700 0.085 ;
+      RECT 0.000 2.635 20.700 2.805 ;
+      RECT 0.095 1.575 0.425 1.745 ;
+      RECT 0.595 0.635 0.925 0.805 ;
+      RECT 0.595 1.575 0.925 2.425 ;
+      RECT 0.675 2.425 0.845 2.635 ;
+      RECT 1.095 0.295 1.425 0.805 ;
+      RECT 1.095 1.575 1.595 1.745 ;
+      RECT 1.175 0.085 1.345 0.295 ;
+      RECT 1.345 1.075 1.675 1.245 ;
+      RECT 1.425 1.245 1.595 1.575 ;
+      RECT 1.595 0.635 1.925 0.805 ;
+      RECT 1.675 0.295 9.595 0.465 ;
+      RECT 1.675 0.465 1.925 0.635 ;
+      RECT 2.095 0.635 2.425 0.805 ;
+      RECT 2.595 0.465 2.925 0.805 ;
+      RECT 3.095 0.635 3.425 0.805 ;
+      RECT 3.595 0.465 3.925 0.805 ;
+      RECT 4.095 0.635 4.425 0.805 ;
+      RECT 4.595 0.465 4.925 0.805 ;
+      RECT 5.095 0.635 5.425 0.805 ;
+      RECT 5.595 0.465 5.925 0.805 ;
+      RECT 6.095 0.635 6.425 0.805 ;
+      RECT 6.595 0.465 6.925 0.805 ;
+      RECT 7.095 0.635 7.425 0.805 ;
+      RECT 7.595 0.465 7.925 0.805 ;
+      RECT 8.095 0.635 8.425 0.805 ;
+      RECT 8.595 0.465 8.925 0.805 ;
+      RECT 9.095 0.635 9.425 0.805 ;
+      RECT 9.595 0.295 9.845 0.805 ;
+      RECT 9.595 2.255 9.925 2.425 ;
+      RECT 9.675 2.425 9.845 2.635 ;
+      RECT 9.845 0.635 10.525 0.805 ;
+      RECT 10.355 1.915 10.525 2.425 ;
+      RECT 10.525 2.255 11.285 2.425 ;
+      RECT 10.955 0.295 11.285 0.805 ;
+      RECT 11.035 0.085 11.205 0.295 ;
+      RECT 11.035 1.075 18.535 1.245 ;
+      RECT 11.785 0.085 11.955 0.805 ;
+      RECT 11.785 1.560 11.955 2.635 ;
+      RECT 12.455 0.295 12.785 0.805 ;
+      RECT 12.535 0.085 12.705 0.295 ;
+      RECT 12.955 0.635 13.285 0.805 ;
+      RECT 13.035 0.805 13.205 1.075 ;
+      RECT 13.455 0.295 13.785 0.805 ;
+      RECT 13.535 0.085 13.705 0.295 ;
+      RECT 13.955 0.635 14.285 0.805 ;
+      RECT 14.035 0.805 14.205 1.075 ;
+      RECT 14.455 0.295 14.785 0.805 ;
+      RECT 14.535 0.085 14.705 0.295 ;
+      RECT 14.955 0.635 15.285 0.805 ;
+      RECT 15.035 0.805 15.205 1.075 ;
+      RECT 15.455 0.295 15.785 0.805 ;
+      RECT 15.535 0.085 15.705 0.295 ;
+      RECT 15.955 0.635 16.285 0.805 ;
+      RECT 16.455 0.295 16.785 0.805 ;
+      RECT 16.535 0.085 16.705 0.295 ;
+      RECT 16.955 0.635 17.285 0.805 ;
+      RECT 17.455 0.295 17.785 0.805 ;
+      RECT 17.535 0.085 17.705 0.295 ;
+      RECT 17.955 0.635 18.285 0.805 ;
+      RECT 18.455 0.295 18.785 0.805 ;
+      RECT 18.535 0.085 18.705 0.295 ;
+      RECT 18.785 1.075 20.285 1.245 ;
+      RECT 19.205 0.295 19.535 0.805 ;
+      RECT 19.285 0.085 19.455 0.295 ;
+      RECT 19.705 1.575 20.035 2.425 ;
+      RECT 19.785 2.425 19.955 2.635 ;
+    LAYER met1 ;
+      RECT 0.115 1.545 0.405 1.590 ;
+      RECT 0.115 1.590 0.405 1.775 ;
+      RECT 0.405 1.590 1.940 1.730 ;
+      RECT 0.615 0.605 0.905 0.835 ;
+      RECT 0.690 0.835 0.830 1.090 ;
+      RECT 0.690 1.090 1.365 1.230 ;
+      RECT 1.365 1.045 1.655 1.275 ;
+      RECT 1.940 0.650 9.115 0.790 ;
+      RECT 1.940 0.790 2.405 0.835 ;
+      RECT 1.940 0.835 2.080 1.730 ;
+      RECT 2.115 0.605 2.405 0.650 ;
+      RECT 3.115 0.605 3.405 0.650 ;
+      RECT 3.115 0.790 3.405 0.835 ;
+      RECT 4.115 0.605 4.405 0.650 ;
+      RECT 4.115 0.790 4.405 0.835 ;
+      RECT 5.115 0.605 5.405 0.650 ;
+      RECT 5.115 0.790 5.405 0.835 ;
+      RECT 6.115 0.605 6.405 0.650 ;
+      RECT 6.115 0.790 6.405 0.835 ;
+      RECT 7.115 0.605 7.405 0.650 ;
+      RECT 7.115 0.790 7.405 0.835 ;
+      RECT 8.115 0.605 8.405 0.650 ;
+      RECT 8.115 0.790 8.405 0.835 ;
+      RECT 9.115 0.605 9.405 0.835 ;
+      RECT 9.190 0.835 9.330 1.930 ;
+      RECT 9.190 1.930 12.800 2.070 ;
+      RECT 10.295 0.605 10.585 0.790 ;
+      RECT 10.295 0.790 10.585 0.835 ;
+      RECT 10.295 1.885 10.585 1.930 ;
+      RECT 10.295 2.070 10.585 2.115 ;
+      RECT 10.585 0.650 11.050 0.790 ;
+      RECT 10.975 1.045 11.265 1.275 ;
+      RECT 11.050 0.650 11.190 1.045 ;
+      RECT 11.225 1.545 11.515 1.590 ;
+      RECT 11.225 1.590 12.225 1.730 ;
+      RECT 11.225 1.730 11.515 1.775 ;
+      RECT 12.225 1.545 12.515 1.775 ;
+      RECT 12.800 0.650 17.975 0.790 ;
+      RECT 12.800 0.790 12.940 2.070 ;
+      RECT 15.975 0.605 16.265 0.650 ;
+      RECT 15.975 0.790 16.265 0.835 ;
+      RECT 16.975 0.605 17.265 0.650 ;
+      RECT 16.975 0.790 17.265 0.835 ;
+      RECT 17.975 0.605 18.265 0.835 ;
+      RECT 18.050 0.835 18.190 1.090 ;
+      RECT 18.050 1.090 18.725 1.230 ;
+      RECT 18.725 1.045 19.015 1.275 ;
+      RECT 19.225 1.545 19.515 1.590 ;
+      RECT 19.225 1.590 20.225 1.730 ;
+      RECT 19.225 1.730 19.515 1.775 ;
+      RECT 19.725 0.605 20.015 0.835 ;
+      RECT 19.800 0.835 19.940 1.590 ;
+      RECT 20.225 1.545 20.515 1.775 ;
+  END
+END uvt272__dfd_or16
+
 MACRO uvt272__ckd_or8
   CLASS CORE ;
   FOREIGN uvt272__ckd_or8 ;

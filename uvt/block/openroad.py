@@ -1,0 +1,182 @@
+"""A direct OpenROAD flow (simpler than ORFS): read the kit tech LEF, the kit cell LEF and ours,
+both Liberty files, floorplan on unithd, tap cells, power grid, global and detailed placement,
+fillers, global route, detailed route (TritonRoute), DEF, and OpenSTA's report with our Liberty.
+
+Only the platform's track and RC tables are read from ORFS (sky130hd); the rest is written here
+from block.yaml. Results are read from the log (markers printed by the script).
+"""
+import re
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import BlockError, KIT_TECH_LEF, KIT_LEF, KIT_LIB, PLATFORM
+
+MARK = "UVT_BLOCK"
+PLATFORM_TCL = ("make_tracks.tcl", "setRC.tcl")
+
+
+@dataclass
+class RouteResult:
+    def_path: Path
+    worst_slack: float
+    clock_arc: str          # the domino CLK->OUT line of the timing report ('' if none)
+    route_drc: int          # TritonRoute violations after the last iteration
+    instances: int
+    core_area: float        # um^2
+    utilization: float
+    seconds: float
+    log: Path
+
+
+def write_sdc(cfg, net, path):
+    clk = cfg["clock"]
+    delay = clk["period_ns"] * clk["io_delay_fraction"]
+    data_in = [p for p in net.inputs if p != net.clock]
+    lines = [f"create_clock -name {clk['net']} -period {clk['period_ns']} [get_ports {net.clock}]",
+             f"set_input_delay {delay} -clock {clk['net']} [get_ports {{{' '.join(data_in)}}}]",
+             f"set_output_delay {delay} -clock {clk['net']} [get_ports {{{' '.join(net.outputs)}}}]"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def _pdn_tcl(cfg):
+    pw, pdn = cfg["power"], cfg["pdn"]
+    fp, st = pdn["followpins"], pdn["stripes"]
+    return f"""
+add_global_connection -net {pw['power']} -inst_pattern {{.*}} -pin_pattern {{^{pw['power']}$}} -power
+add_global_connection -net {pw['power']} -inst_pattern {{.*}} -pin_pattern {{^{pw['nwell']}$}}
+add_global_connection -net {pw['ground']} -inst_pattern {{.*}} -pin_pattern {{^{pw['ground']}$}} -ground
+add_global_connection -net {pw['ground']} -inst_pattern {{.*}} -pin_pattern {{^{pw['pwell']}$}}
+global_connect
+set_voltage_domain -name CORE -power {pw['power']} -ground {pw['ground']}
+define_pdn_grid -name grid -voltage_domains CORE -pins {pdn['pin_layer']}
+add_pdn_stripe -grid grid -layer {fp['layer']} -width {fp['width']} -followpins
+add_pdn_stripe -grid grid -layer {st['layer']} -width {st['width']} -pitch {st['pitch']} -offset {st['offset']}
+add_pdn_connect -grid grid -layers {{{fp['layer']} {st['layer']}}}
+pdngen
+"""
+
+
+def _sta_tcl(domino_outs):
+    through = "\n".join(
+        f"puts \"{MARK}_DOMINO {p}\"\nreport_checks -path_delay max -through [get_pins {p}] "
+        f"-fields {{input_pins slew cap}} -digits 3" for p in domino_outs)
+    return f"""
+estimate_parasitics -global_routing
+puts "{MARK}_WORST"
+report_checks -path_delay max -fields {{input_pins slew cap}} -digits 3
+puts "{MARK}_WNS [sta::worst_slack_cmd max]"
+{through}
+puts "{MARK}_END_STA"
+"""
+
+
+def write_script(cfg, views, verilog, sdc, work, domino_outs, threads):
+    fp, rt, io = cfg["floorplan"], cfg["route"], cfg["io"]
+    kit = cfg["kit"]
+    tcl = f"""
+read_lef {KIT_TECH_LEF}
+read_lef {KIT_LEF}
+read_lef {views.lef}
+read_liberty {KIT_LIB}
+read_liberty {views.lib}
+read_verilog {verilog}
+link_design {cfg['design']}
+read_sdc {sdc}
+source {work / 'setRC.tcl'}
+initialize_floorplan -utilization {fp['utilization'] * 100} -aspect_ratio {fp['aspect_ratio']} \\
+    -core_space {fp['core_margin_um']} -site {fp['site']}
+source {work / 'make_tracks.tcl'}
+set_routing_layers -signal {rt['min_layer']}-{rt['max_layer']}
+place_pins -hor_layers {io['hor_layer']} -ver_layers {io['ver_layer']}
+tapcell -distance {cfg['tapcell_distance_um']} -tapcell_master {kit['tap']}
+{_pdn_tcl(cfg)}
+global_placement -density {cfg['place']['density']}
+detailed_placement
+check_placement -verbose
+filler_placement {{{' '.join(kit['fill'])}}}
+check_placement -verbose
+write_def {work / 'placed.def'}
+global_route -guide_file {work / 'route.guide'} -verbose
+{_sta_tcl(domino_outs)}
+set_thread_count {threads}
+detailed_route -output_drc {work / 'route_drc.rpt'} -verbose 1
+puts "{MARK}_ROUTE_DRC [detailed_route_num_drvs]"
+write_def {work / (cfg['design'] + '.def')}
+set block [ord::get_db_block]
+set core [$block getCoreArea]
+set dbu [$block getDbUnitsPerMicron]
+set area 0.0
+set std 0.0
+foreach inst [$block getInsts] {{
+  set m [$inst getMaster]
+  set a [expr {{double([$m getWidth]) * [$m getHeight] / $dbu / $dbu}}]
+  if {{![string match {{*fill*}} [$m getName]]}} {{ set std [expr {{$std + $a}}] }}
+}}
+set carea [expr {{double([$core dx]) * [$core dy] / $dbu / $dbu}}]
+puts "{MARK}_AREA $carea $std [llength [$block getInsts]]"
+"""
+    path = work / "flow.tcl"
+    path.write_text(tcl)
+    return path
+
+
+def _copy_platform(work):
+    for name in PLATFORM_TCL:
+        src = PLATFORM / name
+        if not src.exists():
+            raise BlockError(f"openroad: platform file {src} not found (is FLOW_HOME set?)")
+        (work / name).write_text(src.read_text())
+
+
+def _parse(log_text, log):
+    def grab(pattern):
+        m = re.search(pattern, log_text)
+        if not m:
+            raise BlockError(f"openroad: '{pattern}' not in {log}")
+        return m
+    wns = float(grab(rf"{MARK}_WNS (\S+)").group(1))
+    drc = int(grab(rf"{MARK}_ROUTE_DRC (\d+)").group(1))
+    area = grab(rf"{MARK}_AREA (\S+) (\S+) (\d+)")
+    sta = log_text.split(f"{MARK}_WORST")[1].split(f"{MARK}_END_STA")[0]
+    arc = clock_arc(sta)
+    core, std = float(area.group(1)), float(area.group(2))
+    return wns, arc, drc, int(area.group(3)), core, std / core
+
+
+def clock_arc(report):
+    """The first line of an OpenSTA path report where a domino OUT follows its own CLK pin
+    (the CLK->OUT arc is used), or ''."""
+    lines = report.splitlines()
+    for k, line in enumerate(lines):
+        m = re.search(r"(\S+)/CLK \((uvt272__\S+)\)", line)
+        if not m:
+            continue
+        for nxt in lines[k + 1:k + 3]:
+            if f"{m.group(1)}/OUT ({m.group(2)})" in nxt:
+                return f"{m.group(1)}/CLK -> {m.group(1)}/OUT ({m.group(2)})"
+    return ""
+
+
+def run(cfg, views, verilog, net, specs, work, threads):
+    """Run the flow in work/; returns a RouteResult."""
+    import time
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    _copy_platform(work)
+    sdc = write_sdc(cfg, net, work / f"{cfg['design']}.sdc")
+    domino_outs = [f"{i.name}/{pin}" for i in net.instances for s in specs
+                   if s.full_name == i.cell and s.clock for pin in s.outputs]
+    script = write_script(cfg, views, verilog, sdc, work, domino_outs, threads)
+    log = work / "openroad.log"
+    start = time.monotonic()
+    proc = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)],
+                          cwd=work, capture_output=True, text=True, timeout=3600)
+    seconds = time.monotonic() - start
+    log.write_text(proc.stdout + proc.stderr)
+    if proc.returncode != 0:
+        tail = "\n".join((proc.stdout + proc.stderr).splitlines()[-15:])
+        raise BlockError(f"openroad failed (exit {proc.returncode}), see {log}:\n{tail}")
+    wns, arc, drc, n, core, util = _parse(proc.stdout, log)
+    return RouteResult(work / f"{cfg['design']}.def", wns, arc, drc, n, core, util, seconds, log)

@@ -1,0 +1,111 @@
+"""Pin access from met1, checked on the LEF abstract: for every signal pin on li1, is there a
+position where the kit's mcon via (L1M1_PR*: the cut inside the pin, a met1 pad around it) lands
+with met1 spacing to every met1 shape of the cell (OBS, rails)? A pin with none cannot be reached
+by a router whose lowest routing layer is met1; it names the cell, the pin and the met1 shape in
+the way. Numbers are the kit's: the via definitions of the tech LEF and met1 spacing (m1.2).
+"""
+import re
+from dataclasses import dataclass
+
+from . import KIT_TECH_LEF
+
+MET1_SPACING = 0.14     # m1.2
+STEP = 0.005            # manufacturing grid
+
+
+@dataclass
+class PinProblem:
+    cell: str
+    pin: str
+    blockers: list      # met1 rectangles that cover every via position
+
+    def __str__(self):
+        rects = "; ".join(" ".join(f"{v:.3f}" for v in r) for r in self.blockers[:3])
+        return f"{self.cell}/{self.pin}: no mcon landing clear of met1 (blocked by met1 {rects})"
+
+
+def mcon_vias(tlef=KIT_TECH_LEF):
+    """[(cut half-size, met1 pad half-x, half-y)] of the L1M1_PR vias."""
+    text = tlef.read_text()
+    out = []
+    for body in re.findall(r"VIA L1M1_PR\S* DEFAULT(.*?)END", text, re.S):
+        cut = re.search(r"LAYER mcon ;\s*RECT (\S+) (\S+) (\S+) (\S+)", body)
+        pad = re.search(r"LAYER met1 ;\s*RECT (\S+) (\S+) (\S+) (\S+)", body)
+        out.append((float(cut.group(3)), float(pad.group(3)), float(pad.group(4))))
+    return sorted(set(out))
+
+
+def read_macros(lef_text):
+    """{macro: {'pins': {pin: [(layer, rect)]}, 'met1': [rect]}} (met1 = OBS and pin met1)."""
+    macros, cur, pin, layer, in_obs = {}, None, None, None, False
+    for line in lef_text.splitlines():
+        tok = line.split()
+        if not tok:
+            continue
+        if tok[0] == "MACRO":
+            cur = macros.setdefault(tok[1], {"pins": {}, "met1": []})
+        elif cur is None:
+            continue
+        elif tok[0] == "PIN":
+            pin, in_obs = tok[1], False
+            cur["pins"][pin] = []
+        elif tok[0] == "OBS":
+            pin, in_obs = None, True
+        elif tok[0] == "LAYER":
+            layer = tok[1]
+        elif tok[0] == "RECT":
+            rect = tuple(float(v) for v in tok[1:5])
+            if layer == "met1":
+                cur["met1"].append(rect)
+            if pin and not in_obs:
+                cur["pins"][pin].append((layer, rect))
+        elif tok[0] == "END" and len(tok) > 1 and tok[1] == pin:
+            pin = None
+    return macros
+
+
+def _gap(a, b):
+    dx = max(b[0] - a[2], a[0] - b[2], 0.0)
+    dy = max(b[1] - a[3], a[1] - b[3], 0.0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def _positions(rect, half):
+    x0, y0, x1, y1 = rect
+    nx = int(round((x1 - x0 - 2 * half) / STEP))
+    ny = int(round((y1 - y0 - 2 * half) / STEP))
+    for i in range(nx + 1):
+        for j in range(ny + 1):
+            yield x0 + half + i * STEP, y0 + half + j * STEP
+
+
+def pin_reachable(rects, met1, vias):
+    """(True, []) if some via lands on the pin clear of met1, else (False, blockers)."""
+    blockers = set()
+    for layer, rect in rects:
+        if layer != "li1":
+            if layer == "met1":
+                return True, []
+            continue
+        for cut, px, py in vias:
+            for cx, cy in _positions(rect, cut):
+                pad = (cx - px, cy - py, cx + px, cy + py)
+                bad = [m for m in met1 if _gap(pad, m) < MET1_SPACING - 1e-9]
+                if not bad:
+                    return True, []
+                blockers.update(bad)
+    return False, sorted(blockers)
+
+
+def check_lef(lef_path, signal_only=True):
+    """PinProblem for every pin that met1 cannot reach."""
+    vias = mcon_vias()
+    problems = []
+    for name, m in read_macros(lef_path.read_text()).items():
+        for pin, rects in m["pins"].items():
+            if not any(layer == "li1" for layer, _ in rects):
+                continue
+            ok, blockers = pin_reachable(rects, m["met1"], vias)
+            if not ok:
+                problems.append(PinProblem(name, pin, blockers))
+    return problems

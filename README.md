@@ -17,11 +17,10 @@ The EDA tools (magic 8.3, netgen, klayout, ngspice) come from PATH and the kit f
 `lib/` one Liberty per corner), the sign-off and simulation work folders under
 `build/verify/<cell>/`, and regenerates `reports/cells.md` (width, area, DRC, LVS, model check
 against the kit's cells) and `reports/comparison.md` (delay and energy against the kit's
-Liberty). The small LEF and Liberty files are also written to `library/uvt272/` and committed;
+Liberty; domino cells against their kit static chain, e.g. two nor4_1 and a nand2_1 for OR8). The small LEF and Liberty files are also written to `library/uvt272/` and committed;
 the tests check that they equal what the sources regenerate. Nothing else generated is committed.
 
-Measured on this machine (8 cores, shared): `make library` about 260 s wall for 10 cells (sign-off about 8 to
-50 s per cell; characterization 8 to 250 s per cell and corner, DFD_OR8 at ss the longest); `make test` about 5.5 min wall with 8 workers (89 tests, 27 min of CPU: expect about 15 min on 2 cores).
+Measured on this machine (8 cores, shared): `make library` about 370 s wall for 11 cells (sign-off 8 to 36 s per cell; characterization 7 to 250 s per cell and corner, the DFD cells the longest); `make test` about 9.5 min wall with 8 workers (101 tests; expect roughly 30 min on 2 cores).
 
 ## Layout of the code
 
@@ -83,14 +82,24 @@ internal node between the pull-up stacks cut (LVS); and the cell alone without t
 
 ## Domino cells
 
-`dom_or8`, `dom_or16` (footless), `dfd_or8` (diode-footed) and `ckd_or8` (conditional keeper),
+`dom_or8`, `dom_or16` (footless), `dfd_or8`, `dfd_or16` (diode-footed) and `ckd_or8` (conditional keeper),
 family `domino` in `uvt/cells/library.yaml`: pins CLK, IN0..IN(N-1), OUT and the kit's power
 pins; pfet_01v8_hvt precharge and keepers. `uvt/cells/domino.py` sizes the hand-written
 schematics from the DFD paper's ratios: keeper ratio K = (mu_p Wk/Lk)/(mu_n We/Le) with
 mu_n/mu_p = 3.57 measured here (`uvt/tech/process.yaml`), mirror ratio M = (W/L)mirror/(W/L)diode
 set by finger counts of the matched diode footer and mirror (marked `matched`). Nominal: DOM K 0.25,
-CKD K1 0.1 and K2 0.4, DFD K 0.03 with 4 diode fingers and M 0.5 (at K 0.1 the keeper holds the
-dynamic node against the diode-footed evaluation at 1.8 V; see the issue notes).
+CKD K1 0.1 and K2 0.4, DFD_OR8 K 0.03 with 4 diode fingers and M 0.5 (at K 0.1 the keeper holds the
+dynamic node against the diode-footed evaluation at 1.8 V; see the issue notes), DFD_OR16 K 0.03
+with 6 diode fingers and M 1.0 (with DFD_OR8's footer its extracted layout needed over 4 ns to
+evaluate at ss; schematic delay at ss 1.17 ns against 2.13 ns).
+
+DFD_OR16 (45 sites, 20.7 um) is wider than the kit's tap interval, so it carries its own tap
+column (slot `tap`, 12 um from its left edge, which also keeps a self-abutted or mirrored pair
+within LU.2/LU.3). A tapped cell ties its wells to its rails, so, like the kit's
+`tapvpwrvgnd_1`, it has only the VGND and VPWR pins: its schematic's bodies are the rails, its LEF,
+Liberty and Verilog list only those pins, and the library refuses a tapped cell whose schematic
+has VNB/VPB (or an untapped one without them). Tap contacts keep licon.7 (0.12 um) to the tap
+ends.
 
 Their model check (`uvt/characterize/domino_check.py`) runs one clocked transient per corner:
 each input alone, all low, all high, with 4 ns precharge and 4 ns evaluation (DFD_OR8 evaluates in
@@ -110,3 +119,20 @@ OpenSTA times a chain of the four domino cells launched by the clock arcs.
 Wide cells may take a `tap` slot (well and substrate taps inside the cell, implant windows from the
 template); every test row keeps kit taps between copies of the cell so that each diffusion stays
 within Magic's 15 um latch-up distance.
+
+## Routed block (issue 8, not yet routed)
+
+`make block` (`python3 -m uvt.block`, every parameter in `uvt/block/block.yaml`) writes a structural
+block that instantiates every cell of `library.yaml` (domino cells on one clock `clk`, static cells
+in a chain, kit `dfxtp_1` flops at the boundary) and runs a direct OpenROAD Tcl flow on unithd
+rows: floorplan, kit taps every 14 um, met1 followpins and met4 stripes, placement, fillers,
+global route, TritonRoute, OpenSTA with our Liberty; then merges the DEF with our cell GDS and the
+kit GDS in klayout.db (kit cells stay instances), signs it off with Magic drc(full), the kit
+KLayout deck and netgen LVS against the netlist written from the Verilog (our hand-written
+schematics, the kit's SPICE), pictures it in build/block/ and writes reports/block.md.
+Today TritonRoute stops at pin access: in nine cells a met1 strap of another net lies over the
+only li1 of an input pin (the generator routes its met1 straps along the gate-pad row), and the
+LEF writer puts a pin's own met1 in OBS. `uvt/block/pin_check.py` lists the pins met1 cannot
+reach (reports/block.md); the tests check the netlist uses every cell and that the pin check
+catches a covered pin (tests/cases/pin_access.lef). The routed-block sign-off is not in the
+test command until the generator keeps a via landing on every pin.
