@@ -23,16 +23,10 @@ def kit_liberty(corner):
 
 def _arc_values(cell, pin, out, slew, load):
     """(mean delay ns, mean internal energy pJ) of pin->out at (slew, load)."""
-    opin = cell.find("pin", out)[0]
-    timing = [t for t in opin.find("timing") if t.attrs.get("related_pin") == pin][0]
-    delays = [interpolate(*timing.table(k), slew, load) for k in ("cell_rise", "cell_fall")]
-    power = [p for p in opin.find("internal_power") if p.attrs.get("related_pin") == pin]
-    energies = []
-    if power:
-        for k in ("rise_power", "fall_power"):
-            t = power[0].table(k)
-            if t:
-                energies.append(interpolate(*t, slew, load))
+    opin, timing = _timing(cell, pin, out)
+    delays = [_table_at(timing, k, slew, load) for k in ("cell_rise", "cell_fall")]
+    energies = [_power_at(opin, pin, k, slew, load) for k in ("rise_power", "fall_power")]
+    energies = [v for v in energies if v == v]
     energy = sum(energies) / len(energies) if energies else float("nan")
     return sum(delays) / 2, energy
 
