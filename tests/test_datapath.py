@@ -3,25 +3,21 @@ fail for the damage they are meant to catch, damaged copies are caught (an inner
 MCC4 cut, a dynamic node of ONES8 cut: LVS; two PENC8 inputs swapped in the extracted netlist:
 simulation), and OpenSTA times their clock arcs and setup constraints. Sign-off, the model check
 at every corner, Liberty equality and the off-grid re-simulation run for the library's cells in
-test_signoff.py and test_views.py like for every cell. PENC8 is not in library.yaml yet (the
-routed block does not take it): it is generated from tests/cases/penc8_cell.yaml, signed off
-and simulated here."""
+test_signoff.py and test_views.py like for every cell."""
 import itertools
 import subprocess
 
 import pytest
 
 import damage
-from conftest import CASES, CELLS, ROOT
-from uvt.cells import load_library
+from conftest import CELLS, ROOT
 from uvt.characterize import domino_check
-from uvt.layout.generator import generate
 from uvt.characterize.logic import evaluate_outputs
 from uvt.tech import corner
 from uvt.verify import signoff as so
 
 LIB_DIR = ROOT / "library" / "uvt272"
-needs = lambda name: pytest.mark.skipif(name not in CELLS, reason=f"{name} not in library.yaml")  # noqa: E731
+DATAPATH = ("mcc4", "penc8", "ones8")
 
 
 def _outputs(spec, vec):
@@ -37,7 +33,6 @@ def swaps_caught(spec, vectors):
     return missed
 
 
-@needs("mcc4")
 def test_carry_chain_vectors_catch_every_asymmetric_swap():
     """The 512 vectors catch every exchange of two inputs except CIN with P0, which the function
     cannot tell apart (CO0 = G0 | P0 & CIN; LVS catches swapped pins)."""
@@ -45,7 +40,6 @@ def test_carry_chain_vectors_catch_every_asymmetric_swap():
     assert swaps_caught(spec, domino_check.vector_set(spec)) == [("CIN", "P0")]
 
 
-@needs("mcc4")
 @pytest.mark.damage("MCC4 vector set cut to all-low and all-high", caught_by="input-swap coverage check")
 def test_swap_check_can_fail():
     """On the all-low and all-high vectors alone no swap shows: the check above can fail."""
@@ -54,7 +48,6 @@ def test_swap_check_can_fail():
     assert len(swaps_caught(spec, [low, high])) == 36
 
 
-@needs("mcc4")
 def test_carry_chain_vectors_exhaustive():
     spec = CELLS["mcc4"]
     vectors = domino_check.vector_set(spec)
@@ -62,62 +55,41 @@ def test_carry_chain_vectors_exhaustive():
     assert spec.late == ["CIN"]
 
 
-def _penc8_spec():
-    return CELLS["penc8"] if "penc8" in CELLS else load_library(CASES / "penc8_cell.yaml")[0]
-
-
-@pytest.fixture(scope="session")
-def penc8(tmp_path_factory, tech):
-    """PENC8 generated once per worker: (spec, CellLayout, gds)."""
-    spec = _penc8_spec()
-    cell = generate(spec, tech)
-    gds = tmp_path_factory.mktemp("penc8") / f"{spec.full_name}.gds"
-    cell.write_gds(gds)
-    return spec, cell, gds
-
-
 def test_priority_vectors_catch_every_swap():
     """Every exchange of two encoder inputs changes some output on the `priority` set (the
     one-hot vectors alone give eight different outputs)."""
-    spec = _penc8_spec()
+    spec = CELLS["penc8"]
     assert swaps_caught(spec, domino_check.vector_set(spec)) == []
 
 
 @pytest.mark.damage("PENC8 vector set cut to all-low and all-high", caught_by="input-swap coverage check")
 def test_priority_swap_check_can_fail():
-    spec = _penc8_spec()
+    spec = CELLS["penc8"]
     low, high = ({i: b for i in spec.inputs} for b in (0, 1))
     assert len(swaps_caught(spec, [low, high])) == 28
 
 
-@pytest.mark.long(400)
-@pytest.mark.check("PENC8 DRC+LVS (met2, negotiated routing)")
-def test_penc8_layout_signs_off(penc8, tmp_path):
-    """Both DRC decks at 0 on the tap row and the abutment array, LVS unique match; the layout
-    uses met2 (one gate row with li1 and met1 cannot carry it)."""
-    spec, cell, gds = penc8
-    result = so.signoff(gds, spec, tmp_path)
-    assert result.passed, {k: d for k, (ok, d) in result.checks.items() if not ok}
+def test_penc8_routes_on_met2(generated):
+    """One gate row with li1 and met1 cannot carry PENC8 (uvt/cells/domino.py): its layout uses
+    met2, which the LEF must then carry as OBS (test_views) and the block keeps its power vias
+    off (uvt/block/openroad.py)."""
+    spec, cell, gds = generated("penc8")
     assert cell.grid.vias1, "PENC8 routed without met2"
 
 
-@pytest.mark.long(600)
-@pytest.mark.check("PENC8 model check tt; IN5/IN6 swap caught")
+@pytest.mark.long(300)
 @pytest.mark.damage("PENC8 inputs IN5 and IN6 swapped (extracted netlist)", caught_by="ngspice domino model check")
-def test_encoder_inputs_swapped_caught_by_simulation(penc8, tmp_path):
-    """The extracted PENC8 matches its model on the `priority` vectors at tt; with two encoder
-    inputs exchanged in the extracted netlist the same check finds wrong outputs."""
-    from uvt.verify.magic import extract_pex
-    spec, _, gds = penc8
-    netlist = extract_pex(gds, spec.full_name, tmp_path / "pex")
-    good = domino_check.check(spec, netlist, corner("tt"), tmp_path / "good")
-    assert not good.mismatches, good.mismatches[:5]
-    bad = damage.swap_ports_in_netlist(netlist, tmp_path / "bad.spice", spec.full_name, "IN5", "IN6")
+def test_encoder_inputs_swapped_caught_by_simulation(extracted, tmp_path):
+    """With two encoder inputs exchanged in PENC8's extracted netlist, the model check on the
+    `priority` vectors at tt finds wrong outputs (the same check passes on the netlist as
+    extracted: test_views.test_cell_at_corner)."""
+    spec = CELLS["penc8"]
+    bad = damage.swap_ports_in_netlist(extracted("penc8"), tmp_path / "bad.spice", spec.full_name,
+                                       "IN5", "IN6")
     result = domino_check.check(spec, bad, corner("tt"), tmp_path / "bad")
     assert result.mismatches, "swapped encoder inputs passed the model check"
 
 
-@needs("ones8")
 def test_all_ones_vectors_catch_stuck_inputs_and_inner_nodes():
     """Every input stuck high or low changes OUT on some vector of the set."""
     spec = CELLS["ones8"]
@@ -128,8 +100,8 @@ def test_all_ones_vectors_catch_stuck_inputs_and_inner_nodes():
 
 
 @pytest.mark.parametrize("name, net", [
-    pytest.param("mcc4", "c3", marks=needs("mcc4"), id="mcc4-inner-carry-node"),
-    pytest.param("ones8", "d0", marks=needs("ones8"), id="ones8-dynamic-node"),
+    pytest.param("mcc4", "c3", id="mcc4-inner-carry-node"),
+    pytest.param("ones8", "d0", id="ones8-dynamic-node"),
 ])
 @pytest.mark.damage("{name}: inner node {net} cut", caught_by="netgen LVS")
 def test_inner_node_cut_caught_by_lvs(name, net, generated, tech, tmp_path):
@@ -144,9 +116,7 @@ def _sta_netlist():
     """A block with every datapath cell, its inputs and outputs on ports; returns (Verilog,
     input port names)."""
     lines, ports, ins = [], ["clk"], []
-    for name in ("mcc4", "penc8", "ones8"):
-        if name not in CELLS:
-            continue
+    for name in DATAPATH:
         spec = CELLS[name]
         conns = [f".{spec.clock}(clk)"]
         for i in spec.inputs:
@@ -167,13 +137,11 @@ def _sta_netlist():
 @pytest.mark.parametrize("corner_name", ["tt", "ss"])
 def test_opensta_times_datapath_cells(corner_name, tmp_path):
     """Clock arcs launch every output; stable inputs carry setup checks against CLK rising."""
-    if not any(n in CELLS for n in ("mcc4", "penc8", "ones8")):
-        pytest.skip("no datapath cell")
     text, ins = _sta_netlist()
     v = tmp_path / "dpath.v"
     v.write_text(text)
     lib = LIB_DIR / "lib" / f"uvt272__{corner(corner_name).liberty_name}.lib"
-    stable = [f"{n}_{i.lower()}" for n in ("mcc4", "penc8") if n in CELLS for i in CELLS[n].stable]
+    stable = [f"{n}_{i.lower()}" for n in DATAPATH for i in CELLS[n].stable]
     tcl = tmp_path / "sta.tcl"
     tcl.write_text(f"""
 read_liberty {lib}
@@ -185,10 +153,9 @@ set_output_delay 0 -clock clk [all_outputs]
 set_load 0.005 [all_outputs]
 report_checks -path_delay max -digits 4 -group_path_count 100
 """ + "".join(f"report_checks -from [get_ports {p}] -digits 4\n" for p in stable[:1]))
-    out = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
+    out = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
                          timeout=300)
     log = out.stdout + out.stderr
     assert "Warning" not in log and "Error" not in log, log
     assert "/CLK (" in log, log                                     # clock arcs start paths
-    if stable:
-        assert "library setup time" in log, log                     # stable inputs are checked
+    assert "library setup time" in log, log                         # stable inputs are checked

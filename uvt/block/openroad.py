@@ -54,7 +54,90 @@ define_pdn_grid -name grid -voltage_domains CORE -pins {pdn['pin_layer']}
 add_pdn_stripe -grid grid -layer {fp['layer']} -width {fp['width']} -followpins
 add_pdn_stripe -grid grid -layer {st['layer']} -width {st['width']} -pitch {st['pitch']} -offset {st['offset']}
 add_pdn_connect -grid grid -layers {{{fp['layer']} {st['layer']}}}
+{_keep_pdn_off_cell_metal_tcl()}
+"""
+
+
+def _keep_pdn_off_cell_metal_tcl():
+    """Tcl around pdngen: no power via stack lands on a fixed cell that draws metal on the layer
+    above the rails (PENC8's met2 lies 0.07 um from the rail-wide met2 pad of a met1-to-met4
+    stack; m2.2 is 0.14). pdngen looks at routing obstructions, not at cell OBS: an obstruction
+    on that layer over each such cell during pdngen, removed after it (the rails reach the
+    stripes through the stacks beside the cell)."""
+    return f"""
+set uvt_obs {{}}
+foreach inst $uvt_fixed {{
+  if {{![uvt_draws [$inst getMaster] $uvt_above]}} continue
+  set b [$inst getBBox]
+  lappend uvt_obs [odb::dbObstruction_create $uvt_block $uvt_above [$b xMin] [$b yMin] [$b xMax] [$b yMax]]
+  puts "{MARK}_PDN_KEEPOUT [$inst getName] [$uvt_above getName]"
+}}
 pdngen
+foreach o $uvt_obs {{ odb::dbObstruction_destroy $o }}
+"""
+
+
+def _fixed_cells_tcl(cfg):
+    """Tcl that places first, FIXED, the cells the later steps must plan around.
+
+    - Cells wider than the gap between two kit taps of a row: tapcell puts a kit tap every
+      2 x distance in each row (checkerboard), so a cell wider than that gap less one tap
+      (27.5 um at 14 um) has no legal site between taps. Such cells carry their own tap columns
+      (library `tap` slots); the kit taps tapcell then drops on them are removed.
+    - Cells that draw metal on the layer above the rails (met2): the power grid keeps its via
+      stacks off them, which it can only do for a placed cell (pdngen runs before placement).
+    They go in the middle rows (every second row), centred. Defines `uvt_fixed`."""
+    return f"""
+set uvt_block [ord::get_db_block]
+set uvt_dbu [$uvt_block getDbUnitsPerMicron]
+set uvt_above [[[[ord::get_db_tech] findLayer {cfg['pdn']['followpins']['layer']}] getUpperLayer] getUpperLayer]
+set uvt_tap [[ord::get_db] findMaster {cfg['kit']['tap']}]
+set uvt_gap [expr {{2 * {cfg['tapcell_distance_um']} * $uvt_dbu - [$uvt_tap getWidth]}}]
+proc uvt_draws {{master layer}} {{
+  foreach box [$master getObstructions] {{
+    if {{[$box getTechLayer] eq $layer}} {{ return 1 }}
+  }}
+  return 0
+}}
+set uvt_fixed {{}}
+foreach inst [$uvt_block getInsts] {{
+  set m [$inst getMaster]
+  if {{[$m getWidth] > $uvt_gap || [uvt_draws $m $uvt_above]}} {{ lappend uvt_fixed $inst }}
+}}
+set uvt_rows [$uvt_block getRows]
+set uvt_k [expr {{[llength $uvt_rows] / 2}}]
+foreach inst $uvt_fixed {{
+  set row [lindex $uvt_rows $uvt_k]
+  set bb [$row getBBox]
+  set sw [[$row getSite] getWidth]
+  set w [[$inst getMaster] getWidth]
+  set x [expr {{[$bb xMin] + (([$bb xMax] - [$bb xMin] - $w) / 2 / $sw) * $sw}}]
+  place_inst -name [$inst getName] -location [list [expr {{double($x) / $uvt_dbu}}] \\
+      [expr {{double([$bb yMin]) / $uvt_dbu}}]] -orientation [$row getOrient] -status FIRM
+  puts "{MARK}_FIXED [$inst getName] [[$inst getMaster] getName] [$row getName]"
+  incr uvt_k 2
+}}
+"""
+
+
+def _remove_covered_taps_tcl(cfg):
+    """Tcl that removes the kit taps tapcell placed on a fixed cell (a wide cell's own taps
+    serve; a narrower fixed cell sits between taps, so none is removed there)."""
+    return f"""
+set uvt_drop {{}}
+foreach inst [$uvt_block getInsts] {{
+  if {{[[$inst getMaster] getName] ne "{cfg['kit']['tap']}"}} continue
+  set t [$inst getBBox]
+  foreach w $uvt_fixed {{
+    set b [$w getBBox]
+    if {{[$t xMin] < [$b xMax] && [$t xMax] > [$b xMin] && [$t yMin] < [$b yMax] && [$t yMax] > [$b yMin]}} {{
+      lappend uvt_drop $inst
+      break
+    }}
+  }}
+}}
+foreach inst $uvt_drop {{ odb::dbInst_destroy $inst }}
+puts "{MARK}_TAPS_REMOVED [llength $uvt_drop]"
 """
 
 
@@ -91,7 +174,9 @@ source {work / 'make_tracks.tcl'}
 set_routing_layers -signal {rt['min_layer']}-{rt['max_layer']}
 set_pin_length -hor_length {io['pin_length_um']} -ver_length {io['pin_length_um']}
 place_pins -hor_layers {io['hor_layer']} -ver_layers {io['ver_layer']}
+{_fixed_cells_tcl(cfg)}
 tapcell -distance {cfg['tapcell_distance_um']} -tapcell_master {kit['tap']}
+{_remove_covered_taps_tcl(cfg)}
 {_pdn_tcl(cfg)}
 global_placement -density {cfg['place']['density']}
 detailed_placement

@@ -21,3 +21,4 @@ with full swing (1 >= 0.9 VDD, 0 <= 0.1 VDD).
 | ckd_or8 | 24 | 30.029 | sky130_fd_sc_hd__nor4_1*2+sky130_fd_sc_hd__nand2_1 | 13 | 16.266 | 1.85 | clean | clean | 41 vectors ok | 41 vectors ok |
 | ones8 | 30 | 37.536 | sky130_fd_sc_hd__nand4_1*2+sky130_fd_sc_hd__nor2_1 | 13 | 16.266 | 2.31 | clean | clean | 57 vectors ok | 57 vectors ok |
 | mcc4 | 59 | 73.821 | sky130_fd_sc_hd__a21o_1*4 | 24 | 30.029 | 2.46 | clean | clean | 1045 vectors ok | 1045 vectors ok |
+| penc8 | 80 | 100.096 | sky130_fd_sc_hd__or4_1*2+sky130_fd_sc_hd__or2_1*3+sky130_fd_sc_hd__nor2_1*2+sky130_fd_sc_hd__nor3_1+sky130_fd_sc_hd__a21o_1+sky130_fd_sc_hd__inv_1+sky130_fd_sc_hd__a222oi_1+sky130_fd_sc_hd__or2b_1 | 60 | 75.072 | 1.33 | clean | clean | 109 vectors ok | 109 vectors ok |
