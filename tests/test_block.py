@@ -18,15 +18,16 @@ def test_block_netlist_uses_every_cell():
     assert not missing, missing
 
 
-@pytest.mark.damage("met1 over the only landing of a LEF pin; met2 over every escape of one",
-                    caught_by="pin-access check")
+@pytest.mark.damage("met1 over the only landing of a LEF pin; met2 over every escape of one; "
+                    "a pin's own met2 written as OBS", caught_by="pin-access check")
 def test_pin_access_check_catches_covered_pin():
     problems = check_lef(CASES / "pin_access.lef")
-    assert [(p.cell, p.pin) for p in problems] == [("covered", "A"), ("walled", "A")], problems
+    assert [(p.cell, p.pin) for p in problems] == [("covered", "A"), ("walled", "A"),
+                                                   ("own_met2_in_obs", "A")], problems
 
 
 @pytest.mark.check("pin access, committed LEF")
-def test_every_committed_pin_has_met1_access():
+def test_every_committed_pin_is_reachable():
     problems = check_lef(COMMITTED_LEF)
     assert problems == [], [str(p) for p in problems]
 

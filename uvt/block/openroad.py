@@ -82,8 +82,10 @@ def _fixed_cells_tcl(cfg):
 
     - Cells wider than the gap between two kit taps of a row: tapcell puts a kit tap every
       2 x distance in each row (checkerboard), so a cell wider than that gap less one tap
-      (27.5 um at 14 um) has no legal site between taps. Such cells carry their own tap columns
-      (library `tap` slots); the kit taps tapcell then drops on them are removed.
+      (27.5 um at 14 um) has no legal site between taps (detailed placement failed, DPL-0036).
+      Such cells carry their own tap columns (library `tap` slots). tapcell, run after them,
+      leaves their sites free (measured with PENC8: no kit tap on it; Magic's latch-up rules
+      on the routed block check the rows around it).
     - Cells that draw metal on the layer above the rails (met2): the power grid keeps its via
       stacks off them, which it can only do for a placed cell (pdngen runs before placement).
     They go in the middle rows (every second row), centred. Defines `uvt_fixed`."""
@@ -94,7 +96,11 @@ set uvt_above [[[[ord::get_db_tech] findLayer {cfg['pdn']['followpins']['layer']
 set uvt_tap [[ord::get_db] findMaster {cfg['kit']['tap']}]
 set uvt_gap [expr {{2 * {cfg['tapcell_distance_um']} * $uvt_dbu - [$uvt_tap getWidth]}}]
 proc uvt_draws {{master layer}} {{
-  foreach box [$master getObstructions] {{
+  set boxes [$master getObstructions]
+  foreach mterm [$master getMTerms] {{
+    foreach mpin [$mterm getMPins] {{ lappend boxes {{*}}[$mpin getGeometry] }}
+  }}
+  foreach box $boxes {{
     if {{[$box getTechLayer] eq $layer}} {{ return 1 }}
   }}
   return 0
@@ -107,6 +113,7 @@ foreach inst [$uvt_block getInsts] {{
 set uvt_rows [$uvt_block getRows]
 set uvt_k [expr {{[llength $uvt_rows] / 2}}]
 foreach inst $uvt_fixed {{
+  if {{$uvt_k >= [llength $uvt_rows]}} {{ error "no row left to place [$inst getName] first" }}
   set row [lindex $uvt_rows $uvt_k]
   set bb [$row getBBox]
   set sw [[$row getSite] getWidth]
@@ -117,27 +124,6 @@ foreach inst $uvt_fixed {{
   puts "{MARK}_FIXED [$inst getName] [[$inst getMaster] getName] [$row getName]"
   incr uvt_k 2
 }}
-"""
-
-
-def _remove_covered_taps_tcl(cfg):
-    """Tcl that removes the kit taps tapcell placed on a fixed cell (a wide cell's own taps
-    serve; a narrower fixed cell sits between taps, so none is removed there)."""
-    return f"""
-set uvt_drop {{}}
-foreach inst [$uvt_block getInsts] {{
-  if {{[[$inst getMaster] getName] ne "{cfg['kit']['tap']}"}} continue
-  set t [$inst getBBox]
-  foreach w $uvt_fixed {{
-    set b [$w getBBox]
-    if {{[$t xMin] < [$b xMax] && [$t xMax] > [$b xMin] && [$t yMin] < [$b yMax] && [$t yMax] > [$b yMin]}} {{
-      lappend uvt_drop $inst
-      break
-    }}
-  }}
-}}
-foreach inst $uvt_drop {{ odb::dbInst_destroy $inst }}
-puts "{MARK}_TAPS_REMOVED [llength $uvt_drop]"
 """
 
 
@@ -176,7 +162,6 @@ set_pin_length -hor_length {io['pin_length_um']} -ver_length {io['pin_length_um'
 place_pins -hor_layers {io['hor_layer']} -ver_layers {io['ver_layer']}
 {_fixed_cells_tcl(cfg)}
 tapcell -distance {cfg['tapcell_distance_um']} -tapcell_master {kit['tap']}
-{_remove_covered_taps_tcl(cfg)}
 {_pdn_tcl(cfg)}
 global_placement -density {cfg['place']['density']}
 detailed_placement

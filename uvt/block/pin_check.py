@@ -1,12 +1,17 @@
-"""Pin access from met1, checked on the LEF abstract: for every signal pin on li1, is there a
-position where the kit's mcon via (L1M1_PR*: the cut inside the pin, a met1 pad around it) lands
-with met1 spacing to every met1 shape of the cell (OBS, rails, other pins), and from which a met1
-wire leaves in one direction (the escape of uvt/tech/template_272.yaml pin_access, what
-TritonRoute requires)? In a cell with met2 of its own (OBS), the via stack a router puts on the
-end of that escape (template pin_access.escape_pad_met2) must also keep met2 spacing to it. A
-pin with none cannot be reached by a router whose lowest routing layer is met1; it names the
-cell, the pin and the shapes in the way. Numbers are the kit's: the via definitions of the
-tech LEF, met1 spacing (m1.2) and met2 spacing (m2.2).
+"""Pin access, checked on the LEF abstract: can a block router leave every signal pin upwards?
+- on li1: a position where the kit's mcon via (L1M1_PR*: the cut inside the pin, a met1 pad
+  around it) lands with met1 spacing to every other met1 shape of the cell (OBS, rails, other
+  pins), and from which a met1 wire leaves in one direction (the escape of
+  uvt/tech/template_272.yaml pin_access, what TritonRoute requires), the via stack on its end
+  (template pin_access.escape_pad_met2) keeping met2 spacing to the cell's met2;
+- on the pin's met1: a point where that via stack (M1M2_PR met1 pad, the stack's met2) keeps
+  met1 and met2 spacing to the cell's other metal;
+- on the pin's met2 (a cell that routes on met2): a point where the stack's met2 keeps met2
+  spacing to the cell's other met2.
+The pin's own metal never blocks it (measured: with a pin's own met2 written as OBS, TritonRoute
+reached four PENC8 inputs only by met1 across the VPWR rail). A pin with none names the cell,
+the pin and the shapes in the way. Numbers are the kit's: the via definitions of the tech LEF,
+met1 spacing (m1.2) and met2 spacing (m2.2).
 """
 import re
 from dataclasses import dataclass
@@ -41,8 +46,8 @@ def mcon_vias(tlef=KIT_TECH_LEF):
 
 
 def read_macros(lef_text):
-    """{macro: {'pins': {pin: [(layer, rect)]}, 'met1': [rect], 'met2': [rect]}} (met1 = OBS and
-    pin met1, met2 = OBS)."""
+    """{macro: {'pins': {pin: [(layer, rect)]}, 'met1': [rect], 'met2': [rect]}} (met1 and met2:
+    OBS and every pin's)."""
     macros, cur, pin, layer, in_obs = {}, None, None, None, False
     for line in lef_text.splitlines():
         tok = line.split()
@@ -114,27 +119,77 @@ def _clear(box, shapes, spacing=MET1_SPACING):
     return [m for m in shapes if _gap(box, m) < spacing - 1e-9]
 
 
+def _near(rect, shapes, reach):
+    """The shapes within `reach` of rect (a prefilter for the position scans)."""
+    return [m for m in shapes if _gap(rect, m) < reach]
+
+
+def _lands_on_li1(rect, met1, met2, vias, escape):
+    """An mcon via on this li1 rect with its met1 pad clear and a clear escape; else blockers."""
+    blockers = set()
+    for cut, px, py in vias:
+        for cx, cy in _positions(rect, cut):
+            bad = _clear((cx - px, cy - py, cx + px, cy + py), met1)
+            if not bad:
+                ways = [_clear(b1, met1) + _clear(b2, met2, MET2_SPACING)
+                        for b1, b2 in escape_boxes(cx, cy, escape)]
+                if any(not w for w in ways):
+                    return True, []
+                bad = [m for w in ways for m in w]
+            blockers.update(bad)
+    return False, blockers
+
+
+def _stacks_on_met1(rect, met1, met2, escape):
+    """A via stack up from this met1 rect: at a point of it, the stack's met1 pad clear of other
+    nets' met1 and its met2 (template pin_access.escape_pad_met2) clear of other nets' met2."""
+    _, (px, py), _, (qx, qy) = escape
+    met1, met2 = _near(rect, met1, 1.0), _near(rect, met2, 1.0)
+    blockers = set()
+    for cx, cy in _positions(rect, 0.0):
+        bad = (_clear((cx - px / 2, cy - py / 2, cx + px / 2, cy + py / 2), met1) +
+               _clear((cx - qx / 2, cy - qy / 2, cx + qx / 2, cy + qy / 2), met2, MET2_SPACING))
+        if not bad:
+            return True, []
+        blockers.update(bad)
+    return False, blockers
+
+
+def _stacks_on_met2(rect, met2, escape):
+    """A via up from this met2 rect: the stack's met2 pad clear of other nets' met2."""
+    qx, qy = escape[3]
+    met2 = _near(rect, met2, 1.0)
+    blockers = set()
+    for cx, cy in _positions(rect, 0.0):
+        bad = _clear((cx - qx / 2, cy - qy / 2, cx + qx / 2, cy + qy / 2), met2, MET2_SPACING)
+        if not bad:
+            return True, []
+        blockers.update(bad)
+    return False, blockers
+
+
 def pin_reachable(rects, met1, vias, escape=None, met2=()):
-    """(True, []) if some via lands on the pin clear of met1 with a clear escape (its via
-    stack clear of the cell's met2), else (False, blockers). A pin with met1 of its own counts
-    as reachable on met1."""
+    """(True, []) if a router can leave the pin upwards, else (False, blockers): an mcon via on
+    its li1 with a clear escape, or a via stack on its met1 or its met2 (each with the via's
+    pads clear of the cell's other metal: `met1` and `met2` are every shape of the cell, the
+    pin's own are taken out here)."""
     escape = escape or _escape()
+    own = {layer: {r for l, r in rects if l == layer} for layer in ("met1", "met2")}
+    other1 = [m for m in met1 if m not in own["met1"]]
+    other2 = [m for m in met2 if m not in own["met2"]]
     blockers = set()
     for layer, rect in rects:
-        if layer != "li1":
-            if layer == "met1":
-                return True, []
+        if layer == "li1":
+            ok, bad = _lands_on_li1(rect, other1, other2, vias, escape)
+        elif layer == "met1":
+            ok, bad = _stacks_on_met1(rect, other1, other2, escape)
+        elif layer == "met2":
+            ok, bad = _stacks_on_met2(rect, other2, escape)
+        else:
             continue
-        for cut, px, py in vias:
-            for cx, cy in _positions(rect, cut):
-                bad = _clear((cx - px, cy - py, cx + px, cy + py), met1)
-                if not bad:
-                    ways = [_clear(b1, met1) + _clear(b2, met2, MET2_SPACING)
-                            for b1, b2 in escape_boxes(cx, cy, escape)]
-                    if any(not w for w in ways):
-                        return True, []
-                    bad = [m for w in ways for m in w]
-                blockers.update(bad)
+        if ok:
+            return True, []
+        blockers.update(bad)
     return False, sorted(blockers)
 
 

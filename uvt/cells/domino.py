@@ -42,7 +42,7 @@ The same sizes serve the datapath cells of issue 6 (hand-written schematics in c
   the n row, which the strap then takes from every contact under it). Checked on the
   schematic (domino_check, `priority` set: 44 vectors and the 20 ns hold) at tt and ss:
   0 mismatches (fourth version too).
-  Layout (tests/cases/penc8_cell.yaml `route`): one gate row with li1 and met1 cannot carry
+  Layout (library.yaml `route`): one gate row with li1 and met1 cannot carry
   this netlist, whatever the order of its devices: a block with both n and p contacts (an
   output stage, an inverter) is a wall for li1, leaving the met1 rows at 0.72, 1.16, 1.66 and
   2.00; the best order of its units (a footer/input branch pair, an inverter, an output stage
@@ -56,21 +56,11 @@ The same sizes serve the datapath cells of issue 6 (hand-written schematics in c
   a block router puts at the end of its met1 escape (M1M2_PR and M2M3_PR, template
   pin_access.escape_pad_met2) stays clear of the cell's met2; negotiated congestion with
   contacts 'few' converges in about 20 passes (110 s). Two tap columns (7.4 and 26.6 um of
-  36.8 um) keep LU.2/LU.3 in a row of copies. Measured: both DRC decks 0 on the tap row and
-  the abutment array, LVS unique match, the `priority` vectors pass on the extracted netlist
-  at tt and ss, and the NLDM characterization runs (710 s per corner).
-  NOT YET IN library.yaml, because the routed block does not take it yet: (1) at 36.8 um it is
-  wider than the gap between two kit taps of a row (about 27.5 um at the block's 14 um tap
-  distance; MCC4 at 27.1 um still fits), so detailed placement fails (DPL-0036); placing it
-  first, fixed, with the kit taps under it removed (its own taps keep the latch-up distance)
-  let placement pass, but TritonRoute had not finished after 22 minutes with 3 threads (the
-  whole block used to take 2 to 4), nor after 15 minutes on a block of six cells (PENC8,
-  MCC4, DFD_OR16, DOM_OR16, ONES8, CKD_OR8; 4 threads); both were stopped undiagnosed; (2) the power grid's via
-  stacks from the met1 rails up to the met4 stripes put rail-wide met2 on the rails, and the
-  cell has met2 on the rows at 0.38 and 2.34 um, 0.07 um from it (m2.2 is 0.14): a keep-out
-  for met2 beside the rails did not converge within 10 minutes of negotiation. Next: the
-  TritonRoute log of that run, then either the keep-out with a wider cell or the power grid's
-  vias kept off the cell.
+  36.8 um) keep LU.2/LU.3 in a row of copies. Its LEF pins carry the met2 of their nets
+  (views/lef.py). In a block (block/openroad.py) it is placed first: at 36.8 um it is wider
+  than the gap between two kit taps of a row (27.5 um at the 14 um tap distance), and the
+  power grid keeps its via stacks off it (their rail-wide met2 would lie 0.07 um from the
+  cell's met2; m2.2 is 0.14).
 """
 from fractions import Fraction
 import math

@@ -10,8 +10,9 @@ XOR_LAYERS = ("diff", "poly", "li1", "met1")
 
 
 def lef_pins_on_layout(lef_path, gds, cell_name, tech):
-    """List of problems: LEF signal-pin rectangles (li1 and met1; every mcon is an obstruction) not covered by the
-    layout's net of that pin (grown from the li1 pin shape under the label through mcon)."""
+    """List of problems: LEF signal-pin rectangles (li1, met1 and met2; every mcon and via is an
+    obstruction) not covered by the layout's net of that pin (grown from the li1 pin shape under
+    the label through mcon and via)."""
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(cell_name)
@@ -21,14 +22,15 @@ def lef_pins_on_layout(lef_path, gds, cell_name, tech):
         return db.Region(cell.shapes(layout.layer(*tech.layers[name]))).merged()
     pin_region, rails = region("li1.pin"), region("met1.pin")
     li1, mcon, met1 = region("li1"), region("mcon"), region("met1") - rails
+    via, met2 = region("via"), region("met2")
     label_layer = layout.layer(*tech.layers["li1.label"])
     named = {}
     for shape in cell.shapes(label_layer).each():
         if shape.is_text():
             p = shape.text.trans.disp
             start = pin_region.interacting(db.Region(db.Box(p, p).enlarged(1, 1)))
-            net = net_of(start, li1, mcon, met1)
-            named[shape.text.string] = {"li1": net["li1"] & pin_region, "met1": net["met1"]}
+            net = net_of(start, li1, mcon, met1, via, met2)
+            named[shape.text.string] = {**net, "li1": net["li1"] & pin_region}
     macro = read_lef_pins(lef_path).get(cell_name)
     if macro is None:
         return [f"{lef_path}: no MACRO {cell_name}"]

@@ -1,7 +1,8 @@
 """LEF abstracts read from a cell's GDS (not from the generator): SIZE from the prBoundary, the
 kit's SITE, signal pins from the li1 pin shapes under each label together with the met1 of the
-same net (joined to that li1 through mcon; a router may land on either), power pins on the met1
-rails, VPB/VNB on nwell/pwell, OBS for the li1 and met1 of no pin and for every mcon."""
+same net (joined to that li1 through mcon) and, in a cell that routes on met2, the met2 of the same
+net (joined through via); a router may land on any of them. Power pins on the met1 rails, VPB/VNB
+on nwell/pwell, OBS for the li1, met1 and met2 of no pin and for every mcon and via."""
 import re
 from pathlib import Path
 
@@ -34,24 +35,29 @@ def _fmt(rect):
     return "RECT " + " ".join(f"{v:.3f}" for v in rect) + " ;"
 
 
-PIN_LAYERS = ("li1", "met1")
+PIN_LAYERS = ("li1", "met1", "met2")
 
 
-def net_of(start, li, mcon, m1):
-    """{layer: Region} of the net grown from `start` (li1) through mcon to met1 and back."""
-    net_li, net_m1 = li.interacting(start).merged(), db.Region()
+def net_of(start, li, mcon, m1, via=None, m2=None):
+    """{layer: Region} of the net grown from `start` (li1) through mcon to met1 and, where the
+    cell routes on met2 (via and m2 given), through via to met2, and back."""
+    via, m2 = via if via is not None else db.Region(), m2 if m2 is not None else db.Region()
+    net = {"li1": li.interacting(start).merged(), "met1": db.Region(), "met2": db.Region()}
     while True:
-        cuts = mcon.interacting(net_li) + mcon.interacting(net_m1)
-        grown_li = (li.interacting(cuts) + net_li).merged()
-        grown_m1 = (m1.interacting(cuts) + net_m1).merged()
-        if grown_li.area() == net_li.area() and grown_m1.area() == net_m1.area():
-            return {"li1": grown_li, "met1": grown_m1}
-        net_li, net_m1 = grown_li, grown_m1
+        cuts1 = mcon.interacting(net["li1"]) + mcon.interacting(net["met1"])
+        cuts2 = via.interacting(net["met1"]) + via.interacting(net["met2"])
+        grown = {"li1": (li.interacting(cuts1) + net["li1"]).merged(),
+                 "met1": (m1.interacting(cuts1) + m1.interacting(cuts2) + net["met1"]).merged(),
+                 "met2": (m2.interacting(cuts2) + net["met2"]).merged()}
+        if all(grown[k].area() == net[k].area() for k in net):
+            return grown
+        net = grown
 
 
 def cell_abstract(gds, spec, tech):
     """{'size': (w, h), 'pins': {name: {layer: [rects]}}, 'obs': {layer: [rects]}} read from
-    the GDS (a pin's li1 and met1 never appear in OBS)."""
+    the GDS (a pin's li1, met1 and met2 never appear in OBS: a block router may land on any of
+    them, and a pin's own met2 in OBS walled in its own landing)."""
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(spec.full_name)
@@ -65,13 +71,14 @@ def cell_abstract(gds, spec, tech):
     li_all = _region(layout, cell, L["li1"])
     m1_signal = _region(layout, cell, L["met1"]) - rails
     mcon = _region(layout, cell, L["mcon"])
+    via, met2 = _region(layout, cell, L["via"]), _region(layout, cell, L["met2"])
     pins, used = {}, {layer: db.Region() for layer in PIN_LAYERS}
     for name, point in _texts(layout, cell, L["li1.label"]):
         probe = db.Region(db.Box(point, point).enlarged(1, 1))
         shapes = pin_region.interacting(probe)
         if shapes.is_empty():
             raise ValueError(f"{gds}: label {name} is not on a li1 pin shape")
-        net = net_of(shapes, li_all, mcon, m1_signal)
+        net = net_of(shapes, li_all, mcon, m1_signal, via, met2)
         pins[name] = {layer: _rects(net[layer], dbu) for layer in PIN_LAYERS}
         for layer in PIN_LAYERS:
             used[layer] += net[layer]
@@ -79,11 +86,10 @@ def cell_abstract(gds, spec, tech):
     if missing:
         raise ValueError(f"{gds}: no li1 pin for {missing}")
     # every mcon is an obstruction: a router's own mcon must keep ct.2 (mcon.2) to them
+    # (and every via: a router's via1 on a pin's met2 keeps via.2 to them)
     obs = {"li1": _rects(li_all - used["li1"], dbu), "mcon": _rects(mcon, dbu),
-           "met1": _rects(m1_signal - used["met1"], dbu)}
-    # a cell routed on met2 (dense cells): all of its via and met2 is an obstruction
-    for layer in ("via", "met2"):
-        obs[layer] = _rects(_region(layout, cell, L[layer]), dbu)
+           "met1": _rects(m1_signal - used["met1"], dbu), "via": _rects(via, dbu),
+           "met2": _rects(met2 - used["met2"], dbu)}
     w, h = boundary.width() * dbu, boundary.height() * dbu
     return {"size": (w, h), "pins": pins, "obs": obs, "rails": _rects(rails, dbu)}
 

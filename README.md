@@ -208,18 +208,12 @@ pfet_01v8_hvt precharge and keepers, keepers gated by the buffered outputs.
   contested nodes), so it routes on met2 too: every pin's landing is kept first and the met2
   of a block router's via stack at the end of its met1 escape (M1M2_PR and M2M3_PR) stays
   clear of the cell's met2; negotiated congestion (`uvt/layout/negotiate.py`) converges in
-  about 20 passes (110 s). The LEF writer puts a cell's via and met2 in OBS, and the pin check
-  (`uvt/block/pin_check.py`) also checks the escape's via stack against met2 OBS
-  (`tests/cases/pin_access.lef` has a pin walled in by met2). Measured: both DRC decks 0 on
-  the tap row and the abutment array, LVS unique match, model check at tt and ss on the
-  extracted netlist, NLDM Liberty (710 s per corner). **Not yet in library.yaml**: the routed
-  block does not take it (wider than the gap between two kit taps; placed first and fixed,
-  TritonRoute had not finished after 22 minutes, nor on a six-cell block after 15; the power
-  grid's rail vias and the cell's met2 beside the rails; details in the docstring). Until then the tests generate it from
-  `tests/cases/penc8_cell.yaml` (same format as library.yaml), sign it off (both DRC decks, LVS),
-  check that its `priority` vectors (all low, each one-hot, each pair, each fill, all high)
-  change some output for every exchange of two inputs, run the model check on its extracted
-  netlist at tt and catch IN5 and IN6 swapped in that netlist (simulation).
+  about 20 passes (110 s). Its LEF pins carry the met2 of their nets (the rest of its via and
+  met2 is OBS), and the pin check (`uvt/block/pin_check.py`) also checks the via stack on a
+  pin's met1 and met2 against the cell's other met2. Its `priority` vectors (all low, each
+  one-hot, each pair, each fill, all high) change some output for every exchange of two inputs
+  (tested, with a can-fail copy), and IN5 and IN6 swapped in its extracted netlist fail the
+  model check (simulation).
 
 Model check (`domino_check.py`): `stable` inputs (library.yaml) take their value in the middle of
 the precharge and hold it through evaluation; late inputs rise 0.2 ns after CLK and fall with it;
@@ -229,7 +223,7 @@ outputs of a chain are evaluated in order (CO1 uses CO0). Vector sets (`vectors`
 source, because ngspice otherwise stopped on "timestep too small" at clock edges of this 4 us run); `ones8` all low, all high, each input low alone, each input high alone (all
 high needs every stack device; each single low catches a shorted device or an inner node tied
 low; a swap of two inputs is invisible to any vector of a symmetric function and is left to LVS);
-`priority` (one-hot, pairs, fills) is ready for PENC8. Each ends with the 20 ns hold cycle.
+`priority` (one-hot, pairs, fills) for PENC8. Each ends with the 20 ns hold cycle.
 
 Liberty (`domino_nldm.py`): every output has a `rising_edge` and a `falling_edge` arc from CLK,
 measured with a sensitization found from the function (the late input that raises the output
