@@ -60,6 +60,17 @@ def test_routed_block_signs_off_and_a_cut_wire_is_caught(generated, tmp_path):
     assert not result.match, f"LVS passed with the wire at {box} removed"
 
 
+@pytest.mark.damage("block.yaml with fewer input flops than the widest cell's inputs",
+                    caught_by="block netlist check")
+def test_block_netlist_refuses_too_few_input_flops():
+    from uvt.block import BlockError
+    cfg = load_config()
+    widest = max(len(s.inputs) for s in CELLS.values())
+    build_netlist(list(CELLS.values()), {**cfg, "input_flops": widest})
+    with pytest.raises(BlockError, match=r"block.yaml: field 'input_flops' is 15, fewer than the 16"):
+        build_netlist(list(CELLS.values()), {**cfg, "input_flops": widest - 1})
+
+
 @pytest.mark.damage("block.yaml without io.pin_length_um", caught_by="block configuration check")
 def test_block_config_names_a_missing_field():
     from uvt.block import BlockError

@@ -1,6 +1,7 @@
 # The routed test block: every parameter of the generator and the OpenROAD flow, as data.
 design: uvt_block
 clock: {net: clk, period_ns: 10.0, io_delay_fraction: 0.2}
+input_flops: 32
 # kit cells used at the boundary and as physical-only cells (placed as instances, never copied)
 kit:
   flop: {cell: sky130_fd_sc_hd__dfxtp_1, clock: CLK, data: D, out: Q}

@@ -71,7 +71,7 @@ def prepare_views(specs, work, gds_dir=None, lib=COMMITTED_LIB):
 
 
 # fields every block configuration needs (section -> keys); block.yaml documents them
-REQUIRED = {"design": None, "clock": ["net", "period_ns", "io_delay_fraction"],
+REQUIRED = {"design": None, "input_flops": None, "clock": ["net", "period_ns", "io_delay_fraction"],
             "kit": ["flop", "tap", "fill"], "power": ["power", "ground", "nwell", "pwell"],
             "floorplan": ["site", "utilization", "aspect_ratio", "core_margin_um"],
             "tapcell_distance_um": None, "pdn": ["followpins", "stripes", "pin_layer"],

@@ -1,7 +1,8 @@
 """The block's netlist: every cell of load_library() instantiated at least once.
 
 Structure (data-driven, so a new cell joins automatically):
-- input flops (kit dfxtp) capture the block inputs, one per data input of the widest cell;
+- input flops (kit dfxtp) capture the block inputs (block.yaml input_flops, at least the
+  widest cell's input count);
 - domino cells take their inputs from the flops and CLK from the one clock net;
 - static cells form a chain: each one's first input is the newest signal (a domino OUT, then
   the previous static output), the others come round-robin from the flops' outputs;
@@ -12,6 +13,8 @@ LVS, expanded with our hand-written schematics and the kit's SPICE).
 """
 from dataclasses import dataclass, field
 import re
+
+from . import BlockError
 
 
 @dataclass
@@ -77,8 +80,11 @@ def build_netlist(specs, cfg):
     """The Netlist of the block for these cell specs."""
     net = Netlist(cfg["design"], cfg["clock"]["net"])
     net.inputs.append(net.clock)
-    width = max(len(s.inputs) for s in specs)
-    qs = _input_stage(net, width, cfg)
+    widest = max(len(s.inputs) for s in specs)
+    if cfg["input_flops"] < widest:
+        raise BlockError(f"block.yaml: field 'input_flops' is {cfg['input_flops']}, fewer than "
+                         f"the {widest} inputs of the widest cell")
+    qs = _input_stage(net, cfg["input_flops"], cfg)
     produced, cursor = [], 0
     for spec in [s for s in specs if s.clock]:
         outs, cursor = _instantiate(net, spec, None, qs, cursor)
