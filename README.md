@@ -247,17 +247,30 @@ their CLK -> output delays.
 ## Routed block (issue 8)
 
 `make block` (`python3 -m uvt.block`, every parameter in `uvt/block/block.yaml`) writes a structural
-block that instantiates every cell of `library.yaml` (domino cells on one clock `clk`, static cells
-in a chain, kit `dfxtp_1` flops at the boundary) and runs a direct OpenROAD Tcl flow on unithd
+block that instantiates every cell of `library.yaml` (domino cells on one clock `clk`, taking their
+inputs round-robin from 32 input flops, `input_flops`; static cells in a chain; kit `dfxtp_1`
+flops at the boundary) and runs a direct OpenROAD Tcl flow on unithd
 rows: floorplan, kit taps every 14 um, met1 followpins and met4 stripes, placement, fillers,
 global route, TritonRoute, OpenSTA with our Liberty; then merges the DEF with our cell GDS and the
 kit GDS in klayout.db (kit cells stay instances), signs it off with Magic drc(full), the kit
 KLayout deck and netgen LVS against the netlist written from the Verilog (our hand-written
 schematics, the kit's SPICE), pictures it in build/block/ and writes reports/block.md: with all
-13 cells 305 instances, TritonRoute 0 violations, both DRC decks 0, LVS unique match, a domino
+14 cells 458 instances, TritonRoute 0 violations, both DRC decks 0, LVS unique match, a domino
 CLK->OUT arc on the reported path. IO pins are 1 um long (`io.pin_length_um`): at the default
 length the pin and the router's via landing on met3 stayed under the minimum area (m3.6, 7
 errors in the KLayout deck once ONES8 and MCC4 made the block larger).
+
+Cells placed first (`uvt/block/openroad.py`): a cell wider than the gap between two kit taps of
+a row (2 x 14 um less one tap, 27.5 um; PENC8 is 36.8 um) has no legal site between the taps
+(detailed placement failed), and a cell with met2 of its own (PENC8) must keep the power grid's
+via stacks off it (their rail-wide met2 would lie 0.07 um from the cell's met2, m2.2 is 0.14;
+pdngen looks at routing obstructions, not at cell OBS). Such cells are placed FIXED in the
+middle rows before tapcell (which then leaves their sites free; PENC8 has its own tap columns),
+and a met2 obstruction lies over each during pdngen only. With 16 input flops (the widest
+cell's inputs) each flop drove about six wide-input domino cells, which the placer clustered:
+once PENC8 joined, TritonRoute took 30 min and 21 iterations (3 threads) on shorts between
+their dense input pins and across the rails; with 32 it converges in 6 iterations, about 2 min,
+with 1, 2 or 3 threads alike (measured).
 
 Pin access: pins are li1 (as in sky130_fd_sc_hd), reached by TritonRoute through an mcon
 (L1M1_PR) to met1. The generator keeps, for every signal pin, a landing: a grid node on the pin's
@@ -269,9 +282,13 @@ whose every escape was blocked). The landing and its escape are reserved against
 pin that finds none makes the net order retry with that pin's landing kept at its own turn; a
 third contact mode (one contact per rail node, next to the rail) frees the rows beside the gate
 row for li1 when nested inputs (ha_1, oai21_2) need it; aoi21_2 needs one site more than before
-(9). The LEF pin is the pin's whole net (li1 and the met1 joined through mcon), OBS only the
-rest. `uvt/block/pin_check.py` checks the same on any LEF (the tests run it on the committed
-LEF and on tests/cases/pin_access.lef).
+(9). The LEF pin is the pin's whole net (li1, the met1 joined through mcon and, in a cell that
+routes on met2, the met2 joined through via), OBS only the rest: with a pin's own met2 in OBS,
+TritonRoute found no via up from four PENC8 inputs and reached them with met1 across the VPWR
+rail. `uvt/block/pin_check.py` checks on any LEF that some via stack leaves each pin (an mcon
+landing with its escape on li1, or the stack on the pin's met1 or met2, clear of the cell's
+other metal; the tests run it on the committed LEF and on tests/cases/pin_access.lef, which
+has a covered pin, a walled escape and a pin whose own met2 is written as OBS).
 
 The LEF also carries the cells' mcon cuts (a pin's own cuts in its PIN, the rest in OBS): without
 them TritonRoute dropped its own L1M1 via 0.04 um from a pin's mcon (ct.2, 4 errors in both decks
@@ -281,8 +298,8 @@ Why detailed routing converges slowly (measured from `detailed_route -drc_report
 reports mapped onto the placed instances): the die is 54 um, 7 x 7 global-route cells of 6.9 um,
 so each TritonRoute iteration is one or two workers (CPU time equals wall time; threads do not
 help). About 130 violations remain after iteration 0, mostly met1 shorts and spacing between
-*adjacent input pins* of the wide domino cells (dom_or16, dfd_or16, ckd_or8, dom_or8 take 8 or 16
-inputs from the same 16 flops): their li1 input pads sit in one row at the 0.5 um poly pitch
+*adjacent input pins* of the wide domino cells (dom_or16, dfd_or16, ckd_or8, dom_or8 took 8 or 16
+inputs from the same 16 flops; now 32, above): their li1 input pads sit in one row at the 0.5 um poly pitch
 against the 0.46 um met2 track pitch, so most access points are off-track and the met1 pads,
 jogs and M1M2 vias of neighbouring pins collide (about 15 % are against cell met1 OBS, early only).
 Tried, none clearly faster (one thread each; density 0.75 about equal, the rest slower or stuck): placement padding 1 site,
