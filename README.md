@@ -29,16 +29,16 @@ Liberty; domino cells against their kit static chain, e.g. two nor4_1 and a nand
 the tests check that they equal what the sources regenerate. Nothing else generated is committed.
 
 Measured on this machine (8 vCPUs, shared with other work; timings vary up to 5x with the host's load):
-`make library` for 13 cells 773 s wall with 8 jobs on a lightly loaded host (sign-off 11 to 32 s per cell;
-characterization 10 to 570 s per cell and corner, MCC4 the longest), 2235 s when ngspice got a
-quarter of a CPU. `make test` (140 tests, with the PENC8 layout tests), each from a clean clone of
-main (2026-12-16, 19:00; the two runs shared the host, each pinned to its own cores):
-- 2 cores: `taskset -c 0,1 make test JOBS=2` 2178 s wall (36 min; 4348 s of test time),
-  140 passed, 0 failed.
-- 6 cores: `taskset -c 2-7 make test JOBS=6` 1416 s wall (6893 s of test time; it also shared
-  its cores for 15 minutes with a 4-thread OpenROAD run), 140 passed.
-- Before the PENC8 tests (136 tests): 2 cores 1266 s, 6 cores 646 s wall. The PENC8 tests add
-  about 170 s (generation and sign-off) and 380 s (extraction, two model checks) per worker.
+`make library` for 14 cells 645 s wall with 6 jobs (sign-off 9 to 100 s per cell, PENC8 the
+longest; characterization 8 to 383 s per cell and corner, PENC8 and MCC4 the longest), 2235 s
+for 13 cells when ngspice got a quarter of a CPU. `make test` (147 tests), each from a clean
+clone of main with an empty HOME (2026-12-16, 23:34; the two runs shared the host, each pinned
+to its own cores):
+- 2 cores: `taskset -c 0,1 make test JOBS=2` 1761 s wall (29 min; 3511 s of test time),
+  147 passed, 0 failed.
+- 6 cores: `taskset -c 2-7 make test JOBS=6` 993 s wall (4070 s of test time), 147 passed.
+- The longest tests: PENC8 model check, Liberty and re-simulation 590 s (tt) and 402 s (ss),
+  the routed block 391 s (6-core run).
 - An earlier CI run (8 workers on a heavily contended host): 2658 s wall, 19456 s of test
   time, and 5 robustness tests failed the per-bisection budget because ngspice's own "analysis
   time" is wall clock (7.8 s against 1.2 s quiet); the budget now counts CPU time (below).
@@ -295,7 +295,7 @@ them TritonRoute dropped its own L1M1 via 0.04 um from a pin's mcon (ct.2, 4 err
 on aoi21_1 pins).
 
 Why detailed routing converges slowly (measured from `detailed_route -drc_report_iter_step 1`
-reports mapped onto the placed instances): the die is 54 um, 7 x 7 global-route cells of 6.9 um,
+reports mapped onto the placed instances, 13 cells and 16 input flops): the die was 54 um, 7 x 7 global-route cells of 6.9 um,
 so each TritonRoute iteration is one or two workers (CPU time equals wall time; threads do not
 help). About 130 violations remain after iteration 0, mostly met1 shorts and spacing between
 *adjacent input pins* of the wide domino cells (dom_or16, dfd_or16, ckd_or8, dom_or8 took 8 or 16
@@ -308,9 +308,8 @@ adjustment, `-min_access_points 6`, a finer gcell grid for the detailed router o
 experiment) input pads 0.03 um taller so an on-track via fits. A real cure would be a cell change
 (input pins on two rows or on the met2 track pitch), which changes every domino layout: not done.
 
-Measured on this machine (shared, 3 OpenROAD threads): `python3 -m pytest -q tests/test_block.py`
-302 s (4 passed), the block job 238 s of it with OpenROAD 198 s (iterations: 130, 203, 226, 81, 47,
-10, 5, 0 violations). Before (same merged cells, committed LEF without cuts, 4 threads): 208 s,
-OpenROAD 136 s, but the block failed sign-off (ct.2) and the committed LEF was stale. The
+Measured on this machine (shared, 3 OpenROAD threads), with all 14 cells and 32 input flops:
+`make block` 182 s, OpenROAD 140 s (detailed-route iterations: 285, 143, 164, 130, 66, 8, 0
+violations with 2 threads); the routed-block test 391 s in the 6-core gate. The
 routed-block test runs the whole job once and also removes the longest routed met2 wire from a
 copy, which LVS must reject.
