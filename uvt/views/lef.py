@@ -38,10 +38,9 @@ def _fmt(rect):
 PIN_LAYERS = ("li1", "met1", "met2")
 
 
-def net_of(start, li, mcon, m1, via=None, m2=None):
-    """{layer: Region} of the net grown from `start` (li1) through mcon to met1 and, where the
-    cell routes on met2 (via and m2 given), through via to met2, and back."""
-    via, m2 = via if via is not None else db.Region(), m2 if m2 is not None else db.Region()
+def net_of(start, li, mcon, m1, via, m2):
+    """{layer: Region} of the net grown from `start` (li1) through mcon to met1 and through via
+    to met2 (empty in a cell without met2), and back."""
     net = {"li1": li.interacting(start).merged(), "met1": db.Region(), "met2": db.Region()}
     while True:
         cuts1 = mcon.interacting(net["li1"]) + mcon.interacting(net["met1"])
