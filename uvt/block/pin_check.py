@@ -27,11 +27,12 @@ STEP = 0.005            # manufacturing grid
 class PinProblem:
     cell: str
     pin: str
-    blockers: list      # met1 rectangles that cover every via position
+    blockers: list      # met1 and met2 rectangles in the way of every via position
 
     def __str__(self):
         rects = "; ".join(" ".join(f"{v:.3f}" for v in r) for r in self.blockers[:3])
-        return f"{self.cell}/{self.pin}: no mcon landing and escape clear of the cell's metal (blocked by {rects})"
+        return (f"{self.cell}/{self.pin}: no via stack (mcon landing and escape, or on its met1 or "
+                f"met2) clear of the cell's other metal (blocked by {rects})")
 
 
 def mcon_vias(tlef=KIT_TECH_LEF):
@@ -140,28 +141,14 @@ def _lands_on_li1(rect, met1, met2, vias, escape):
     return False, blockers
 
 
-def _stacks_on_met1(rect, met1, met2, escape):
-    """A via stack up from this met1 rect: at a point of it, the stack's met1 pad clear of other
-    nets' met1 and its met2 (template pin_access.escape_pad_met2) clear of other nets' met2."""
-    _, (px, py), _, (qx, qy) = escape
-    met1, met2 = _near(rect, met1, 1.0), _near(rect, met2, 1.0)
+def _stacks_on(rect, pads):
+    """A via stack up from a point of this pin rect: each of its `pads` ((w, h), the cell's
+    other shapes on that layer, spacing) centred there clear of those shapes; else blockers."""
+    pads = [(w, h, _near(rect, shapes, 1.0), space) for (w, h), shapes, space in pads]
     blockers = set()
     for cx, cy in _positions(rect, 0.0):
-        bad = (_clear((cx - px / 2, cy - py / 2, cx + px / 2, cy + py / 2), met1) +
-               _clear((cx - qx / 2, cy - qy / 2, cx + qx / 2, cy + qy / 2), met2, MET2_SPACING))
-        if not bad:
-            return True, []
-        blockers.update(bad)
-    return False, blockers
-
-
-def _stacks_on_met2(rect, met2, escape):
-    """A via up from this met2 rect: the stack's met2 pad clear of other nets' met2."""
-    qx, qy = escape[3]
-    met2 = _near(rect, met2, 1.0)
-    blockers = set()
-    for cx, cy in _positions(rect, 0.0):
-        bad = _clear((cx - qx / 2, cy - qy / 2, cx + qx / 2, cy + qy / 2), met2, MET2_SPACING)
+        bad = [m for w, h, shapes, space in pads
+               for m in _clear((cx - w / 2, cy - h / 2, cx + w / 2, cy + h / 2), shapes, space)]
         if not bad:
             return True, []
         blockers.update(bad)
@@ -181,10 +168,11 @@ def pin_reachable(rects, met1, vias, escape=None, met2=()):
     for layer, rect in rects:
         if layer == "li1":
             ok, bad = _lands_on_li1(rect, other1, other2, vias, escape)
-        elif layer == "met1":
-            ok, bad = _stacks_on_met1(rect, other1, other2, escape)
-        elif layer == "met2":
-            ok, bad = _stacks_on_met2(rect, other2, escape)
+        elif layer == "met1":       # M1M2_PR met1 pad and the stack's met2
+            ok, bad = _stacks_on(rect, [(escape[1], other1, MET1_SPACING),
+                                        (escape[3], other2, MET2_SPACING)])
+        elif layer == "met2":       # the stack's met2 (template pin_access.escape_pad_met2)
+            ok, bad = _stacks_on(rect, [(escape[3], other2, MET2_SPACING)])
         else:
             continue
         if ok:
