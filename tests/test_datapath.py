@@ -13,11 +13,11 @@ import damage
 from conftest import CELLS, ROOT
 from uvt.characterize import domino_check
 from uvt.characterize.logic import evaluate_outputs
+from uvt.flow import DATAPATH
 from uvt.tech import corner
 from uvt.verify import signoff as so
 
 LIB_DIR = ROOT / "library" / "uvt272"
-DATAPATH = ("mcc4", "penc8", "ones8")
 
 
 def _outputs(spec, vec):
@@ -71,8 +71,8 @@ def test_priority_swap_check_can_fail():
 
 def test_penc8_routes_on_met2(generated):
     """One gate row with li1 and met1 cannot carry PENC8 (uvt/cells/domino.py): its layout uses
-    met2, which the LEF must then carry as OBS (test_views) and the block keeps its power vias
-    off (uvt/block/openroad.py)."""
+    met2, which its LEF carries (the pins' own met2 in their PIN, the rest as OBS: test_views)
+    and the block keeps its power vias off (uvt/block/openroad.py)."""
     spec, cell, gds = generated("penc8")
     assert cell.grid.vias1, "PENC8 routed without met2"
 
