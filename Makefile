@@ -2,13 +2,13 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps library test block robust clean
+.PHONY: all deps library test block robust unmet release clean
 
 # everything the reports come from: the library and the domino robustness sweeps
 all: library robust
 
 deps:
-	$(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -m pip install -q --no-cache-dir -r requirements.txt
 
 # build and verify the whole library (one progress line per cell, summary table, reports/cells.md)
 library: deps
@@ -26,6 +26,16 @@ block: deps
 # domino robustness sweeps: layout variants, delay, UNG, energy at tt/ss/ffhot (reports/robust*)
 robust: deps
 	$(PYTHON) -m uvt.robust --jobs $(JOBS)
+
+# reports/unmet.md from uvt/unmet.yaml (the one list of figures not yet met)
+unmet: deps
+	$(PYTHON) -m uvt.unmet --write
+
+# tag a release: refused while the unmet list holds a row (make release VERSION=x.y)
+release: deps
+	$(PYTHON) -m uvt.unmet --release
+	@test -n "$(VERSION)" || { echo "make release: give VERSION=x.y"; exit 1; }
+	git tag -a "v$(VERSION)" -m "uvtrackshrink $(VERSION)"
 
 clean:
 	rm -rf build

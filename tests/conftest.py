@@ -12,7 +12,9 @@ os.environ.setdefault("OMP_NUM_THREADS", "1")
 from uvt.tech import Tech  # noqa: E402
 from uvt.cells import load_library  # noqa: E402
 from uvt.layout.generator import generate  # noqa: E402
+from uvt.verify import KitError, require_kit  # noqa: E402
 
+pytest_plugins = ("uvt.pytest_rules",)     # a left-out test fails (see that module)
 CASES = Path(__file__).resolve().parent / "cases"
 CELLS = {spec.name: spec for spec in load_library()}
 
@@ -55,6 +57,10 @@ def extracted(tmp_path_factory, generated):
 
 
 def pytest_configure(config):
+    try:
+        require_kit()
+    except KitError as e:
+        raise pytest.UsageError(str(e)) from None
     config.addinivalue_line("markers", "check(name): the check column of the landing gate's "
                             "summary table ({param} filled from the test's parameters)")
     config.addinivalue_line("markers", "damage(what, caught_by): a damaged copy this test must "

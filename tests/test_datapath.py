@@ -5,7 +5,6 @@ simulation), and OpenSTA times their clock arcs and setup constraints. Sign-off,
 at every corner, Liberty equality and the off-grid re-simulation run for the library's cells in
 test_signoff.py and test_views.py like for every cell."""
 import itertools
-import subprocess
 
 import pytest
 
@@ -15,7 +14,7 @@ from uvt.characterize import domino_check
 from uvt.characterize.logic import evaluate_outputs
 from uvt.flow import DATAPATH
 from uvt.tech import corner
-from uvt.verify import signoff as so
+from uvt.verify import opensta, signoff as so
 
 LIB_DIR = ROOT / "library" / "uvt272"
 
@@ -153,9 +152,7 @@ set_output_delay 0 -clock clk [all_outputs]
 set_load 0.005 [all_outputs]
 report_checks -path_delay max -digits 4 -group_path_count 100
 """ + "".join(f"report_checks -from [get_ports {p}] -digits 4\n" for p in stable[:1]))
-    out = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                         timeout=300)
-    log = out.stdout + out.stderr
+    log = opensta.run(tcl)
     assert "Warning" not in log and "Error" not in log, log
     assert "/CLK (" in log, log                                     # clock arcs start paths
     assert "library setup time" in log, log                         # stable inputs are checked

@@ -3,7 +3,6 @@ matches the Verilog model at every corner, a table point re-simulated from scrat
 its Liberty table, LEF pins lie on the layout's pins, no cell equals a kit cell, OpenSTA reads
 and times with every Liberty file."""
 import re
-import subprocess
 
 import pytest
 
@@ -14,6 +13,7 @@ from uvt.characterize.check import resimulate, resimulate_domino, TOLERANCE
 from uvt.views.lef import write_lef
 from uvt.views.liberty import write_liberty
 from uvt.views.liberty_read import cell_block
+from uvt.verify import opensta
 from uvt.verify.views_check import lef_pins_on_layout, equal_kit_cells
 
 LIBRARY = next(iter(CELLS.values())).library
@@ -78,9 +78,7 @@ def test_cell_at_corner(name, corner, generated, extracted, tmp_path):
     result = checker.check(spec, netlist, c, tmp_path)
     assert result.passed, result.mismatches
     data = characterizer.characterize(spec, netlist, c, tmp_path)
-    fresh = write_liberty(LIBRARY, c, [spec], {name: data}, {name: cell.width * 2.72},
-                          tmp_path / "fresh.lib")
-    assert fresh
+    write_liberty(LIBRARY, c, [spec], {name: data}, {name: cell.width * 2.72}, tmp_path / "fresh.lib")
     diff = numbers_differ(cell_block(liberty_path(c), spec.full_name),
                           cell_block(tmp_path / "fresh.lib", spec.full_name))
     assert diff is None, diff
@@ -121,9 +119,7 @@ def test_opensta_reads_and_times(corner, tmp_path):
     v.write_text(CHAIN)
     tcl = tmp_path / "sta.tcl"
     tcl.write_text(sta_script(liberty_path(CORNERS[corner]), v))
-    out = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                         timeout=300)
-    text = out.stdout + out.stderr
+    text = opensta.run(tcl)
     assert "Warning" not in text and "Error" not in text, text
     assert "slack" in text and ("u6/SUM" in text or "u6/COUT" in text), text
 
@@ -161,10 +157,26 @@ set_load 0.005 [all_outputs]
 report_checks -path_delay max -digits 4
 report_checks -from [get_ports a] -digits 4
 """)
-    out = subprocess.run(["sta", "-no_splash", "-exit", str(tcl)], capture_output=True, text=True,
-                         timeout=300)
-    text = out.stdout + out.stderr
+    text = opensta.run(tcl)
     assert "Warning" not in text and "Error" not in text, text
     assert "edge-triggered" in text and "/CLK (" in text, text         # a clock arc starts a path
     for inst in ("u1", "u2", "u3", "u4", "u5"):
         assert f"{inst}/OUT" in text, text                           # evaluate arcs chain through
+
+
+def _scale_first_value(block, factor):
+    """The cell block with the first number of its first `values` table multiplied by factor."""
+    at = block.index("values(")
+    m = NUMBER.search(block, at)
+    return block[:m.start()] + repr(float(m.group()) * factor) + block[m.end():]
+
+
+@pytest.mark.damage("one Liberty table value off by 1.1e-3, or a table renamed",
+                    caught_by="committed Liberty comparison")
+def test_liberty_comparison_can_fail():
+    block = cell_block(liberty_path(CORNERS["tt"]), f"{LIBRARY}__inv_1")
+    assert numbers_differ(block, block) is None
+    assert numbers_differ(block, _scale_first_value(block, 1 + 0.9 * LIB_REL)) is None
+    for factor in (1 + 1.1 * LIB_REL, 1 - 1.1 * LIB_REL):
+        assert numbers_differ(block, _scale_first_value(block, factor))
+    assert numbers_differ(block, block.replace("cell_rise", "cell_fall", 1)) == "structure differs"

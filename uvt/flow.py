@@ -17,7 +17,7 @@ from pathlib import Path
 from .cells import load_library
 from .tech import Tech, load_corners
 from .layout.generator import generate
-from .verify import PDK
+from .verify import PDK, exit_without_kit
 from .verify.magic import extract_pex
 from .verify.signoff import signoff
 from .characterize import logic, nldm, domino_check, domino_nldm
@@ -71,18 +71,14 @@ def characterize_cell(spec, corner, netlist, workroot):
     """Logic check against the model and NLDM tables at one corner (worker process)."""
     start = time.monotonic()
     work = Path(workroot) / spec.name / corner.name
-    if spec.clock:
-        check = domino_check.check(spec, netlist, corner, work)
-        try:
-            data = domino_nldm.characterize(spec, netlist, corner, work)
-        except Exception as e:   # reported as not characterized; the cell stays out of Liberty
-            data = None
-            print(f"  {spec.name:<10} {corner.name:<3} Liberty NOT characterized: {e}", flush=True)
-    else:
-        check = logic.check(spec, netlist, corner, work)
-        data = nldm.characterize(spec, netlist, corner, work)
+    checker, characterizer = (domino_check, domino_nldm) if spec.clock else (logic, nldm)
+    check = checker.check(spec, netlist, corner, work)
+    try:
+        data, error = characterizer.characterize(spec, netlist, corner, work), None
+    except Exception as e:   # the cell stays out of this corner's Liberty and the job fails
+        data, error = None, f"{type(e).__name__}: {e}"
     return {"cell": spec.name, "corner": corner.name, "logic": check, "data": data,
-            "seconds": time.monotonic() - start}
+            "error": error, "seconds": time.monotonic() - start}
 
 
 def kit_equivalent(expr, sizes):
@@ -105,7 +101,10 @@ def write_cells_report(results, logic_results, specs, corners, path):
              "DRC = Magic drc(full) and the kit KLayout deck (feol, beol, offgrid) on the tap row and",
              "the abutment array; LVS = netgen on the Magic extraction against the hand-written schematic;",
              "model = every input vector on the parasitic-extracted netlist matches the Verilog model",
-             f"with full swing (1 >= {logic.HIGH_FRACTION:g} VDD, 0 <= {logic.LOW_FRACTION:g} VDD).",
+             f"with full swing (1 >= {logic.HIGH_FRACTION:g} VDD, 0 <= {logic.LOW_FRACTION:g} VDD). "
+             "A domino cell's vectors are clock cycles,",
+             "each sampled in precharge and in evaluation, the last one held for 20 ns and sampled every",
+             "nanosecond; samples counts the output levels read.",
              "", head, "|" + "---|" * (9 + len(corners))]
     for spec in specs:
         r = results[spec.name]
@@ -115,7 +114,8 @@ def write_cells_report(results, logic_results, specs, corners, path):
         for c in corners:
             lr = logic_results.get((spec.name, c))
             models.append("not run" if lr is None else
-                          f"{lr.vectors} vectors ok" if lr.passed else f"FAIL ({len(lr.mismatches)})")
+                          f"{lr.vectors} vectors, {lr.samples} samples ok" if lr.passed
+                          else f"FAIL ({len(lr.mismatches)} of {lr.samples} samples)")
         if "error" in r:
             lines.append(f"| {spec.name} | - | - | {spec.kit} | {ksites} | {kw * kh:.3f} | - | "
                          "not built | not built | " + " | ".join(models) + " |")
@@ -162,6 +162,7 @@ def main(argv=None):
     ap.add_argument("--reports", default=str(ROOT / "reports"))
     args = ap.parse_args(argv)
     os.environ.setdefault("OMP_NUM_THREADS", "1")
+    exit_without_kit()
     tech = Tech()
     corners = load_corners()
     specs = load_library()
@@ -195,8 +196,10 @@ def main(argv=None):
                     d = r["data"]
                     points = (len(d.points) if hasattr(d, "points") else
                               len(d.slews) * len(d.loads)) if d else 0
-                    print(f"  {r['cell']:<10} {r['corner']:<3} model {status}, characterized "
-                          f"{points} points in {r['seconds']:.1f} s", flush=True)
+                    liberty = f"characterized {points} points" if d else \
+                        f"Liberty NOT characterized ({r['error']})"
+                    print(f"  {r['cell']:<10} {r['corner']:<3} model {status}, {liberty} in "
+                          f"{r['seconds']:.1f} s", flush=True)
                     continue
                 results[r["cell"]] = r
                 if "error" in r:
@@ -232,15 +235,17 @@ def main(argv=None):
     write_comparison(rows, Path(args.reports) / "comparison.md", widths, clocks)
     wall = time.monotonic() - start
     print(f"\n{'cell':<10} {'sites':>5} {'DRC':<6} {'LVS':<6} " +
-          " ".join(f"{'model ' + c:<9}" for c in corners))
+          " ".join(f"{'model ' + c:<9} {'Liberty ' + c:<11}" for c in corners))
     failed = []
     for s in specs:
         r = results[s.name]
         models = [logic_results.get((s.name, c)) for c in corners]
-        ok = r.get("passed") and all(m is not None and m.passed for m in models)
-        if not ok:
+        tables = [(s.name, c) in datas for c in corners]
+        # a cell fails when it is not signed off or any corner lacks its model check or tables
+        if not (r.get("passed") and all(m is not None and m.passed for m in models) and all(tables)):
             failed.append(s.name)
-        cols = " ".join(f"{'-' if m is None else ('ok' if m.passed else 'FAIL'):<9}" for m in models)
+        cols = " ".join(f"{'-' if m is None else ('ok' if m.passed else 'FAIL'):<9} "
+                        f"{'ok' if have else 'MISSING':<11}" for m, have in zip(models, tables))
         print(f"{s.name:<10} {r.get('sites', '-'):>5} {r.get('drc', '-'):<6} {r.get('lvs', '-'):<6} {cols}")
     print(f"\nwall {wall:.1f} s on {args.jobs} jobs; library in {base}; reports in {args.reports}")
     print(f"{len(specs) - len(failed)} passed, {len(failed)} failed")

@@ -1,7 +1,9 @@
 """The landing gate (what `make test` and .ci/run run): the whole test suite in parallel, then a
 summary: a table of cell x check (pass/fail and seconds), every damaged copy with the check that
-caught it, the library-wide checks, and 'N passed, M failed' as the last line. Exits non-zero
-when anything failed.
+caught it, the library-wide checks, the list of figures not yet met (uvt/unmet.yaml) with its
+count `unmet: N`, and 'N passed, M failed' as the last line. Exits non-zero when anything failed.
+Nothing is left out: a skipped or expected-to-fail test counts as failed (uvt/pytest_rules.py
+also fails it inside pytest), and a run that deselects tests stops.
 
     python3 -m uvt.gate [--jobs N] [pytest arguments ...]
 
@@ -15,6 +17,9 @@ import sys
 import time
 import xml.etree.ElementTree as ET
 from pathlib import Path
+
+from . import unmet
+from .verify import exit_without_kit
 
 ROOT = Path(__file__).resolve().parent.parent
 # columns of the cell x check table, by the prefix of the check name (others come last)
@@ -33,7 +38,7 @@ def run_pytest(jobs, extra, junit):
            f"--junitxml={junit}", "-o", "junit_family=xunit1"] + \
         (list(extra) if any(not a.startswith("-") for a in extra) else ["tests"] + list(extra))
     print(" ".join(cmd), flush=True)
-    return subprocess.run(cmd, cwd=ROOT).returncode
+    return subprocess.run(cmd, cwd=ROOT, env=dict(os.environ, UVT_GATE="1")).returncode
 
 
 def read_junit(path):
@@ -114,6 +119,7 @@ def main(argv=None):
     ap.add_argument("--junit", default=str(ROOT / "build" / "gate" / "junit.xml"))
     args, extra = ap.parse_known_args(argv)
     os.environ.setdefault("OMP_NUM_THREADS", "1")
+    exit_without_kit()
     start = time.monotonic()
     code = run_pytest(args.jobs, extra, Path(args.junit))
     wall = time.monotonic() - start
@@ -128,14 +134,25 @@ def main(argv=None):
     print("\n".join(damage_table(cases)))
     print("\n== library-wide checks ==")
     print("\n".join(other_table(cases)))
-    passed = sum(c["outcome"] == "passed" for c in cases)
-    failed = sum(c["outcome"] == "failed" for c in cases)
+    passed, failed = count(cases)
     if code != 0 and failed == 0:     # pytest failed outside a test (collection, internal error)
         failed = 1
     cpu = sum(c["seconds"] for c in cases)
     print(f"\nwall {wall:.0f} s on {args.jobs} workers, {cpu:.0f} s of test time")
+    print("\n== figures not yet met (reports/unmet.md) ==")
+    try:
+        print("\n".join(unmet.summary_lines(unmet.load())))
+    except unmet.UnmetError as e:
+        print(f"unmet list unreadable: {e}")
+        failed += 1
     print(f"{passed} passed, {failed} failed")
     return 1 if failed else 0
+
+
+def count(cases):
+    """(passed, failed): anything but a pass - a failure, an error, a skip - is a failure."""
+    passed = sum(c["outcome"] == "passed" for c in cases)
+    return passed, len(cases) - passed
 
 
 if __name__ == "__main__":

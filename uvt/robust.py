@@ -18,8 +18,9 @@ from pathlib import Path
 import yaml
 
 from .cells import load_library, variant, CellError, domino
-from .tech import load_corners, TechError
+from .tech import load_corners, read_yaml, TechError
 from .flow import build_cell, ROOT
+from .verify import exit_without_kit
 from .characterize import robust
 from . import views
 
@@ -37,10 +38,7 @@ class SweepError(ValueError):
 
 def load_config(path=CONFIG):
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise SweepError(f"{path}: sweep table not found") from None
+    data = read_yaml(path, SweepError)
     for key in ("corners", "load", "long_pulse_ns", "styles", "sweeps", "check"):
         if key not in (data or {}):
             raise SweepError(f"{path}: missing field '{key}'")
@@ -126,7 +124,8 @@ def measure_job(spec, corner, netlist, inv_netlist, inv_cell, load, widths, work
 
 
 def fo4_job(inv_netlist, inv_cell, corner, workroot):
-    return corner.name, robust.fo4_delay(inv_netlist, inv_cell, corner, Path(workroot) / "fo4")
+    return corner.name, robust.fo4_delay(inv_netlist, inv_cell, corner,
+                                         Path(workroot) / "fo4" / corner.name)
 
 
 def csv_row(spec, base, point, nominal, style, built, corner, widths, res):
@@ -156,6 +155,13 @@ def csv_row(spec, base, point, nominal, style, built, corner, widths, res):
                                                else "failed: node not held")
     row["bisection_s"] = f"{r.seconds_per_bisection:.2f}" if r.seconds_per_bisection else ""
     return row
+
+
+def missing_points(tables):
+    """Points of {corner: rows} with no measurement: not signed off or not measured. A point
+    measured as failing (does not evaluate, node not held) is a result, not missing."""
+    return [f"{r['point']}@{c}" for c, rows in tables.items() for r in rows
+            if r.get("status", "").startswith("not ") or not r.get("status")]
 
 
 def write_csv(rows, path):
@@ -216,6 +222,7 @@ def main(argv=None):
                     help="rewrite the plots and robust.md from the committed CSV and run record")
     args = ap.parse_args(argv)
     os.environ.setdefault("OMP_NUM_THREADS", "1")
+    exit_without_kit()
     try:
         config = load_config()
         only = set(args.cells.split(",")) if args.cells else None
@@ -289,9 +296,12 @@ def main(argv=None):
         (out / "run.yaml").write_text(yaml.safe_dump(record, sort_keys=True))
         report_only(config, corners, Path(args.reports))
     failed = [r["point"] + "@" + c for c, rows in tables.items() for r in rows if r["status"] != "ok"]
+    missing = missing_points(tables)
     print(f"\nwall {wall:.0f} s ({measure_s:.0f} s measuring) on {args.jobs} jobs; "
           f"{len(failed)} points failed or not signed off: {failed[:8]}")
-    return 0
+    print(f"{len(missing)} points missing (not signed off or not measured)" +
+          (f": {', '.join(missing)}" if missing else ""))
+    return 1 if missing else 0
 
 
 if __name__ == "__main__":

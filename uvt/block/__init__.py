@@ -24,12 +24,23 @@ KIT_REF = PDK / "libs.ref/sky130_fd_sc_hd"
 KIT_TECH_LEF = KIT_REF / "techlef/sky130_fd_sc_hd__nom.tlef"
 KIT_LEF = KIT_REF / "lef/sky130_fd_sc_hd.lef"
 KIT_LIB = KIT_LIB_TT
-FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/OpenROAD-flow-scripts/flow"))
-PLATFORM = FLOW_HOME / "platforms" / "sky130hd"
+# OpenROAD-flow-scripts' flow folder: the block reads the sky130hd platform's track, RC, layer
+# map and colour files from it (require_flow_home)
+FLOW_HOME = os.environ.get("FLOW_HOME", "")
+PLATFORM = Path(FLOW_HOME) / "platforms" / "sky130hd"
 
 
 class BlockError(RuntimeError):
     """A step of the block flow failed: the message names the step and its log."""
+
+
+def require_flow_home():
+    """BlockError unless FLOW_HOME names an OpenROAD-flow-scripts flow folder with sky130hd."""
+    if not FLOW_HOME:
+        raise BlockError("FLOW_HOME is not set: the block reads the sky130hd platform of "
+                         "OpenROAD-flow-scripts from $FLOW_HOME/platforms/sky130hd")
+    if not PLATFORM.is_dir():
+        raise BlockError(f"FLOW_HOME={FLOW_HOME}: no platform folder {PLATFORM}")
 
 
 @dataclass

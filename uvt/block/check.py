@@ -25,9 +25,9 @@ class BlockSignoff:
                 and self.lvs_match)
 
 
-def drc(gds, top, work):
+def drc(gds, top, work, threads=1):
     m = magic.drc(gds, top, Path(work) / "magic")
-    k = klayout_drc.drc(gds, top, Path(work) / "klayout")
+    k = klayout_drc.drc(gds, top, Path(work) / "klayout", threads)
     return m, k
 
 
@@ -37,8 +37,8 @@ def lvs(gds, top, schematic, work):
     return netgen.lvs(layout_spice, schematic, top, work / "netgen")
 
 
-def signoff(gds, top, schematic, work):
-    m, k = drc(gds, top, work)
+def signoff(gds, top, schematic, work, threads=1):
+    m, k = drc(gds, top, work, threads)
     result = lvs(gds, top, schematic, work)
     return BlockSignoff(m.count, m.why, k.count, k.rules_run, k.violations,
                         result.match, result.reasons)

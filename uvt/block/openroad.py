@@ -10,6 +10,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from ..verify import HUNG_TOOL_S
 from . import BlockError, KIT_TECH_LEF, KIT_LEF, KIT_LIB, PLATFORM
 
 MARK = "UVT_BLOCK"
@@ -197,7 +198,7 @@ def _copy_platform(work):
     for name in PLATFORM_TCL:
         src = PLATFORM / name
         if not src.exists():
-            raise BlockError(f"openroad: platform file {src} not found (is FLOW_HOME set?)")
+            raise BlockError(f"openroad: platform file {src} not found (FLOW_HOME)")
         (work / name).write_text(src.read_text())
 
 
@@ -243,7 +244,7 @@ def run(cfg, views, verilog, net, specs, work, threads):
     log = work / "openroad.log"
     start = time.monotonic()
     proc = subprocess.run(["openroad", "-exit", "-no_init", "-no_splash", str(script)],
-                          cwd=work, capture_output=True, text=True, timeout=3600)
+                          cwd=work, capture_output=True, text=True, timeout=HUNG_TOOL_S)
     seconds = time.monotonic() - start
     log.write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0:

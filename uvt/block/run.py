@@ -8,10 +8,12 @@ import sys
 import time
 from pathlib import Path
 
-from . import (BUILD, COMMITTED_LIB, KIT_SPICE, ROOT, BlockError, load_config, prepare_views)
+from . import (BUILD, COMMITTED_LIB, KIT_SPICE, ROOT, BlockError, load_config, prepare_views,
+               require_flow_home)
 from . import check, image, merge, openroad, pin_check, report
 from .netlist import build_netlist, write_spice, write_verilog
 from ..cells import load_library
+from ..verify import exit_without_kit
 
 REPORT = ROOT / "reports" / "block.md"
 
@@ -35,6 +37,7 @@ def run_block(build=BUILD, gds_dir=None, lib=COMMITTED_LIB, threads=3, report_pa
     build.mkdir(parents=True, exist_ok=True)
     summary = {"library_cells": [s.name for s in specs], "period_ns": cfg["clock"]["period_ns"]}
     try:
+        require_flow_home()
         views = prepare_views(specs, build / "views", gds_dir, lib)
         summary["untimed"] = views.untimed
         summary["pin_problems"] = [str(p) for p in pin_check.check_lef(views.lef)]
@@ -53,7 +56,7 @@ def run_block(build=BUILD, gds_dir=None, lib=COMMITTED_LIB, threads=3, report_pa
         summary["spice"] = str(spice)
         image.save_png(gds, build / f"{cfg['design']}.png", cfg["image"]["width_px"],
                        cfg["image"]["height_px"])
-        sign = check.signoff(gds, cfg["design"], spice, build / "signoff")
+        sign = check.signoff(gds, cfg["design"], spice, build / "signoff", threads)
         summary.update(magic_drc=sign.magic_drc, klayout_drc=sign.klayout_drc,
                        klayout_rules=sign.klayout_rules, signoff=sign,
                        lvs="Circuits match uniquely" if sign.lvs_match
@@ -74,6 +77,7 @@ def main(argv=None):
     ap.add_argument("--report", type=Path, default=REPORT)
     ap.add_argument("--cells", default="", help="diagnosis only: a subset of cells (a,b)")
     args = ap.parse_args(argv)
+    exit_without_kit()
     only = [c for c in args.cells.split(",") if c]
     s = run_block(args.build, args.gds_dir, args.lib, args.threads, args.report, only)
     print(Path(args.report).read_text())

@@ -7,7 +7,8 @@ break) and the kit cell it is compared with. Nothing here is geometry.
 from dataclasses import dataclass, field
 from pathlib import Path
 import re
-import yaml
+
+from ..tech import read_yaml
 
 CELLS_DIR = Path(__file__).resolve().parent
 LIBRARY_FILE = CELLS_DIR / "library.yaml"
@@ -146,10 +147,7 @@ class CellSpec:
 def load_library(path=LIBRARY_FILE):
     """All cells of the library, checked against their schematics."""
     path = Path(path)
-    try:
-        data = yaml.safe_load(path.read_text())
-    except FileNotFoundError:
-        raise CellError(f"{path}: library file not found") from None
+    data = read_yaml(path, CellError)
     lib = data.get("library") if isinstance(data, dict) else None
     if not isinstance(lib, str):
         raise CellError(f"{path}: field 'library' must be a name")
@@ -194,7 +192,7 @@ def variant(base, name, params, path=LIBRARY_FILE):
     intent, `params` overriding the library's; fingered devices (keepers, diode footer, mirror)
     get as many slots as the new sizes need and the matched group follows the fingers."""
     from . import domino
-    data = yaml.safe_load(Path(path).read_text())
+    data = read_yaml(path, CellError)
     entries = {e.get("name"): (i, e) for i, e in enumerate(data.get("cells") or [])}
     if base not in entries:
         raise CellError(f"{path}: no cell '{base}' to make variant {name} of")

@@ -64,12 +64,20 @@ def _power_at(opin, pin, kind, slew, load):
 
 
 def kit_chain_values(kit_lib, expr, slew, load):
-    """(delay ns, internal energy pJ) of a rising input through the kit chain `expr`: every
-    stage inverts (first A->Y falls, the next rises ...), each loaded by the next stage's pin A."""
+    """(delay ns, internal energy pJ) of the kit chain `expr`: the delay of a rising input, the
+    energy per output transition (the mean of a rising and a falling input, like the static
+    rows' mean of rise_power and fall_power)."""
+    delay, e_rise = _kit_chain_edge(kit_lib, expr, slew, load, rising_in=True)
+    _, e_fall = _kit_chain_edge(kit_lib, expr, slew, load, rising_in=False)
+    return delay, (e_rise + e_fall) / 2
+
+
+def _kit_chain_edge(kit_lib, expr, slew, load, rising_in):
+    """(delay ns, energy pJ) of one input edge through the chain: every stage inverts (a rising
+    input: first A->Y falls, the next rises ...), each loaded by the next stage's pin A."""
     stages = [term.strip().partition("*")[0] for term in expr.split("+")]
     cells = [read_cell(kit_lib, name) for name in stages]
     delay = energy = 0.0
-    rising_in = True
     for k, cell in enumerate(cells):
         c_load = load if k == len(cells) - 1 else \
             float(cells[k + 1].find("pin", "A")[0].attrs["capacitance"])
@@ -111,9 +119,10 @@ def compare_domino_rows(specs, corner, our_lib, areas, kit_areas):
                          nan, nan, nan, nan, nan, nan))
             continue
         pin, out = spec.inputs[0], list(spec.outputs)[0]
-        opin, timing = _timing(read_cell(our_lib, spec.full_name), pin, out)
+        cell = read_cell(our_lib, spec.full_name)
+        opin, timing = _timing(cell, pin, out)
         d = _table_at(timing, "cell_rise", POINT_SLEW_NS, POINT_LOAD_PF)
-        e = _power_at(opin, pin, "rise_power", POINT_SLEW_NS, POINT_LOAD_PF)
+        e = clock_energy(cell, spec.clock, out)
         kd = ke = float("nan")
         if kit_lib:
             kd, ke = kit_chain_values(kit_lib, spec.kit, POINT_SLEW_NS, POINT_LOAD_PF)
@@ -122,8 +131,17 @@ def compare_domino_rows(specs, corner, our_lib, areas, kit_areas):
     return rows
 
 
+def clock_energy(cell, clock, out):
+    """Energy per output transition of a domino output at the stated point, from its CLK power
+    tables: the mean of the evaluation (CLK rising, rise_power) and the precharge (CLK falling,
+    fall_power) that raise and lower the output once per cycle."""
+    opin = cell.find("pin", out)[0]
+    return (_power_at(opin, clock, "rise_power", POINT_SLEW_NS, POINT_LOAD_PF) +
+            _power_at(opin, clock, "fall_power", POINT_SLEW_NS, POINT_LOAD_PF)) / 2
+
+
 def _num(value, digits):
-    """A table number; n/a where there is none (the domino Liberty has no energy tables yet)."""
+    """A table number; n/a where there is none (a cell with no arc at the point)."""
     return "n/a" if value != value else f"{value:.{digits}f}"
 
 
@@ -134,10 +152,13 @@ def write_comparison(rows, path, widths=(), clocks=()):
              "energy = mean of rise_power and fall_power (internal energy per output transition, pJ). "
              "Ours: extracted netlists (Magic, C and R) in ngspice 45, combined sky130 models. "
              "Kit: its own Liberty, interpolated at the same point. Domino rows (eval): IN0 "
-             "rising to OUT rising with CLK high (our cell_rise and rise_power) against the kit "
+             "rising to OUT rising with CLK high (our cell_rise) against the kit "
              "static equivalent as a chain (e.g. nor4_1 A->Y fall into nand2_1 pin A, then "
-             "nand2_1 A->Y rise into the load); kit area is the sum of the chain's cells. The "
-             "domino energy excludes the clock and precharge energy of every cycle.", "",
+             "nand2_1 A->Y rise into the load); kit area is the sum of the chain's cells. "
+             "Domino energy per output transition: the mean of the CLK power tables' evaluation "
+             "(CLK rising, rise_power) and precharge (CLK falling, fall_power), which raise and "
+             "lower OUT once a cycle; the kit chain's: the mean of a rising and a falling input "
+             "through the chain.", "",
              "| cell | corner | arc | area um2 | kit area | delay ns | kit delay | ratio | "
              "energy pJ | kit energy | ratio |", "|---|---|---|---|---|---|---|---|---|---|---|"]
     for r in rows:
@@ -149,17 +170,19 @@ def write_comparison(rows, path, widths=(), clocks=()):
                   "Width (um) and area (um2) of the cell against the kit cells named in library.yaml "
                   "placed side by side (widths from the kit LEF, areas w x h as in the kit Liberty); "
                   "then CLK -> output delays from our Liberty at the point above (evaluate: "
-                  "rising_edge cell_rise; precharge: falling_edge cell_fall).", "",
+                  "rising_edge cell_rise; precharge: falling_edge cell_fall) and the energy per "
+                  "output transition from its CLK power tables (as in the table above).", "",
                   "| cell | kit equivalent | width | kit width | area | kit area | area ratio |",
                   "|---|---|---|---|---|---|---|"]
         for r in widths:
             lines.append(f"| {r[0]} | {r[1]} | {r[2]:.2f} | {r[3]:.2f} | {r[4]:.3f} | {r[5]:.3f} | "
                          f"{r[6]:.2f} |")
     if clocks:
-        lines += ["", "| cell | corner | output | CLK->out evaluate ns | CLK->out precharge ns |",
-                  "|---|---|---|---|---|"]
+        lines += ["", "| cell | corner | output | CLK->out evaluate ns | CLK->out precharge ns | "
+                  "energy pJ |", "|---|---|---|---|---|---|"]
         for r in clocks:
-            lines.append(f"| {r[0]} | {r[1]} | {r[2]} | {_num(r[3], 4)} | {_num(r[4], 4)} |")
+            lines.append(f"| {r[0]} | {r[1]} | {r[2]} | {_num(r[3], 4)} | {_num(r[4], 4)} | "
+                         f"{_num(r[5], 5)} |")
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -176,8 +199,9 @@ def width_rows(specs, widths, kit_sizes):
 
 
 def clock_rows(specs, corner, our_lib):
-    """(cell, corner, output, CLK->output rise ns, precharge fall ns) at the stated point, from
-    our Liberty's rising_edge and falling_edge arcs."""
+    """(cell, corner, output, CLK->output rise ns, precharge fall ns, energy pJ per output
+    transition) at the stated point, from our Liberty's rising_edge and falling_edge arcs and
+    CLK power tables."""
     rows = []
     for spec in specs:
         cell = read_cell(our_lib, spec.full_name)
@@ -186,5 +210,6 @@ def clock_rows(specs, corner, our_lib):
                        if t.attrs.get("related_pin") == spec.clock}
             rows.append((spec.name, corner.name, out,
                          _table_at(timings["rising_edge"], "cell_rise", POINT_SLEW_NS, POINT_LOAD_PF),
-                         _table_at(timings["falling_edge"], "cell_fall", POINT_SLEW_NS, POINT_LOAD_PF)))
+                         _table_at(timings["falling_edge"], "cell_fall", POINT_SLEW_NS, POINT_LOAD_PF),
+                         clock_energy(cell, spec.clock, out)))
     return rows

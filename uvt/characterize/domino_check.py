@@ -174,7 +174,7 @@ def check(spec, netlist, corner, workdir):
         _run_long(head, tail, stop, workdir, corner)
     cols = spice.read_wrdata(Path(workdir).resolve() / "domino.dat")
     time = cols[next(iter(cols))]
-    result = LogicResult(corner.name, len(samples))
+    result = LogicResult(corner.name, len(seq), len(samples))
     for t, want, label in samples:
         idx = min(bisect_left(time, t * 1e-9), len(time) - 1)
         for o in spec.outputs:

@@ -54,12 +54,13 @@ def pwl(bits, vdd):
 @dataclass
 class LogicResult:
     corner: str
-    vectors: int
+    vectors: int        # input vectors (a domino cell: clock cycles) applied
+    samples: int        # output levels read (a domino cell: precharge, evaluate, hold samples)
     mismatches: list = field(default_factory=list)   # (vector, output, expected, volts)
 
     @property
     def passed(self):
-        return self.vectors > 0 and not self.mismatches
+        return self.vectors > 0 and self.samples >= self.vectors and not self.mismatches
 
 
 def check(spec, netlist, corner, workdir):
@@ -82,7 +83,7 @@ def check(spec, netlist, corner, workdir):
               ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", workdir, f"logic_{corner.name}")
     cols = spice.read_wrdata(Path(workdir).resolve() / data)
-    result = LogicResult(corner.name, len(vecs))
+    result = LogicResult(corner.name, len(vecs), len(samples))
     time = cols[next(iter(cols))]
     for k, (vec, t) in enumerate(zip(vecs, samples)):
         idx = min(range(len(time)), key=lambda i: abs(time[i] - t * 1e-9))

@@ -8,12 +8,13 @@ corner (the DFD paper's measures, section 2 and 4):
   held (CLK high, inputs low) after a long evaluation; the hold also checks that OUT stays low;
 - unity noise gain: equal pulses on every input at once during evaluation; the UNG is the input
   amplitude whose peak at OUT equals it, found by bisection inside the session (.control loop,
-  `alter` of the pulse source), STEPS halvings of [0, VDD]. A pulse of amplitude VDD whose OUT
-  peak stays below VDD means no amplitude reaches unity gain: the run is censored.
+  `alter` of the pulse source), STEPS halvings of [0, VDD] after one run at VDD: a bisection is
+  bounded by its count of transients, TRANSIENTS_PER_BISECTION. A pulse of amplitude VDD whose
+  OUT peak stays below VDD means no amplitude reaches unity gain: the run is censored.
 
 The FO4 delay of the process (INV_1 driving four INV_1, mean of rise and fall) is measured per
 corner by `fo4_delay`; the short noise pulse is that wide (the paper's 30 ps was one gate delay
-at 70 nm), the long pulse is quasi-DC (a level the keeper must hold against).
+in the paper's process), the long pulse is quasi-DC (a level the keeper must hold against).
 """
 from dataclasses import dataclass, field
 import re
@@ -25,6 +26,7 @@ NOISE_AT_NS = 0.5         # noise pulse start; CLK rises at CLK_AT_NS
 CLK_AT_NS = 0.2
 TAIL_NS = 0.5             # OUT is watched this long after the pulse ends
 STEPS = 12                # bisection halvings of [0, VDD]: final bracket VDD / 4096
+TRANSIENTS_PER_BISECTION = 1 + STEPS      # the run at VDD, then one per halving
 PHASE_NS = 4.0            # precharge and evaluation in the delay and energy run
 HOLD_NS = 20.0            # the evaluation with inputs low (leakage, node held)
 SLEW_NS = 0.1             # IN0 20-80 % slew in the delay run
@@ -43,8 +45,9 @@ class Robustness:
     leakage_nw: float = None
     held: bool = None               # OUT stayed below 0.1 VDD for HOLD_NS with inputs low
     ung: dict = field(default_factory=dict)   # pulse width ns -> volts, or None (censored)
-    seconds_per_bisection: float = None     # ngspice CPU time of one bisection
-    session_seconds: float = None           # the whole session, model load included
+    bisection_transients: list = field(default_factory=list)   # transients run per bisection
+    seconds_per_bisection: float = None     # ngspice CPU time of one bisection (information)
+    session_seconds: float = None           # the whole session, model load included (information)
 
     @property
     def evaluates(self):
@@ -209,8 +212,9 @@ def measure(spec, netlist, corner, workdir, load, widths, name=None):
             r.ung[w] = None
         else:
             r.ung[w] = (res["lo"] + res["hi"]) / 2
-    # CPU time of each bisection: the session's CPU seconds after the runs before it and after
-    # each bisection (ngspice's own 'Total analysis time' is wall clock: it measures the host)
+    # the transients each bisection ran (between the session's `rusage time` marks), and, as
+    # printed information only, its CPU seconds
+    r.bisection_transients = spice.analyses_between_marks(log)[1:]
     marks = spice.cpu_marks(log)
     if len(marks) == len(widths) + 1 and widths:
         r.seconds_per_bisection = (marks[-1] - marks[0]) / len(widths)
@@ -249,6 +253,15 @@ def diagnose_dfd(spec, corner, workdir, load):
     v = _results(log, workdir, f"diag_{corner.name}")["diag"]
     return {"foot_at_dyn_half_v": v["foot"], "foot_max_v": v["footmax"], "dyn_stall_v": v["stall"],
             "in_to_dyn_ns": (v["tdyn"] - v["tin"]) * 1e9, "dyn_to_out_ns": (v["tout"] - v["tdyn"]) * 1e9}
+
+
+def bisection_count_problems(counts, bisections):
+    """[] when each of `bisections` bisections ran exactly TRANSIENTS_PER_BISECTION transients
+    (`counts`: Robustness.bisection_transients); otherwise what differs."""
+    if len(counts) != bisections:
+        return [f"{len(counts)} bisections counted, {bisections} run"]
+    return [f"bisection {k}: {n} transients, bound {TRANSIENTS_PER_BISECTION}"
+            for k, n in enumerate(counts) if n != TRANSIENTS_PER_BISECTION]
 
 
 def compare_to_row(r, row, delay_rel, ung_abs):

@@ -1,12 +1,13 @@
 """ngspice plumbing shared by every bench: model header per corner, ports of an extracted
-subckt, one batch ngspice session per call."""
+subckt, one batch ngspice session per call. ngspice starts with -n: a user's ~/.spiceinit must
+not change results."""
 import os
 import re
 import subprocess
 import threading
 from pathlib import Path
 
-from ..verify import PDK, ToolError
+from ..verify import HUNG_TOOL_S, PDK, ToolError
 
 MODELS = PDK / "libs.tech/combined/sky130.lib.spice"
 
@@ -41,6 +42,7 @@ def instance(name, ports, cell):
 
 CPU_MARK = "ngspice CPU time (seconds) = "
 ANALYSIS_MARK = "Total analysis time"
+TRANSIENT_MARK = "No. of Data Rows"      # printed once at the end of every analysis
 
 
 def _cpu_seconds(pid):
@@ -57,7 +59,7 @@ def _session(path, workdir, env, timeout):
     'Total analysis time' line (an `rusage time` in the deck) a line CPU_MARK + the process's CPU
     seconds so far. ngspice's own analysis time is wall clock and grows with the host's load;
     the CPU time does not. Returns the whole log."""
-    proc = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-b", str(path)], cwd=workdir,
+    proc = subprocess.Popen(["stdbuf", "-oL", "-eL", "ngspice", "-n", "-b", str(path)], cwd=workdir,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
                             env=env)
     timer = threading.Timer(timeout, proc.kill)
@@ -74,16 +76,29 @@ def _session(path, workdir, env, timeout):
     finally:
         timer.cancel()
     if proc.returncode < 0:
-        lines.append(f"Error: ngspice killed after {timeout} s or by signal {-proc.returncode}\n")
+        lines.append(f"Error: ngspice killed (hung after {timeout} s, or signal {-proc.returncode})\n")
     return "".join(lines)
 
 
 def cpu_marks(log):
-    """The CPU seconds written after each `rusage time` of a session (see _session)."""
+    """The CPU seconds written after each `rusage time` of a session (see _session): printed
+    information, never a pass/fail limit."""
     return [float(x) for x in re.findall(re.escape(CPU_MARK) + r"([0-9.]+)", log)]
 
 
-def run(deck, workdir, name, tolerate=(), timeout=1800):
+def analyses_between_marks(log):
+    """How many analyses ran before the first `rusage time` of a session and between each two
+    (the count that bounds a bisection; see robust.py)."""
+    counts = [0]
+    for line in log.splitlines():
+        if line.startswith(TRANSIENT_MARK):
+            counts[-1] += 1
+        elif line.startswith(ANALYSIS_MARK):
+            counts.append(0)
+    return counts[:-1]
+
+
+def run(deck, workdir, name, tolerate=(), timeout=HUNG_TOOL_S):
     """Run one ngspice batch session on `deck`; returns its log. Fails on a missing model or a
     simulation that did not run; log lines starting with one of `tolerate` are not errors (a
     bench whose measurement may find no crossing, e.g. a gate that does not evaluate)."""

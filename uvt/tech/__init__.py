@@ -13,14 +13,22 @@ class TechError(ValueError):
     """A rule table or template is malformed: the message names the file and the field."""
 
 
-def _load(path):
+def read_yaml(path, error=None):
+    """The data of a YAML file; a missing file or bad YAML raises `error` (default TechError)
+    naming the file. Every table of the project is read through here."""
+    error = error or TechError
     path = Path(path)
     try:
-        data = yaml.safe_load(path.read_text())
+        return yaml.safe_load(path.read_text())
     except FileNotFoundError:
-        raise TechError(f"{path}: file not found") from None
+        raise error(f"{path}: file not found") from None
     except yaml.YAMLError as e:
-        raise TechError(f"{path}: not valid YAML ({e})") from None
+        raise error(f"{path}: not valid YAML ({e})") from None
+
+
+def _load(path):
+    path = Path(path)
+    data = read_yaml(path)
     if not isinstance(data, dict):
         raise TechError(f"{path}: top level must be a mapping")
     return path, data

@@ -1,10 +1,11 @@
-"""The kit's KLayout DRC deck (sky130A_mr.drc) with feol, beol and offgrid on."""
+"""The kit's KLayout DRC deck (sky130A_mr.drc) with feol, beol and offgrid on, one thread unless
+asked for more (the deck's own default is four, too many when checks run side by side)."""
 import subprocess
 import xml.etree.ElementTree as ET
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import KLAYOUT_DECK, ToolError
+from . import HUNG_TOOL_S, KLAYOUT_DECK, ToolError
 
 
 @dataclass
@@ -33,7 +34,7 @@ def parse_lyrdb(path):
     return KlayoutResult(len(cats), counts)
 
 
-def drc(gds, top, workdir):
+def drc(gds, top, workdir, threads=1):
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     report = workdir / "klayout.lyrdb"
@@ -41,8 +42,8 @@ def drc(gds, top, workdir):
         report.unlink()
     cmd = ["klayout", "-b", "-r", str(KLAYOUT_DECK), "-rd", f"input={Path(gds).resolve()}",
            "-rd", f"top_cell={top}", "-rd", f"report={report}",
-           "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1"]
-    proc = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, timeout=900)
+           "-rd", "feol=1", "-rd", "beol=1", "-rd", "offgrid=1", "-rd", f"thr={threads}"]
+    proc = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, timeout=HUNG_TOOL_S)
     (workdir / "klayout.log").write_text(proc.stdout + proc.stderr)
     if not report.exists():
         raise ToolError(f"klayout deck wrote no report, see {workdir}/klayout.log")

@@ -3,7 +3,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import NETGEN_SETUP, ToolError
+from . import HUNG_TOOL_S, NETGEN_SETUP, ToolError
 
 
 @dataclass
@@ -32,7 +32,7 @@ def lvs(layout_spice, schematic_spice, top, workdir):
     cmd = ["netgen", "-batch", "lvs", f"{Path(layout_spice).resolve()} {top}",
            f"{Path(schematic_spice).resolve()} {top}",
            str(NETGEN_SETUP), str(report)]
-    proc = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, timeout=600)
+    proc = subprocess.run(cmd, cwd=workdir, capture_output=True, text=True, timeout=HUNG_TOOL_S)
     (workdir / "netgen.log").write_text(proc.stdout + proc.stderr)
     if not report.exists():
         raise ToolError(f"netgen wrote no report, see {workdir}/netgen.log")

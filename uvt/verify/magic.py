@@ -4,7 +4,7 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from . import MAGICRC, ToolError
+from . import HUNG_TOOL_S, MAGICRC, ToolError
 
 
 def run_magic(script, workdir, log_name):
@@ -14,7 +14,7 @@ def run_magic(script, workdir, log_name):
     tcl = workdir / f"{log_name}.tcl"
     tcl.write_text(script + "\nquit -noprompt\n")
     proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), str(tcl)],
-                          cwd=workdir, capture_output=True, text=True, timeout=600)
+                          cwd=workdir, capture_output=True, text=True, timeout=HUNG_TOOL_S)
     (workdir / f"{log_name}.log").write_text(proc.stdout + proc.stderr)
     return proc.stdout
 

@@ -1,0 +1,109 @@
+# Figures not yet met
+
+Generated from uvt/unmet.yaml by `make unmet` (`python3 -m uvt.unmet --write`); the gate prints this list before its last line and `make release` refuses to tag while it holds a row. Kinds: figure (measured, off target), cell, view, block, tool (not built), fault (a damage class the gate does not show caught yet).
+
+101 rows.
+
+| id | milestone | kind | figure | target | measured | issue | why |
+|---|---|---|---|---|---|---|---|
+| inv-1-delay-vs-kit | 1 | figure | inv_1 delay at the comparison point against inv_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 1.07, tt 1.20 | none yet | not diagnosed; the kit's Liberty itself differs from an extracted simulation of its own or4_1 by +11 % (rise) and +4..6 % (fall) at tt (shared/notes/toolchain-facts.md); no issue filed yet |
+| inv-1-energy-vs-kit | 1 | figure | inv_1 energy per output transition at the comparison point against inv_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 1.17, tt 1.29 | none yet | not diagnosed; no issue filed yet |
+| aoi21-1-area-vs-kit | 1 | figure | aoi21_1 area against a21oi_1 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 1.25 | none yet | the input pads on one row at the 0.5 um gate pitch need li.3 and poly.2, one site more than the kit (aoi21_2 one more for pin access); no issue filed yet |
+| aoi21-1-delay-vs-kit | 1 | figure | aoi21_1 delay at the comparison point against a21oi_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit tt 1.15 | none yet | not diagnosed; the kit's Liberty itself differs from an extracted simulation of its own or4_1 by +11 % (rise) and +4..6 % (fall) at tt (shared/notes/toolchain-facts.md); no issue filed yet |
+| aoi21-1-energy-vs-kit | 1 | figure | aoi21_1 energy per output transition at the comparison point against a21oi_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 1.25, tt 1.31 | none yet | not diagnosed; no issue filed yet |
+| aoi21-2-area-vs-kit | 1 | figure | aoi21_2 area against a21oi_2 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 1.29 | none yet | the input pads on one row at the 0.5 um gate pitch need li.3 and poly.2, one site more than the kit (aoi21_2 one more for pin access); no issue filed yet |
+| aoi21-2-delay-vs-kit | 1 | figure | aoi21_2 delay at the comparison point against a21oi_2 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit tt 1.14 | none yet | not diagnosed; the kit's Liberty itself differs from an extracted simulation of its own or4_1 by +11 % (rise) and +4..6 % (fall) at tt (shared/notes/toolchain-facts.md); no issue filed yet |
+| aoi21-2-energy-vs-kit | 1 | figure | aoi21_2 energy per output transition at the comparison point against a21oi_2 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 1.19, tt 1.25 | none yet | not diagnosed; no issue filed yet |
+| oai21-1-area-vs-kit | 1 | figure | oai21_1 area against o21ai_1 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 1.25 | none yet | the input pads on one row at the 0.5 um gate pitch need li.3 and poly.2, one site more than the kit (aoi21_2 one more for pin access); no issue filed yet |
+| oai21-1-delay-vs-kit | 1 | figure | oai21_1 delay at the comparison point against o21ai_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit tt 1.12 | none yet | not diagnosed; the kit's Liberty itself differs from an extracted simulation of its own or4_1 by +11 % (rise) and +4..6 % (fall) at tt (shared/notes/toolchain-facts.md); no issue filed yet |
+| oai21-1-energy-vs-kit | 1 | figure | oai21_1 energy per output transition at the comparison point against o21ai_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit tt 1.01 | none yet | not diagnosed; no issue filed yet |
+| oai21-2-area-vs-kit | 1 | figure | oai21_2 area against o21ai_2 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 1.14 | none yet | the input pads on one row at the 0.5 um gate pitch need li.3 and poly.2, one site more than the kit (aoi21_2 one more for pin access); no issue filed yet |
+| oai21-2-delay-vs-kit | 1 | figure | oai21_2 delay at the comparison point against o21ai_2 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit tt 1.01 | none yet | not diagnosed; the kit's Liberty itself differs from an extracted simulation of its own or4_1 by +11 % (rise) and +4..6 % (fall) at tt (shared/notes/toolchain-facts.md); no issue filed yet |
+| ha-1-area-vs-kit | 1 | figure | ha_1 area against ha_1 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 1.20 | none yet | 12 sites against the kit's 10, not diagnosed; no issue filed yet |
+| ha-1-energy-vs-kit | 1 | figure | ha_1 energy per output transition at the comparison point against ha_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 3.60, tt 2.86 | #17 | the Liberty books an edge that switches both outputs twice (issue 16) |
+| dom-or8-area-vs-kit | 1 | figure | dom_or8 area against nor4_1*2+nand2_1 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 1.15 | none yet | the domino cell against the kit's static chain; no issue filed yet |
+| dom-or8-delay-vs-kit | 1 | figure | dom_or8 delay at the comparison point against nor4_1*2+nand2_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 1.15, tt 1.30 | #28 |  |
+| dom-or8-energy-vs-kit | 1 | figure | dom_or8 energy per output transition at the comparison point against nor4_1*2+nand2_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 2.27, tt 2.35 | none yet | a domino cell precharges and evaluates in every cycle its output switches (CLK power tables), the static chain switches once per input edge; no issue filed yet |
+| dom-or16-delay-vs-kit | 1 | figure | dom_or16 delay at the comparison point against nor4_1*4+nand4_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 1.26, tt 1.39 | #28 |  |
+| dom-or16-energy-vs-kit | 1 | figure | dom_or16 energy per output transition at the comparison point against nor4_1*4+nand4_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 2.55, tt 2.60 | none yet | a domino cell precharges and evaluates in every cycle its output switches (CLK power tables), the static chain switches once per input edge; no issue filed yet |
+| dfd-or8-area-vs-kit | 1 | figure | dfd_or8 area against nor4_1*2+nand2_1 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 2.85 | none yet | the matched diode footer and mirror (5 + 5 fingers for OR8) and the cell's own tap column; no issue filed yet |
+| dfd-or8-delay-vs-kit | 1 | figure | dfd_or8 delay at the comparison point against nor4_1*2+nand2_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 8.83, tt 5.74 | #28 | diode-footer stall (reports/robust.md, last section) |
+| dfd-or8-energy-vs-kit | 1 | figure | dfd_or8 energy per output transition at the comparison point against nor4_1*2+nand2_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 3.67, tt 3.62 | none yet | a domino cell precharges and evaluates in every cycle its output switches (CLK power tables), the static chain switches once per input edge; no issue filed yet |
+| dfd-or16-area-vs-kit | 1 | figure | dfd_or16 area against nor4_1*4+nand4_1 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 1.92 | none yet | the matched diode footer and mirror (5 + 5 fingers for OR8) and the cell's own tap column; no issue filed yet |
+| dfd-or16-delay-vs-kit | 1 | figure | dfd_or16 delay at the comparison point against nor4_1*4+nand4_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 8.37, tt 5.63 | #28 | diode-footer stall (reports/robust.md, last section) |
+| dfd-or16-energy-vs-kit | 1 | figure | dfd_or16 energy per output transition at the comparison point against nor4_1*4+nand4_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 3.75, tt 3.69 | none yet | a domino cell precharges and evaluates in every cycle its output switches (CLK power tables), the static chain switches once per input edge; no issue filed yet |
+| ckd-or8-area-vs-kit | 1 | figure | ckd_or8 area against nor4_1*2+nand2_1 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 1.85 | none yet | the domino cell against the kit's static chain; no issue filed yet |
+| ckd-or8-delay-vs-kit | 1 | figure | ckd_or8 delay at the comparison point against nor4_1*2+nand2_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 1.84, tt 1.99 | #28 |  |
+| ckd-or8-energy-vs-kit | 1 | figure | ckd_or8 energy per output transition at the comparison point against nor4_1*2+nand2_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 3.81, tt 3.96 | none yet | a domino cell precharges and evaluates in every cycle its output switches (CLK power tables), the static chain switches once per input edge; no issue filed yet |
+| ones8-area-vs-kit | 1 | figure | ones8 area against nand4_1*2+nor2_1 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 2.31 | #29 |  |
+| ones8-delay-vs-kit | 1 | figure | ones8 delay at the comparison point against nand4_1*2+nor2_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 1.75, tt 2.17 | #29 |  |
+| ones8-energy-vs-kit | 1 | figure | ones8 energy per output transition at the comparison point against nand4_1*2+nor2_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 7.30, tt 7.93 | none yet | a domino cell precharges and evaluates in every cycle its output switches (CLK power tables), the static chain switches once per input edge; no issue filed yet |
+| mcc4-area-vs-kit | 1 | figure | mcc4 area against a21o_1*4 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 2.46 | #28 |  |
+| penc8-area-vs-kit | 1 | figure | penc8 area against or4_1*2+or2_1*3+nor2_1*2+nor3_1+a21o_1+inv_1+a222oi_1+or2b_1 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 1.33 | #29 |  |
+| dfd-or8-vs-footless | 1 | figure | DFD_OR8 evaluate delay against footless DOM_OR8 (IN0->OUT, Liberty, comparison point) | at most the footless cell's delay, so that DFD's noise gain is had at equal delay | tt 0.615 against 0.140 ns (4.4x), ss 1.577 against 0.206 ns (7.7x) | none yet | the diode footer holds dyn near one threshold until OUT turns M4 on (reports/robust.md, last section); a low-Vt footer (nfet_01v8_lvt, 0.46 ns tt in the schematic) needs the lvtn layer and its rules in the PCells; no issue filed yet |
+| dfd-or16-vs-footless | 1 | figure | DFD_OR16 evaluate delay against footless DOM_OR16 (IN0->OUT, Liberty, comparison point) | at most the footless cell's delay | tt 0.670 against 0.165 ns (4.1x), ss 1.658 against 0.249 ns (6.7x) | none yet | as DFD_OR8 (diode-footer stall); no issue filed yet |
+| dfd-iso-delay-gain | 1 | figure | DFD short-pulse UNG gain over footless domino at the DFD minimum-delay point (reports/robust.md, iso-delay table) | the paper's Table 1 gains, OR8 1.9x and OR16 2.9x | OR8 tt >1.67x, ss >1.55x, ffhot 1.63x; OR16 tt 1.79x, ss >1.73x, ffhot 1.77x (> where DFD's UNG is censored above 1) | none yet | at 1.8 V the footless keeper already holds against leakage at 25 C, and the footer threshold is a larger fraction of VDD than in the paper's process; no issue filed yet |
+| iso-delay-ss-or8 | 1 | figure | footless and CKD OR8 sweeps reaching the DFD_OR8 delay at ss, and CKD at tt (iso-delay comparison at equal delay) | every style has a sweep point at the DFD minimum-delay point's delay | ss footless slowest 1.872 ns and CKD 0.634 ns against DFD 1.877 ns; tt CKD slowest 0.407 ns against DFD 0.772 ns (compared at their most robust points instead) | none yet | the sweep ranges in uvt/characterize/robust.yaml stop at keeper ratio 1.0; no issue filed yet |
+| mcc4-vs-kit-synthesized | 1 | figure | MCC4 CIN->CO3 and CLK->CO3 against kit-synthesized 4-bit carry logic | at or below the kit-synthesized worst arrival, 0.77 ns tt and 1.42 ns ss | CLK->CO3 1.642 ns tt, 2.880 ns ss (reports/comparison.md); area 73.8 against 30.0 um2 | #28 |  |
+| ones8-vs-kit-synthesized | 1 | figure | ONES8 worst evaluate delay against kit-synthesized AND8 | at or below 0.21 ns tt and 0.45 ns ss | 0.51 ns tt, 0.84 ns ss (CLK->OUT); area 37.5 against 16.3 um2 | #29 |  |
+| penc8-vs-kit-synthesized | 1 | figure | PENC8 worst evaluate delay (CLK->Y0) against kit-synthesized leading-one encoder | at or below 0.45 ns tt and 0.84 ns ss | 0.507 ns tt, 0.854 ns ss; area 100.1 against 58.8 um2 | #29 |  |
+| comparison-kit-synthesized | 1 | view | reports/comparison.md column of kit-synthesized static logic (yosys + abc, OpenSTA) for every domino cell at tt and ss | worst arrival and area of the synthesized function beside ours, commands printed | not built (the table compares with hand-picked kit chains) | #28 |  |
+| pin-landings-on-track | 1 | block | signal pin landings on the block router's met2 track lattice | every signal pin has an on-track via-stack access point | PENC8 IN7 has no via-stack site on met2 x-tracks times met1 y-tracks, IN4 has one | none yet | the block routes without it (TritonRoute 0 violations after 6 iterations); it is the cure for slow detailed routing named in docs/block.md; no issue filed yet |
+| liberty-independent-bench | 1 | tool | an independent bench for every Liberty entry type (delays, transitions, power, capacitance, leakage, constraints, clock arcs, unate sense) and every reported figure | every cell at tt and ss within stated tolerances; Liberty damages (factor 2, swapped edge, flipped sense, min for max) caught | not built (the re-simulation check reuses the characterizer's own bench, delays and transitions of one arc) | #16 |  |
+| liberty-ha1-sum-worst | 1 | figure | ha_1 A->SUM and B->SUM cell_fall and cell_rise (non-unate arcs) | the worst sensitization | cell_fall the best one, about half the worst (tt 0.05 ns / 0.03 pF 0.290 against 0.666 ns; ss 0.425 against 0.969 ns); cell_rise 0.78-0.82x the worst (separate bench, issue 16) | #17 |  |
+| liberty-aoi21-b1-worst | 1 | figure | aoi21_1 and aoi21_2 B1->Y cell_rise, rise_transition and rise_power | the worst side-input state | the fastest state (A1 = A2 = 0), 0.60-0.80x the worst (separate bench, issue 16) | #17 |  |
+| liberty-ha1-power-once | 1 | figure | ha_1 internal power of an input edge that switches both outputs | the event's energy booked once | booked as two events, 2.1-3.4x the measured event (separate bench, issue 16) | #17 |  |
+| liberty-domino-slow-energy | 1 | figure | domino power tables at the slow corner of the table (1.5 ns slew, 0.05 pF) | the evaluation's energy measured after OUT has settled, none negative | ones8 ss rise_power -0.0075 pJ against 0.042 pJ measured; mcc4 ss rise_power 0.11x, fall_power 1.58x (separate bench, issue 16) | #17 |  |
+| liberty-pin-capacitance | 1 | figure | domino input pin capacitance in the state that loads the driver most | within the independent bench's tolerance | ones8 IN0..IN7 and mcc4 CIN 0.86 fF, 0.63-0.79x the measured 1.09-1.36 fF; mcc4 P0..P3 1.6-2.0x (separate bench, issue 16) | #17 |  |
+| liberty-domino-leakage | 1 | figure | domino cell_leakage_power and leakage per `when` state | settled leakage per stated state (evaluate with dyn held, precharge), the cell value as the kit defines it | dfd_or8 1.05 / 8.05 nW, dfd_or16 5.3 / 21.4, ones8 0.41 / 0.25, mcc4 59.8 / 75.2 nW (tt / ss) against at most 0.07-2.1 nW over the held states (5x-190x); no `when` states | #17 |  |
+| liberty-setup | 1 | figure | domino setup constraints | the data-edge offset at which the next evaluation is still right, criterion stated | wide ORs' fall_constraint 10-20 ps under the 0.5 VDD offset and 40-110 ps under the 0.1 VDD one (optimistic); mcc4 stable inputs 0.2-0.65 ns where moving the edge finds -0.5..+0.21 ns (separate bench, issue 16) | #17 |  |
+| gate-just-past-cases | 1 | fault | a case just past each gate's limit, on each side (model-check levels 0.899/0.101 VDD, re-simulation +-10.5 %, committed LEF one database unit, robust delay +-2.1 % and UNG +-10.5 mV and censored both ways, hold 0.1 VDD, DRC one grid step under li.3 and m1.2 in both decks and rows, LVS W just past 1 % and a missing pin, LEF pin containment and pin access 0.005 um, kit XOR one grid step) | each fails just past its limit and passes just inside, shown in the damage table | not built (site grid, committed Liberty and the robust transient count have theirs; the others are shown gross faults only) | #18 |  |
+| spec-file | 1 | view | one spec file (corners, Liberty thresholds, max_transition and max_capacitance, block clock, delays, uncertainty, derates, driving cell, load, corner-RC pairs) that corners.yaml, the Liberty headers, the SDC and the OpenROAD script read | every value read from the spec and a test comparing each with it | not built | #18 |  |
+| block-two-corners | 1 | block | routed block timed after detailed routing at tt with nominal RC and ss with max RC (OpenRCX), setup and hold slack per corner | worst setup slack >= 0 at both corners | timed at tt only, before detailed routing's RC, no derates or limits (3.700 ns slack) | #18 |  |
+| characterization-cost | 1 | figure | CPU of characterization for the whole library at both corners | at least 4x less than today, same tables; `make bench`; transients counted per cell | about 4500 s of CPU in characterization (make library, 8 cores) against about 450 s in sign-off | #19 |  |
+| orfs-liberty-functions | 1 | view | Liberty that ORFS synthesis reads on both yosys paths (abc and abc_new) | domino outputs carry their function, domino cells dont_use, both paths map | abc_new stops ("has no timing (and thus no connectivity) information") on every domino cell | #27 |  |
+| orfs-user-flow | 1 | block | an RTL design through ORFS's own Makefile with our views added as a user adds them (make orfs, reports/orfs.md against a kit-only run) | synthesizes, places, routes; both DRC decks 0 and LVS unique on the final GDS | not built | #27 |  |
+| template-238 | 2 | view | uvt/tech/template_238.yaml, 2.38 um rows of 7 met1 tracks, own SITE, edges in a rule table | read by the same generator as template_272.yaml, arithmetic of every edge written out | not built | #14 |  |
+| dense-tap | 2 | cell | uvt238 tap, and the tap interval that keeps every diffusion within LU.2/LU.3 | both DRC decks 0 in the dense tap row and array, LVS unique, interval stated | not built | #14 |  |
+| dense-tiehi | 2 | cell | uvt238 tiehi (output through a device) | sign-off as every dense cell; within 50 mV of VPWR sourcing 10 uA at tt and ss | not built | #14 |  |
+| dense-tielo | 2 | cell | uvt238 tielo (output through a device) | sign-off as every dense cell; within 50 mV of VGND sinking 10 uA at tt and ss | not built | #14 |  |
+| dense-fill | 2 | cell | uvt238 fill_1, fill_2, fill_4 | wells and implants continuous; both DRC decks 0 in the dense row and array | not built | #14 |  |
+| dense-decap | 2 | cell | uvt238 decap_3, decap_4 and their capacitance per um of width at tt and ss | sign-off as every dense cell; fF per um measured and reported | not built | #14 |  |
+| dense-inv-1 | 2 | cell | uvt238 inv_1 | dense sign-off, extracted model check at tt and ss, Liberty, LEF | not built | #14 |  |
+| dense-views | 2 | view | uvt238 LEF with its own SITE (OpenROAD reads it after the kit tech LEF without warning) and Liberty at tt and ss, committed under library/uvt238; reports/cells.md dense table | built by the main job with both libraries | not built | #14 |  |
+| dense-damage | 2 | fault | dense damages - an array cell moved one grid step, the tap's only licon removed (nwell.4/LU must fire), a tie output shorted to its rail (LVS) | each caught in the gate's damage table | not built | #14 |  |
+| reader | 2 | tool | the cell reader (uvt/retarget/), devices, nets and placement intent from GDS and schematic | round trip equal to library.yaml for every cell; W and L equal Magic's extraction | not built | #15 |  |
+| hand-drawn-aoi21 | 2 | cell | a 2.72 um AOI21 drawn by hand in tests/cases | both DRC decks 0 in a kit tap row, LVS unique, the reader returns its intent | not built | #15 |  |
+| reader-bad-input | 2 | fault | reader bad input - no such cell, a device the layout lacks, an unlabelled pin, a device under no implant | each a clear error naming the file and the device or net, no output written | not built | #15 |  |
+| folding | 2 | tool | folding as a function of the template (n fingers of W/n on the 0.005 um grid, nfets >= 0.36 um) | unit tests at, just under and just over each fold boundary | not built | #20 |  |
+| dense-inv-2 | 2 | cell | uvt238 inv_2 | dense sign-off, model check tt and ss, Liberty, LEF; area <= 0.875x kit inv_2 at <= 1.1x its delay | not built | #20 |  |
+| dense-inv-4 | 2 | cell | uvt238 inv_4 (folded) | as inv_2, against kit inv_4 | not built | #20 |  |
+| dense-buf-2 | 2 | cell | uvt238 buf_2 | as inv_2, against kit buf_2 | not built | #20 |  |
+| dense-buf-4 | 2 | cell | uvt238 buf_4 (folded) | as inv_2, against kit buf_4 | not built | #20 |  |
+| dense-w-tolerance | 2 | fault | a dense or retargeted finger's W changed just past netgen's 1 % tolerance (and one just inside) | LVS property error just past, match just inside | not built | #20 |  |
+| retargeter | 2 | tool | make retarget, the retargeter writing each dense cell's schematic from the source one, and reports/retarget.md | every source cell rebuilt on 2.38 um, L kept, W within its fingers' grid rounding, every change listed | not built | #21 |  |
+| retarget-area | 2 | figure | area of every retargeted cell against its 2.72 um source cell | at most 0.875x | not built | #21 |  |
+| retarget-inv-1 | 2 | cell | inv_1 retargeted from its 2.72 um GDS | dense sign-off, model check tt and ss, Liberty, LEF | not built | #21 |  |
+| retarget-aoi21-1 | 2 | cell | aoi21_1 retargeted | dense sign-off, model check tt and ss, Liberty, LEF | not built | #21 |  |
+| retarget-aoi21-2 | 2 | cell | aoi21_2 retargeted | dense sign-off, model check tt and ss, Liberty, LEF | not built | #21 |  |
+| retarget-oai21-1 | 2 | cell | oai21_1 retargeted | dense sign-off, model check tt and ss, Liberty, LEF | not built | #21 |  |
+| retarget-oai21-2 | 2 | cell | oai21_2 retargeted | dense sign-off, model check tt and ss, Liberty, LEF | not built | #21 |  |
+| retarget-ha-1 | 2 | cell | ha_1 retargeted | dense sign-off, model check tt and ss, Liberty, LEF | not built | #21 |  |
+| retarget-hand-aoi21 | 2 | cell | the hand-drawn AOI21 retargeted | dense sign-off, model check tt and ss, Liberty, LEF | not built | #21 |  |
+| matching-checker | 2 | tool | matching checker from GDS (equal L, equal finger W and count, orientation, side by side) on every source and dense cell | names the device and the property that differs | not built | #22 |  |
+| matching-faults | 2 | fault | mirror folded differently from the footer, moved one column with a device between, L one grid step off (source and dense cells) | each caught by the matching checker; a still-matched copy passes | not built | #22 |  |
+| retarget-dom-or8 | 2 | cell | dom_or8 retargeted | dense sign-off, clocked model check tt and ss, Liberty with clock arcs | not built | #22 |  |
+| retarget-dom-or16 | 2 | cell | dom_or16 retargeted | dense sign-off, clocked model check tt and ss, Liberty with clock arcs | not built | #22 |  |
+| retarget-ckd-or8 | 2 | cell | ckd_or8 retargeted | dense sign-off, clocked model check tt and ss, Liberty with clock arcs | not built | #22 |  |
+| retarget-dfd-or8 | 2 | cell | dfd_or8 retargeted, footer and mirror still matched | dense sign-off, matching checker, clocked model check tt and ss, Liberty with clock arcs | not built | #22 |  |
+| retarget-dfd-or16 | 2 | cell | dfd_or16 retargeted, footer and mirror still matched | dense sign-off, matching checker, clocked model check tt and ss, Liberty with clock arcs | not built | #22 |  |
+| monte-carlo | 2 | tool | make mc, Monte Carlo mismatch (tt_mm, ss_mm) of every source cell with a retargeted twin, N >= 100 samples, fixed seeds, windows and histograms under reports/mc/ | reproducible windows with sigma > 0 for every figure | not built | #23 |  |
+| mc-window-gate | 2 | fault | window gate - each retargeted cell's extracted delay and UNG inside its source cell's Monte Carlo [min, max] at tt and ss | values just past each edge fail, just inside pass | not built | #23 |  |
+| retarget-mcc4 | 2 | cell | mcc4 retargeted | dense sign-off, 512-vector model check tt and ss, Liberty, LEF, inside its MC window | not built | #24 |  |
+| retarget-ones8 | 2 | cell | ones8 retargeted | dense sign-off, model check tt and ss, Liberty, LEF, inside its MC window | not built | #24 |  |
+| retarget-penc8 | 2 | cell | penc8 retargeted | dense sign-off, priority-vector model check tt and ss, Liberty, LEF, inside its MC window | not built | #24 |  |
+| dense-penc8-swap | 2 | fault | two PENC8 inputs swapped in the dense cell's extracted netlist | caught by simulation | not built | #24 |  |
+| incrementer-16 | 3 | block | 16-bit incrementer in the dense rows, placed and routed by OpenROAD, timed by OpenSTA with the domino clock arcs | both DRC decks 0, LVS unique, timing met at tt and ss | not built | none yet | milestone 3, no issue filed yet (needs the dense cells of milestone 2) |
+| arbiter-rr | 3 | block | priority-encoded round-robin arbiter in the dense rows, placed, routed and timed | both DRC decks 0, LVS unique, timing met at tt and ss | not built | none yet | milestone 3, no issue filed yet (needs the dense cells of milestone 2) |
+| compaction-2d | 3 | tool | 2-D compaction of the retargeted layouts | named by the mission for after milestone 3 | not built | none yet | later work named by the mission; no issue filed yet |
+| template-333 | 3 | view | a 3.33 um template | a new rule table read by the same generator | not built | none yet | later work named by the mission; no issue filed yet |
