@@ -18,9 +18,9 @@ def test_drive_ratio_matches_process_yaml(tmp_path):
                           f"{stated:g}: {problems}")
 
 
-@pytest.mark.damage("process.yaml drive ratio off by 2.1 %", caught_by="n/p drive ratio check")
-@pytest.mark.parametrize("sign", [+1, -1])
-def test_ratio_just_past_the_limit_is_refused(sign):
+@pytest.mark.damage("process.yaml drive ratio 2.1 % {side}", caught_by="n/p drive ratio check")
+@pytest.mark.parametrize("side, sign", [("high", +1), ("low", -1)])
+def test_ratio_just_past_the_limit_is_refused(side, sign):
     """process.yaml's value stands for the measured one (no simulation); a damaged copy states
     it x 1.021 or x 0.979 (refused), x 1.019 or x 0.981 (accepted)."""
     measured = stated_ratio()

@@ -135,18 +135,16 @@ Widths in 0.46 um sites (`reports/cells.md`); kit = the sky130_fd_sc_hd cells ea
 ## Measured
 
 On this machine (8 vCPUs, shared with other work; timings vary up to 5x with the host's load):
-`make library` for 14 cells 645 s wall with 6 jobs (sign-off 9 to 100 s per cell, PENC8 the
-longest; characterization 8 to 383 s per cell and corner, PENC8 and MCC4 the longest), 2235 s
-for 13 cells when ngspice got a quarter of a CPU. `make test` (147 tests), each from a clean
-clone of main with an empty HOME (2026-12-16, 23:34; the two runs shared the host, each pinned
-to its own cores):
+`make library` for 14 cells 698 s wall with 6 jobs (2026-12-17; sign-off 9 to 100 s per cell;
+characterization 10 to 405 s per cell and corner, PENC8 and MCC4 the longest). `make test`
+(174 tests), each from a clean clone of main with an empty HOME (2026-12-17, 02:53; the two runs
+shared the host, each pinned to its own cores):
 
-- 2 cores: `taskset -c 0,1 make test JOBS=2` 1761 s wall (29 min; 3511 s of test time),
-  147 passed, 0 failed.
-- 6 cores: `taskset -c 2-7 make test JOBS=6` 993 s wall (4070 s of test time), 147 passed.
-- The longest tests: PENC8 model check, Liberty and re-simulation 590 s (tt) and 402 s (ss),
-  the routed block 391 s (6-core run).
-- A CI run with 8 workers on a heavily contended host: 2658 s wall, 19456 s of test time.
+- 2 cores: `taskset -c 0,1 make test JOBS=2` 1875 s wall (31 min; 3746 s of test time),
+  174 passed, 0 failed, unmet: 101.
+- 6 cores: `taskset -c 2-7 make test JOBS=6` 892 s wall (3750 s of test time), 174 passed.
+- The longest tests (2-core run): PENC8 model check, Liberty and re-simulation 507 s (ss) and
+  402 s (tt), MCC4 374 s (ss) and 353 s (tt), the routed block 317 s.
 - `make block` with all 14 cells and 32 input flops (3 OpenROAD threads): 182 s, OpenROAD 140 s.
 
 ## Design notes
