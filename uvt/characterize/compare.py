@@ -67,16 +67,16 @@ def kit_chain_values(kit_lib, expr, slew, load):
     """(delay ns, internal energy pJ) of the kit chain `expr`: the delay of a rising input, the
     energy per output transition (the mean of a rising and a falling input, like the static
     rows' mean of rise_power and fall_power)."""
-    delay, e_rise = _kit_chain_edge(kit_lib, expr, slew, load, rising_in=True)
-    _, e_fall = _kit_chain_edge(kit_lib, expr, slew, load, rising_in=False)
+    cells = [read_cell(kit_lib, name) for name, _ in kit_terms(expr)]
+    delay, e_rise = _kit_chain_edge(cells, slew, load, rising_in=True)
+    _, e_fall = _kit_chain_edge(cells, slew, load, rising_in=False)
     return delay, (e_rise + e_fall) / 2
 
 
-def _kit_chain_edge(kit_lib, expr, slew, load, rising_in):
-    """(delay ns, energy pJ) of one input edge through the chain: every stage inverts (a rising
-    input: first A->Y falls, the next rises ...), each loaded by the next stage's pin A."""
-    stages = [term.strip().partition("*")[0] for term in expr.split("+")]
-    cells = [read_cell(kit_lib, name) for name in stages]
+def _kit_chain_edge(cells, slew, load, rising_in):
+    """(delay ns, energy pJ) of one input edge through the chain of kit `cells`: every stage
+    inverts (a rising input: first A->Y falls, the next rises ...), each loaded by the next
+    stage's pin A."""
     delay = energy = 0.0
     for k, cell in enumerate(cells):
         c_load = load if k == len(cells) - 1 else \
