@@ -11,8 +11,12 @@ import re
 from ..tech import read_yaml
 
 CELLS_DIR = Path(__file__).resolve().parent
-LIBRARY_FILE = CELLS_DIR / "library.yaml"
+LIBRARY_FILE = CELLS_DIR / "library.yaml"           # uvt272: the 2.72 um source library
+DENSE_FILE = CELLS_DIR / "library_238.yaml"         # uvt238: the 2.38 um dense library
+LIBRARY_FILES = (LIBRARY_FILE, DENSE_FILE)
 POWER_PORTS = ("VGND", "VNB", "VPB", "VPWR")
+# what a cell is for: logic (characterized with arcs), or a row cell with area and leakage only
+ROLES = ("logic", "tap", "tie", "fill", "decap")
 
 
 class CellError(ValueError):
@@ -98,6 +102,9 @@ class CellSpec:
     route: dict = field(default_factory=dict)     # router options (layout/router.py Grid)
     stable: list = field(default_factory=list)    # domino inputs that must be stable before CLK rises
     vectors: str = ""                             # domino model check vector set (domino_check.py)
+    template: Path = None                         # the row template it is drawn on (uvt/tech)
+    role: str = "logic"                           # ROLES
+    sites: int = 0                                # width in sites when fixed (fill, decap)
 
     def write_spice(self, path):
         Path(path).write_text(self.spice_text)
@@ -143,24 +150,57 @@ class CellSpec:
     def full_name(self):
         return f"{self.library}__{self.name}"
 
+    @property
+    def tie_value(self):
+        """{output: 0 or 1} of a tie cell (its function is a constant per output)."""
+        return {o: int(e) for o, e in self.outputs.items()} if self.role == "tie" else {}
+
+
+def library_setting(path, data):
+    """(library name, template path, schematics folder) of a library file: `template` names a
+    table in uvt/tech (default template_272.yaml), `schematics` a folder under uvt/cells
+    (default spice)."""
+    from ..tech import TECH_DIR
+    lib = data.get("library") if isinstance(data, dict) else None
+    if not isinstance(lib, str):
+        raise CellError(f"{path}: field 'library' must be a name")
+    template = TECH_DIR / str(data.get("template", "template_272.yaml"))
+    if not template.exists():
+        raise CellError(f"{path}: field 'template': no table {template}")
+    schematics = CELLS_DIR / str(data.get("schematics", "spice"))
+    if not schematics.is_dir():
+        raise CellError(f"{path}: field 'schematics': no folder {schematics}")
+    return lib, template, schematics
+
 
 def load_library(path=LIBRARY_FILE):
     """All cells of the library, checked against their schematics."""
     path = Path(path)
     data = read_yaml(path, CellError)
-    lib = data.get("library") if isinstance(data, dict) else None
-    if not isinstance(lib, str):
-        raise CellError(f"{path}: field 'library' must be a name")
-    return [spec_from_entry(path, lib, i, entry) for i, entry in enumerate(data.get("cells") or [])]
+    setting = library_setting(path, data)
+    return [spec_from_entry(path, setting, i, entry)
+            for i, entry in enumerate(data.get("cells") or [])]
 
 
-def spec_from_entry(path, lib, i, entry, schematic_name=None):
+def load_all():
+    """Every cell of every library (source and dense), in library order."""
+    return [s for f in LIBRARY_FILES for s in load_library(f)]
+
+
+def spec_from_entry(path, setting, i, entry, schematic_name=None):
     """One CellSpec from its library.yaml entry (the schematic file is the entry's
-    `schematic_name`, by default its own name)."""
+    `schematic_name`, by default its own name); setting = library_setting()."""
+    lib, template, schematics = setting
     for key in ("name", "slots", "kit", "function"):
         if key not in entry:
             raise CellError(f"{path}: cells[{i}] has no field '{key}'")
-    spice = CELLS_DIR / "spice" / f"{schematic_name or entry['name']}.spice"
+    role = entry.get("role", "logic")
+    if role not in ROLES:
+        raise CellError(f"{path}: {entry['name']}.role: unknown role '{role}' (have {', '.join(ROLES)})")
+    sites = entry.get("sites", 0)
+    if isinstance(sites, bool) or not isinstance(sites, int) or sites < 0:
+        raise CellError(f"{path}: {entry['name']}.sites must be a whole number of sites")
+    spice = schematics / f"{schematic_name or entry['name']}.spice"
     full = f"{lib}__{entry['name']}"
     if not spice.exists():
         raise CellError(f"{path}: cells[{i}] ({entry['name']}): no schematic {spice}")
@@ -180,10 +220,11 @@ def spec_from_entry(path, lib, i, entry, schematic_name=None):
     spec = CellSpec(entry["name"], lib, spice, entry["slots"], entry["kit"], sch,
                     entry["function"], text, family, entry.get("params") or {},
                     entry.get("matched") or [], entry.get("route") or {},
-                    entry.get("stable") or [], entry.get("vectors") or "")
+                    entry.get("stable") or [], entry.get("vectors") or "", template, role, sites)
     check_slots(path, spec)
     check_power_pins(path, spec)
     check_function(path, spec)
+    check_role(path, spec)
     return spec
 
 
@@ -210,7 +251,7 @@ def variant(base, name, params, path=LIBRARY_FILE):
         grouped = set().union(*map(set, entry["matched"]))
         entry["matched"] = [[d for slot in entry["slots"] if isinstance(slot, list) for d in slot
                              if d != "-" and d in placed and (d in grouped or d[:3] in ("XM1", "XM2"))]]
-    return spec_from_entry(path, data["library"], i, entry, schematic_name=base)
+    return spec_from_entry(path, library_setting(path, data), i, entry, schematic_name=base)
 
 
 def check_slots(path, spec):
@@ -265,3 +306,19 @@ def find_cell(name, path=LIBRARY_FILE):
         if spec.name == name or spec.full_name == name:
             return spec
     raise CellError(f"{path}: no cell '{name}'")
+
+
+def check_role(path, spec):
+    """A tie cell's outputs are constants (0 or 1); tap, fill and decap cells have no signal
+    ports; fill and decap have a fixed width in sites."""
+    signal = [p for p in spec.schematic.ports if p not in POWER_PORTS]
+    if spec.role == "tie":
+        if spec.inputs or any(e not in ("0", "1") for e in spec.outputs.values()):
+            raise CellError(f"{path}: {spec.name}: a tie cell's function gives each output 0 or 1 "
+                            "and it has no inputs")
+    elif spec.role in ("tap", "fill", "decap"):
+        if signal or spec.outputs:
+            raise CellError(f"{path}: {spec.name}: a {spec.role} cell has no signal ports, "
+                            f"got {signal}")
+        if spec.role != "tap" and not spec.sites:
+            raise CellError(f"{path}: {spec.name}: a {spec.role} cell needs 'sites'")

@@ -90,8 +90,8 @@ def generate(spec, tech):
     """Generate a cell; widen by a site at a time until it routes."""
     plan = make_plan(spec, tech)
     errors, last = [], None
-    for extra in range(MAX_EXTRA_SITES + 1):
-        width = cell_width(plan, tech, extra)
+    for extra in range(1 if spec.sites else MAX_EXTRA_SITES + 1):
+        width = cell_width(plan, tech, extra, spec.sites)
         for contacts in spec.route.get("contacts", CONTACT_MODES):
             first, early, stuck = [], set(), 0
             for attempt in range(ORDER_ATTEMPTS):
@@ -241,8 +241,12 @@ def tap_span(tech, kind):
 def draw_taps(tech, s, plan, width):
     """Tap diffusion and the implant windows that replace the bands across each tap column."""
     t = tech.template
-    half_tap = tech.rules["licon.1"] / 2 + tech.rules["licon.5a"]
     half_win = t.num("tap.window_width") / 2
+    half_tap = tech.rules["licon.1"] / 2 + tech.rules["licon.5a"]
+    if width <= 2 * half_win + 1e-9:
+        # a tap cell: its window is the whole cell, so its tap keeps columns.edge_clearance
+        # (half of difftap.3) from the cell edges, where a neighbour's diffusion may be
+        half_tap = min(half_tap, half_win - t.num("columns.edge_clearance"))
     windows = []
     for col in plan.taps:
         x = plan.x(col)
@@ -314,8 +318,9 @@ def draw(spec, tech, plan, g, grid, width, contacts):
     for i, j in grid.vias1:
         s.extend(via1(tech, grid.xs[i], grid.rows[j]))
     # npc band over the gate contacts (licon.15)
-    npc_half = r["licon.1"] / 2 + r["licon.15"]
-    s.add("npc", 0, g.gate_y - npc_half, width, g.gate_y + npc_half)
+    if plan.gate_cols:
+        npc_half = r["licon.1"] / 2 + r["licon.15"]
+        s.add("npc", 0, g.gate_y - npc_half, width, g.gate_y + npc_half)
     windows = draw_taps(tech, s, plan, width)
     draw_template(tech, s, width, windows)
     draw_pins(spec, tech, s, grid)

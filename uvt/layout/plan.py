@@ -85,6 +85,9 @@ def make_plan(spec, tech):
     r = tech.rules
     devs = spec.schematic.devices
     step = column_step(tech, r["poly.1a"])
+    check_device_sizes(spec, tech)
+    if spec.slots == ["tap"]:
+        return tap_cell_plan(tech, step)
     x0 = tech.template.num("columns.edge_clearance") + diff_end_extension(tech)
     plan = Plan(step, x0)
     plan.xs[0] = round(x0, 4)
@@ -145,6 +148,48 @@ def make_plan(spec, tech):
     return plan
 
 
+def device_limits(tech):
+    """{'n': largest nfet, 'p': largest pfet} that fit the template without folding (um)."""
+    t = tech.template
+    return {"n": round(t.num("devices.ndiff_max_top") - t.num("devices.ndiff_bottom"), 4),
+            "p": round(t.num("devices.pdiff_top") - t.num("devices.pdiff_min_bottom"), 4)}
+
+
+def check_device_sizes(spec, tech):
+    """Every device fits the template's diffusion anchors; an nfet narrower than the model's
+    smallest nfet_01v8 bin is the narrow device Magic extracts (and no narrower than the
+    template allows): a PlanError names the device, its W and the limit."""
+    t = tech.template
+    limits = device_limits(tech)
+    narrow_below = t.num("devices.nmos_min_model_w")
+    narrow = t.get("devices.nmos_narrow", kind=str)
+    least = t.num("devices.nmos_min_w") if "nmos_min_w" in t.get("devices") else narrow_below
+    for d in spec.schematic.devices.values():
+        if d.w > limits[d.kind] + 1e-9:
+            raise PlanError(f"{spec.name}: {d.name} W {d.w:g} um is wider than the largest "
+                            f"{d.kind}fet of {t.path.name} ({limits[d.kind]:g} um): fold it")
+        if d.kind != "n":
+            continue
+        if d.w < least - 1e-9:
+            raise PlanError(f"{spec.name}: {d.name} W {d.w:g} um is below the narrowest nfet "
+                            f"of {t.path.name} ({least:g} um)")
+        is_narrow = d.model.lower() == narrow.lower()
+        if (d.w < narrow_below - 1e-9) != is_narrow:
+            want = narrow if d.w < narrow_below - 1e-9 else t.get("devices.nmos", kind=str)
+            raise PlanError(f"{spec.name}: {d.name} W {d.w:g} um must be {want} (what Magic "
+                            f"extracts at that width), the schematic says {d.model}")
+
+
+def tap_cell_plan(tech, step):
+    """A tap cell: one tap column in the middle of the narrowest implant window (the cell is
+    the window, template tap.window_width, rounded up to sites)."""
+    half = tech.template.num("tap.window_width") / 2
+    plan = Plan(step, half)
+    plan.xs[0] = round(half, 4)
+    plan.taps = [0]
+    return plan
+
+
 def check_island_spacing(cell, plan, tech):
     """Islands in one row keep difftap.3 between them."""
     gap_needed = tech.rules["difftap.3"]
@@ -158,7 +203,14 @@ def check_island_spacing(cell, plan, tech):
                                 f"are {gap:.3f} um apart (difftap.3 needs {gap_needed}); add 'break'")
 
 
-def cell_width(plan, tech, extra_sites=0):
+def cell_width(plan, tech, extra_sites=0, sites=0):
+    """Width in um: the columns' need rounded up to sites, plus extra_sites; a cell with a
+    fixed width (`sites`, fill and decap) gets exactly that or a PlanError if it needs more."""
     site = tech.template.site_width
-    need = plan.x(plan.last_col) + plan.x0
-    return round((math.ceil(need / site - 1e-9) + extra_sites) * site, 4)
+    need = plan.x(plan.last_col) + plan.x0 if (plan.islands or plan.taps) else 0.0
+    least = math.ceil(need / site - 1e-9)
+    if sites:
+        if least > sites:
+            raise PlanError(f"needs {least} sites ({need:.3f} um), its 'sites' is {sites}")
+        return round(sites * site, 4)
+    return round((least + extra_sites) * site, 4)

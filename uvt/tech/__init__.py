@@ -121,6 +121,11 @@ class Tech:
         self.template = Template(template) if template else Template()
 
 
+def tech_for(spec):
+    """The Tech of a cell: the rules, layers and the template of its library."""
+    return Tech(template=spec.template)
+
+
 class Corner:
     """One PVT corner: model section, temperature and supply."""
 

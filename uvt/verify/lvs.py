@@ -23,6 +23,29 @@ def judge(report_text):
     return LvsResult(not reasons, reasons)
 
 
+def devices_in(spice_text):
+    """Device lines (X, M, R, C, D ...) of a SPICE netlist, comments and directives left out."""
+    return [line for line in spice_text.splitlines()
+            if line.strip() and line.lstrip()[0] not in "*.+$"]
+
+
+def judge_empty(report_text, layout_text):
+    """A cell with no devices (fill, tap): netgen checks only its pins ("has no elements ...
+    Not checked."), so it passes only if the layout has no device either and every pin has its
+    match (a pin shorted to another in the layout shows as "(no matching pin)")."""
+    reasons = []
+    if devices_in(layout_text):
+        reasons.append(f"layout has devices, schematic none: {devices_in(layout_text)[:2]}")
+    if "Cell pin lists are equivalent." not in report_text:
+        reasons.append("pin lists differ")
+    if "(no matching pin)" in report_text:
+        reasons.append("a pin has no match (shorted or missing in the layout)")
+    for bad in ("do not match", "Property errors", "failed pin matching"):
+        if bad in report_text:
+            reasons.append(bad)
+    return LvsResult(not reasons, reasons)
+
+
 def lvs(layout_spice, schematic_spice, top, workdir):
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -36,4 +59,20 @@ def lvs(layout_spice, schematic_spice, top, workdir):
     (workdir / "netgen.log").write_text(proc.stdout + proc.stderr)
     if not report.exists():
         raise ToolError(f"netgen wrote no report, see {workdir}/netgen.log")
+    if not devices_in(schematic_body(Path(schematic_spice).read_text(), top)):
+        return judge_empty(report.read_text(), Path(layout_spice).read_text())
     return judge(report.read_text())
+
+
+def schematic_body(text, top):
+    """The lines of subckt `top` in a SPICE text."""
+    body, inside = [], False
+    for line in text.splitlines():
+        tok = line.split()
+        if tok[:2] == [".subckt", top]:
+            inside = True
+        elif tok[:1] == [".ends"] and inside:
+            break
+        elif inside:
+            body.append(line)
+    return "\n".join(body)

@@ -24,13 +24,15 @@ class Signoff:
         return "clean" if all(items) else "FAIL"
 
 
-def drc_checks(gds, name, workdir):
-    """DRC of the tap row and the abutment array in both decks: {check: (ok, detail)}."""
+def drc_checks(gds, name, workdir, dense=None):
+    """DRC of the tap row and the abutment array in both decks: {check: (ok, detail)}; a dense
+    cell (dense = rows.DenseRows) in our tap row and the dense array."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     out = {}
-    layouts = {"taprow": rows.tap_row(gds, name, workdir / "taprow.gds"),
-               "array": rows.abutment_array(gds, name, workdir / "array.gds")}
+    array = (rows.abutment_array(gds, name, workdir / "array.gds") if dense is None else
+             rows.dense_array(gds, name, workdir / "array.gds", dense))
+    layouts = {"taprow": rows.tap_row(gds, name, workdir / "taprow.gds", dense), "array": array}
     for kind, top in layouts.items():
         m = magic.drc(workdir / f"{kind}.gds", top, workdir / f"magic_{kind}")
         out[f"drc.magic.{kind}"] = (m.clean, f"{m.count} errors" + (f": {m.why[:3]}" if m.why else ""))
@@ -50,10 +52,10 @@ def lvs_check(gds, spec, workdir):
     return {"lvs": (result.match, "unique match" if result.match else "; ".join(result.reasons))}
 
 
-def signoff(gds, spec, workdir):
+def signoff(gds, spec, workdir, dense=None):
     start = time.monotonic()
     result = Signoff(spec.full_name)
-    result.checks.update(drc_checks(gds, spec.full_name, workdir))
+    result.checks.update(drc_checks(gds, spec.full_name, workdir, dense))
     result.checks.update(lvs_check(gds, spec, workdir))
     result.seconds = time.monotonic() - start
     return result
