@@ -9,14 +9,15 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 os.environ.setdefault("OMP_NUM_THREADS", "1")
 
-from uvt.tech import Tech  # noqa: E402
-from uvt.cells import load_library  # noqa: E402
+from uvt.tech import Tech, tech_for  # noqa: E402
+from uvt.cells import load_library, DENSE_FILE  # noqa: E402
 from uvt.layout.generator import generate  # noqa: E402
 from uvt.verify import KitError, require_kit  # noqa: E402
 
 pytest_plugins = ("uvt.pytest_rules",)     # a left-out test fails (see that module)
 CASES = Path(__file__).resolve().parent / "cases"
-CELLS = {spec.name: spec for spec in load_library()}
+CELLS = {spec.name: spec for spec in load_library()}                 # uvt272, by short name
+DENSE = {spec.full_name: spec for spec in load_library(DENSE_FILE)}   # uvt238, by full name
 
 
 @pytest.fixture(scope="session")
@@ -32,13 +33,24 @@ def generated(tmp_path_factory, tech):
 
     def get(name):
         if name not in cache:
-            spec = CELLS[name]
-            cell = generate(spec, tech)
+            spec = CELLS[name] if name in CELLS else DENSE[name]
+            cell = generate(spec, tech if name in CELLS else tech_for(spec))
             gds = root / f"{spec.full_name}.gds"
             cell.write_gds(gds)
             cache[name] = (spec, cell, gds)
         return cache[name]
     return get
+
+
+@pytest.fixture(scope="session")
+def dense_rows(generated):
+    """The dense row context (rows.DenseRows): every uvt238 cell generated, our tap first."""
+    from uvt.verify.rows import DenseRows
+    cells = [generated(name) for name in DENSE]
+    tap = next((spec, gds) for spec, _, gds in cells if spec.role == "tap")
+    t = tech_for(tap[0]).template
+    return DenseRows((tap[1], tap[0].full_name), [(gds, spec.full_name) for spec, _, gds in cells],
+                     t.height, t.num("tap.interval"))
 
 
 @pytest.fixture(scope="session")
@@ -80,8 +92,8 @@ def _weight(item):
     cell = _cell_of(item)
     if cell is None:
         return 1
-    spec = CELLS[cell]
-    return len(spec.slots) * (3 if spec.family else 1)
+    spec = CELLS.get(cell) or DENSE[cell]
+    return len(spec.slots) * (3 if spec.clock else 1)
 
 
 def _params(item):
@@ -90,7 +102,8 @@ def _params(item):
 
 def _cell_of(item):
     """The library cell a test is parametrized with, or None."""
-    return next((v for v in _params(item).values() if isinstance(v, str) and v in CELLS), None)
+    return next((v for v in _params(item).values()
+                 if isinstance(v, str) and (v in CELLS or v in DENSE)), None)
 
 
 def pytest_collection_modifyitems(items):

@@ -182,3 +182,44 @@ def remove_gate_contact_of(gds, name, tech, spec, device, out):
     cell.shapes(licon).erase(hits[0])
     layout.write(str(out))
     return out
+
+
+def move_instance(gds, top, cell_name, dx_um, out, which=1):
+    """Move the `which`-th instance (in placement order) of `cell_name` in `top` by dx_um."""
+    layout, cell = _load(gds, top)
+    target = layout.cell(cell_name).cell_index()
+    insts = [inst for inst in cell.each_inst() if inst.cell_index == target]
+    insts.sort(key=lambda i: (i.dcplx_trans.disp.y, i.dcplx_trans.disp.x))
+    inst = insts[which]
+    inst.transform(db.DCplxTrans(1, 0, False, dx_um, 0))
+    layout.write(str(out))
+    return out
+
+
+def remove_tap_licon(gds, name, tech, kind, out):
+    """Delete the licon of the tap cell's `kind` island ('ntap': above the nwell edge, 'ptap':
+    below it); the island has only one."""
+    layout, cell = _load(gds, name)
+    licon = _layer(layout, tech, "licon1")
+    tap = db.Region(cell.shapes(_layer(layout, tech, "tap")))
+    nwell = db.Region(cell.shapes(_layer(layout, tech, "nwell")))
+    islands = tap.interacting(nwell) if kind == "ntap" else tap.not_interacting(nwell)
+    cuts = [s for s in cell.shapes(licon).each()
+            if not islands.interacting(db.Region(s.polygon)).is_empty()]
+    if len(cuts) != 1:
+        raise ValueError(f"{gds}: {kind} has {len(cuts)} licons, expected its only one")
+    cell.shapes(licon).erase(cuts[0])
+    layout.write(str(out))
+    return out
+
+
+def short_to_rail(gds, name, tech, label, rail_y, out):
+    """Join the li1 under `label` straight to the rail li1 at rail_y (a vertical li1 strip)."""
+    layout, cell = _load(gds, name)
+    p = _label_point(layout, cell, tech, label)
+    half = dbu(tech.rules["li.1"] / 2)
+    y = dbu(rail_y)
+    cell.shapes(_layer(layout, tech, "li1")).insert(
+        db.Box(p.x - half, min(p.y, y), p.x + half, max(p.y, y)))
+    layout.write(str(out))
+    return out

@@ -173,3 +173,24 @@ def abutment_array(gds, name, out_gds, height=2.72):
     _place_row(layout, top, row[::-1], height, True, height)
     layout.write(str(out_gds))
     return top_name
+
+
+def interval_row(dense, victim, filler, sites, out_gds):
+    """tap | filler ... | victim | filler ... | tap with `sites` sites between the taps and the
+    victim (gds, name) in the middle: the row that shows how far apart taps may be (Magic's
+    LU.2 / LU.3 on the victim's diffusion). filler = (gds, name) of a one-site cell."""
+    layout, cell = _load_cell(*victim)
+    tap = _import_kit_cell(layout, dense.tap[1], dense.tap[0])
+    fill = _import_kit_cell(layout, filler[1], filler[0])
+    site = cell_width(layout, fill)
+    free = sites - int(round(cell_width(layout, cell) / site))
+    if free < 0:
+        raise ValueError(f"{victim[1]} is wider than {sites} sites")
+    left = free // 2
+    items = [(tap, False)] + [(fill, False)] * left + [(cell, False)] + \
+        [(fill, False)] * (free - left) + [(tap, False)]
+    top_name = f"{victim[1]}_interval{sites}"
+    top = layout.create_cell(top_name)
+    _place_row(layout, top, items, 0.0, False, dense.height)
+    layout.write(str(out_gds))
+    return top_name

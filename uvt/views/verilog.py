@@ -16,13 +16,14 @@ def verilog_model(spec):
                   "(low-to-high only)."]
     lines.append(f"module {spec.full_name} (")
     ports = [f"    output {o}" for o in outs] + [f"    input {i}" for i in ins]
-    lines.append(",\n".join(ports))
+    if ports:
+        lines.append(",\n".join(ports))
     lines.append("`ifdef USE_POWER_PINS")
-    lines.append("    ," + ", ".join(f"inout {p}" for p in spec.power_pins))
+    lines.append("    " + ("," if ports else "") + ", ".join(f"inout {p}" for p in spec.power_pins))
     lines.append("`endif")
     lines.append(");")
     for o, expr in outs.items():
-        expr = expr.replace('!', '~')
+        expr = {"0": "1'b0", "1": "1'b1"}.get(expr, expr.replace('!', '~'))   # a tie's constant
         if spec.clock:
             lines += [f"    reg {o}_q;", "    always @* begin",
                       f"        if (!{spec.clock}) {o}_q = 1'b0;",

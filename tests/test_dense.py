@@ -1,0 +1,127 @@
+"""The uvt238 dense row cells on the 2.38 um template: every cell clean in both DRC decks on our
+tap row and on the 3-row dense array, LVS against its hand-written schematic, inv_1's model check
+on its extracted netlist at tt and ss, the tap interval at its limit, and damaged copies caught
+(a cell moved one grid step in the array, the tap's licons removed, a tie output shorted to its
+rail)."""
+import pytest
+
+from conftest import DENSE
+from uvt.tech import tech_for, load_corners
+from uvt.verify import magic, klayout_drc, rows
+from uvt.verify.signoff import signoff, lvs_check
+import damage
+
+CORNERS = list(load_corners())
+GRID = 0.005
+
+
+@pytest.mark.check("dense DRC+LVS")
+@pytest.mark.parametrize("name", sorted(DENSE))
+def test_dense_cell_signoff(name, generated, dense_rows, tmp_path):
+    spec, cell, gds = generated(name)
+    result = signoff(gds, spec, tmp_path, dense_rows)
+    assert set(result.checks) == {"drc.magic.taprow", "drc.klayout.taprow", "drc.magic.array",
+                                  "drc.klayout.array", "lvs"}
+    failed = {k: d for k, (ok, d) in result.checks.items() if not ok}
+    assert not failed, failed
+
+
+def test_dense_array_holds_every_cell_beside_the_cell(dense_rows, generated, tmp_path):
+    """The array has at least 3 rows, alternate rows flipped, the cell beside itself, its mirror
+    and every other dense cell, and no run between taps longer than the tap interval."""
+    import klayout.db as db
+    spec, _, gds = generated("uvt238__inv_1")
+    top = rows.dense_array(gds, spec.full_name, tmp_path / "a.gds", dense_rows)
+    layout = db.Layout()
+    layout.read(str(tmp_path / "a.gds"))
+    boundary = layout.layer(*tech_for(spec).layers["prBoundary"])
+    placed = []          # (row bottom, x, cell, upside down, left-right mirrored)
+    for inst in layout.cell(top).each_inst():
+        t, box = inst.dcplx_trans, inst.dbbox_per_layer(boundary)
+        upside_down = t.is_mirror() != (round(t.angle) % 360 == 180)
+        placed.append((round(box.bottom, 3), round(box.left, 3), inst.cell.name, upside_down,
+                       round(t.angle) % 360 == 180))
+    bottoms = sorted({p[0] for p in placed})
+    assert len(bottoms) >= 3 and all(abs(b - k * dense_rows.height) < 1e-3 for k, b in enumerate(bottoms))
+    for k, b in enumerate(bottoms):
+        row = [p for p in placed if p[0] == b]
+        assert all(p[3] == (k % 2 == 1) for p in row), f"row {k}: flipped rows alternate"
+    row0 = sorted((p for p in placed if p[0] == bottoms[0]), key=lambda p: p[1])
+    names = [p[2] for p in row0]
+    beside = {names[k + d] for k, n in enumerate(names) if n == spec.full_name
+              for d in (-1, 1) if 0 <= k + d < len(names)}
+    others = set(DENSE) - {dense_rows.tap[1], spec.full_name}
+    assert others <= beside, f"not beside the cell: {others - beside}"
+    assert spec.full_name in beside, "the cell is not beside itself"
+    assert any(p[2] == spec.full_name and p[4] for p in row0), "the cell's mirror is not in the row"
+
+
+@pytest.mark.check("model {corner}")
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", ["uvt238__inv_1"])
+def test_dense_logic_on_extracted_netlist(name, corner, extracted, tmp_path):
+    from uvt.characterize import logic
+    spec = DENSE[name]
+    result = logic.check(spec, extracted(name), load_corners()[corner], tmp_path)
+    assert result.passed, result.mismatches
+
+
+def _interval_row(generated, dense_rows, sites, tmp_path):
+    spec, _, gds = generated("uvt238__inv_1")
+    _, _, fill = generated("uvt238__fill_1")
+    out = tmp_path / f"interval{sites}.gds"
+    top = rows.interval_row(dense_rows, (gds, spec.full_name), (fill, "uvt238__fill_1"), sites, out)
+    return magic.drc(out, top, tmp_path / f"magic{sites}")
+
+
+def test_tap_interval_at_its_limit_is_clean(generated, dense_rows, tmp_path):
+    """An inv_1 in the middle of the longest run the template allows between two taps."""
+    site = tech_for(DENSE["uvt238__tap"]).template.site_width
+    sites = int(round(dense_rows.interval / site))
+    result = _interval_row(generated, dense_rows, sites, tmp_path)
+    assert result.clean, result.why
+
+
+@pytest.mark.damage("taps one site further apart than the tap interval", caught_by="Magic LU.2/LU.3")
+def test_tap_interval_one_site_past_fires_latchup(generated, dense_rows, tmp_path):
+    site = tech_for(DENSE["uvt238__tap"]).template.site_width
+    sites = int(round(dense_rows.interval / site)) + 1
+    result = _interval_row(generated, dense_rows, sites, tmp_path)
+    assert any("LU.2" in w for w in result.why) and any("LU.3" in w for w in result.why), result.why
+
+
+@pytest.mark.parametrize("name", ["uvt238__inv_1", "uvt238__fill_1"])
+@pytest.mark.parametrize("dx", [GRID, -GRID])
+@pytest.mark.damage("{name} moved {dx} um in the dense array", caught_by="both DRC decks")
+def test_array_cell_moved_one_grid_step_caught(name, dx, generated, dense_rows, tmp_path):
+    spec, _, gds = generated(name)
+    top = rows.dense_array(gds, spec.full_name, tmp_path / "array.gds", dense_rows)
+    bad = damage.move_instance(tmp_path / "array.gds", top, spec.full_name, dx, tmp_path / "bad.gds")
+    assert not magic.drc(bad, top, tmp_path / "magic").clean
+    assert not klayout_drc.drc(bad, top, tmp_path / "klayout").clean
+
+
+@pytest.mark.parametrize("kind, rule", [("ntap", "nwell.4"), ("ptap", "LU.2")])
+@pytest.mark.damage("tap cell's only {kind} licon removed", caught_by="Magic {rule} on the tap row")
+def test_tap_licon_removed_caught_by_magic(kind, rule, generated, dense_rows, tmp_path):
+    tap_spec, _, tap_gds = generated("uvt238__tap")
+    bad_tap = damage.remove_tap_licon(tap_gds, tap_spec.full_name, tech_for(tap_spec), kind,
+                                      tmp_path / "bad_tap.gds")
+    bad_rows = rows.DenseRows((bad_tap, tap_spec.full_name), dense_rows.neighbours,
+                              dense_rows.height, dense_rows.interval)
+    spec, _, gds = generated("uvt238__inv_1")
+    top = rows.tap_row(gds, spec.full_name, tmp_path / "row.gds", bad_rows)
+    result = magic.drc(tmp_path / "row.gds", top, tmp_path / "magic")
+    assert any(rule in w for w in result.why), result.why
+
+
+@pytest.mark.parametrize("name, out, rail", [("uvt238__tiehi", "HI", "top"),
+                                             ("uvt238__tielo", "LO", "bottom")])
+@pytest.mark.damage("{name}: output {out} shorted straight to its rail", caught_by="netgen LVS")
+def test_tie_output_shorted_to_rail_caught_by_lvs(name, out, rail, generated, tmp_path):
+    spec, _, gds = generated(name)
+    tech = tech_for(spec)
+    y = tech.template.height if rail == "top" else 0.0
+    bad = damage.short_to_rail(gds, spec.full_name, tech, out, y, tmp_path / "bad.gds")
+    ok, detail = lvs_check(bad, spec, tmp_path / "lvs")["lvs"]
+    assert not ok, detail
