@@ -27,6 +27,17 @@ TIE_LIMIT_V = 0.050         # a loaded tie output stays within this of its rail 
 # few fF) is some 10 ps, so at 1 MHz (wRC ~ 1e-4) the error is ~1e-8; the current (~1e-8 A per
 # fF and volt) is still far above the solver's ABSTOL (1 pA).
 AC_FREQ_HZ = 1.0e6
+# ngspice resolves a current to its ABSTOL (1 pA by default): a supply current below it is the
+# solver's noise (seen: +-1e-5 nW on tie and decap cells, whose rails no channel joins), reported
+# as 0 rather than as a negative leakage in the Liberty
+ABSTOL_A = 1e-12
+# how the figures were measured, for the report that shows them
+METHOD = (f"Extracted netlists (C and R), one ngspice session per cell and corner. Leakage: VDD x the "
+          f"supply current at the operating point (below {ABSTOL_A * 1e12:g} pA, the solver's "
+          f"resolution, shown as 0). Tie: the output's level with no load and with "
+          f"{TIE_LOAD_UA:g} uA pulled out of HI or pushed into LO. Decap: C between the rails "
+          f"from an AC analysis at {AC_FREQ_HZ / 1e6:g} MHz around VPWR = VDD; fF/um is per um of "
+          f"cell width.")
 
 
 @dataclass
@@ -82,6 +93,8 @@ def characterize(spec, netlist, corner, workdir):
                                f"see {workdir}/{name}.log")
     op = values["op"]
     leakage = op["ileak"] * corner.vdd * 1e9 + 0.0          # + 0.0: no "-0" without devices
+    if abs(op["ileak"]) < ABSTOL_A:
+        leakage = 0.0
     data = RowData(leakage=leakage, corner=corner.name)
     for o, v in spec.tie_value.items():
         data.unloaded[o] = op[f"v_{o}"]

@@ -1,7 +1,9 @@
 """LEF abstracts read from a cell's GDS (not from the generator): SIZE from the prBoundary, the
-kit's SITE, signal pins from the li1 pin shapes under each label together with the met1 of the
-same net (joined to that li1 through mcon) and, in a cell that routes on met2, the met2 of the same
-net (joined through via); a router may land on any of them. Power pins on the met1 rails, VPB/VNB
+template's SITE (defined in the LEF itself when it is not the kit's unithd), CLASS by the cell's
+role (a tap is a WELLTAP, fill and decap are SPACERs, a tie is TIEHIGH or TIELOW), signal pins
+from the li1 pin shapes under each label together with the met1 of the same net (joined to that
+li1 through mcon) and, in a cell that routes on met2, the met2 of the same net (joined through
+via); a router may land on any of them. Power pins on the met1 rails, VPB/VNB
 on nwell/pwell, OBS for the li1, met1 and met2 of no pin and for every mcon and via."""
 import re
 from pathlib import Path
@@ -93,12 +95,41 @@ def cell_abstract(gds, spec, tech):
     return {"size": (w, h), "pins": pins, "obs": obs, "rails": _rects(rails, dbu)}
 
 
+# The kit's row site: its tech LEF (techlef/sky130_fd_sc_hd__*.tlef) defines it, so a library
+# on it writes no SITE block; any other template's site is defined in the library's own LEF.
+KIT_SITE = "unithd"
+# MACRO CLASS by role (a tie's: macro_class); a placer inserts WELLTAP cells at a fixed interval
+# and SPACER cells into the gaps left after placement
+ROLE_CLASS = {"logic": "CORE", "tap": "CORE WELLTAP", "fill": "CORE SPACER", "decap": "CORE SPACER"}
+
+
+def site_block(template):
+    """The SITE definition of a template's row (empty for the kit's site): rows are flipped
+    alternately to share rails, so the site is symmetric in Y."""
+    if template.site_name == KIT_SITE:
+        return ""
+    name = template.site_name
+    return "\n".join([f"SITE {name}", "  CLASS CORE ;", "  SYMMETRY Y ;",
+                      f"  SIZE {template.site_width:.3f} BY {template.height:.3f} ;",
+                      f"END {name}", ""])
+
+
+def macro_class(spec):
+    """LEF CLASS of a cell: by role; a tie is TIEHIGH when all its outputs are 1, TIELOW when all
+    are 0 (one that gives both, like the kit's conb_1, is a plain CORE cell)."""
+    if spec.role == "tie":
+        values = set(spec.tie_value.values())
+        return {frozenset({1}): "CORE TIEHIGH", frozenset({0}): "CORE TIELOW"}.get(
+            frozenset(values), "CORE")
+    return ROLE_CLASS[spec.role]
+
+
 def macro(spec, abstract, tech):
     t = tech.template
     w, h = abstract["size"]
-    out = [f"MACRO {spec.full_name}", "  CLASS CORE ;", f"  FOREIGN {spec.full_name} ;",
-           "  ORIGIN 0.000 0.000 ;", f"  SIZE {w:.3f} BY {h:.3f} ;", "  SYMMETRY X Y R90 ;",
-           f"  SITE {t.site_name} ;"]
+    out = [f"MACRO {spec.full_name}", f"  CLASS {macro_class(spec)} ;",
+           f"  FOREIGN {spec.full_name} ;", "  ORIGIN 0.000 0.000 ;", f"  SIZE {w:.3f} BY {h:.3f} ;",
+           "  SYMMETRY X Y R90 ;", f"  SITE {t.site_name} ;"]
     for name in sorted(abstract["pins"]):
         direction = "OUTPUT" if name in spec.outputs else "INPUT"
         out += [f"  PIN {name}", f"    DIRECTION {direction} ;", "    USE SIGNAL ;", "    PORT"]
@@ -121,18 +152,24 @@ def macro(spec, abstract, tech):
         if abut:
             out.append("    SHAPE ABUTMENT ;")
         out += ["    PORT", f"      LAYER {layer} ;", f"        {_fmt(rect)}", "    END", f"  END {name}"]
-    out.append("  OBS")
-    for layer in ("li1", "mcon", "met1", "via", "met2"):
-        if abstract["obs"][layer]:
+    obs_layers = [layer for layer in ("li1", "mcon", "met1", "via", "met2") if abstract["obs"][layer]]
+    if obs_layers:          # a cell with nothing to obstruct writes no empty OBS block
+        out.append("  OBS")
+        for layer in obs_layers:
             out.append(f"    LAYER {layer} ;")
             out += [f"      {_fmt(r)}" for r in abstract["obs"][layer]]
-    out += ["  END", f"END {spec.full_name}", ""]
+        out.append("  END")
+    out += [f"END {spec.full_name}", ""]
     return "\n".join(out)
 
 
 def write_lef(specs, gds_dir, tech, path):
-    """One LEF for the library (cells in library order); returns the text."""
+    """One LEF for the library (its SITE when not the kit's, then the cells in library order);
+    returns the text."""
     parts = ["VERSION 5.7 ;", 'BUSBITCHARS "[]" ;', 'DIVIDERCHAR "/" ;', ""]
+    site = site_block(tech.template)
+    if site:
+        parts.append(site)
     for spec in specs:
         gds = Path(gds_dir) / f"{spec.full_name}.gds"
         parts.append(macro(spec, cell_abstract(gds, spec, tech), tech))

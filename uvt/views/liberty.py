@@ -1,5 +1,7 @@
 """Liberty (NLDM) from characterization data: one file per corner. Delays at 50 %, transitions
-20-80 % (stated in the header), energies in pJ, leakage in nW, capacitance in pF."""
+20-80 % (stated in the header), energies in pJ, leakage in nW, capacitance in pF. Row cells
+(role tap, tie, fill, decap) have area, leakage and power pins only; a tie's outputs have their
+constant as function and no timing arcs."""
 import itertools
 from pathlib import Path
 
@@ -32,9 +34,10 @@ def _grid(data, arc_keys, field):
 
 
 def header(library, corner, data_any):
+    """The library group's attributes; the table templates are sized by `data_any`, a cell's data
+    with slews (None in a library of row cells only, which has no tables and no templates)."""
     pct = lambda f: f"{f * 100:g}"  # noqa: E731
-    n = len(data_any.slews)
-    return [
+    out = [
         f"library (\"{library}__{corner.liberty_name}\") {{",
         '    technology ("cmos");',
         '    delay_model : "table_lookup";',
@@ -60,6 +63,11 @@ def header(library, corner, data_any):
         f"        voltage : {corner.vdd:g};", "    }",
         f"    voltage_map (VPWR, {corner.vdd:g});", f"    voltage_map (VPB, {corner.vdd:g});",
         "    voltage_map (VGND, 0);", "    voltage_map (VNB, 0);",
+    ]
+    if data_any is None:
+        return out
+    n = len(data_any.slews)
+    return out + [
         f"    lu_table_template (\"delay_{n}x{n}\") {{",
         "        variable_1 : input_net_transition;",
         "        variable_2 : total_output_net_capacitance;",
@@ -82,6 +90,24 @@ def _pg_pins(spec):
     for p in spec.power_pins:
         out += [f"        pg_pin (\"{p}\") {{", f"            pg_type : \"{kinds[p]}\";",
                 f"            voltage_name : \"{p}\";", "        }"]
+    return out
+
+
+def row_cell(spec, data, area):
+    """A row cell (tap, tie, fill, decap): area, leakage (data.leakage, nW) and power pins; a tie's
+    outputs have their constant as function and no timing arcs. The kit's Liberty marks none of
+    its tap, fill or decap cells with an attribute (it has no tap or fill cells at all), so
+    neither does this one."""
+    if spec.role == "logic":
+        raise ValueError(f"{spec.full_name}: a logic cell has timing arcs (use cell())")
+    out = [f"    cell (\"{spec.full_name}\") {{", f"        area : {area:.4f};",
+           f"        cell_leakage_power : {_fmt(data.leakage)};"]
+    out += _pg_pins(spec)
+    for o, expr in spec.outputs.items():
+        out += [f"        pin (\"{o}\") {{", "            direction : output;",
+                f"            function : \"{expr}\";", '            related_power_pin : "VPWR";',
+                '            related_ground_pin : "VGND";', "        }"]
+    out.append("    }")
     return out
 
 
@@ -222,9 +248,13 @@ def domino_cell(spec, data, area):
 
 
 def write_liberty(library, corner, specs, datas, areas, path):
-    lines = header(library, corner, next(iter(datas.values())))
+    """One Liberty file for `specs` at `corner` (datas and areas by short name); returns the text."""
+    timed = next((datas[s.name] for s in specs if getattr(datas[s.name], "slews", None)), None)
+    lines = header(library, corner, timed)
     for spec in specs:
-        if spec.clock:
+        if spec.role != "logic":
+            lines += row_cell(spec, datas[spec.name], areas[spec.name])
+        elif spec.clock:
             lines += domino_cell(spec, datas[spec.name], areas[spec.name])
         else:
             lines += cell(spec, datas[spec.name], areas[spec.name])

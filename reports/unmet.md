@@ -2,7 +2,7 @@
 
 Generated from uvt/unmet.yaml by `make unmet` (`python3 -m uvt.unmet --write`); the gate prints this list before its last line and `make release` refuses to tag while it holds a row. Kinds: figure (measured, off target), cell, view, block, tool (not built), fault (a damage class the gate does not show caught yet).
 
-101 rows.
+93 rows.
 
 | id | milestone | kind | figure | target | measured | issue | why |
 |---|---|---|---|---|---|---|---|
@@ -63,15 +63,7 @@ Generated from uvt/unmet.yaml by `make unmet` (`python3 -m uvt.unmet --write`); 
 | characterization-cost | 1 | figure | CPU of characterization for the whole library at both corners | at least 4x less than today, same tables; `make bench`; transients counted per cell | about 4500 s of CPU in characterization (make library, 8 cores) against about 450 s in sign-off | #19 |  |
 | orfs-liberty-functions | 1 | view | Liberty that ORFS synthesis reads on both yosys paths (abc and abc_new) | domino outputs carry their function, domino cells dont_use, both paths map | abc_new stops ("has no timing (and thus no connectivity) information") on every domino cell | #27 |  |
 | orfs-user-flow | 1 | block | an RTL design through ORFS's own Makefile with our views added as a user adds them (make orfs, reports/orfs.md against a kit-only run) | synthesizes, places, routes; both DRC decks 0 and LVS unique on the final GDS | not built | #27 |  |
-| template-238 | 2 | view | uvt/tech/template_238.yaml, 2.38 um rows of 7 met1 tracks, own SITE, edges in a rule table | read by the same generator as template_272.yaml, arithmetic of every edge written out | not built | #14 |  |
-| dense-tap | 2 | cell | uvt238 tap, and the tap interval that keeps every diffusion within LU.2/LU.3 | both DRC decks 0 in the dense tap row and array, LVS unique, interval stated | not built | #14 |  |
-| dense-tiehi | 2 | cell | uvt238 tiehi (output through a device) | sign-off as every dense cell; within 50 mV of VPWR sourcing 10 uA at tt and ss | not built | #14 |  |
-| dense-tielo | 2 | cell | uvt238 tielo (output through a device) | sign-off as every dense cell; within 50 mV of VGND sinking 10 uA at tt and ss | not built | #14 |  |
-| dense-fill | 2 | cell | uvt238 fill_1, fill_2, fill_4 | wells and implants continuous; both DRC decks 0 in the dense row and array | not built | #14 |  |
-| dense-decap | 2 | cell | uvt238 decap_3, decap_4 and their capacitance per um of width at tt and ss | sign-off as every dense cell; fF per um measured and reported | not built | #14 |  |
-| dense-inv-1 | 2 | cell | uvt238 inv_1 | dense sign-off, extracted model check at tt and ss, Liberty, LEF | not built | #14 |  |
-| dense-views | 2 | view | uvt238 LEF with its own SITE (OpenROAD reads it after the kit tech LEF without warning) and Liberty at tt and ss, committed under library/uvt238; reports/cells.md dense table | built by the main job with both libraries | not built | #14 |  |
-| dense-damage | 2 | fault | dense damages - an array cell moved one grid step, the tap's only licon removed (nwell.4/LU must fire), a tie output shorted to its rail (LVS) | each caught in the gate's damage table | not built | #14 |  |
+| dense-tiehi-area-vs-kit | 2 | figure | uvt238 tiehi area against the kit's conb_1 (reports/cells.md dense table) | at most the row height ratio, 0.875x the kit cell's area | 1.458x (5 sites, 5.474 um2 against 3.754 um2; conb_1 gives HI and LO in 3 sites) | none yet | holding HI within 50 mV of VPWR while sourcing 10 uA at ss takes three fingers of the template's largest pfet (0.665 um; two fingers leave it 51.0 mV below); conb_1 ties through poly, not a driven device; no issue filed yet |
 | reader | 2 | tool | the cell reader (uvt/retarget/), devices, nets and placement intent from GDS and schematic | round trip equal to library.yaml for every cell; W and L equal Magic's extraction | not built | #15 |  |
 | hand-drawn-aoi21 | 2 | cell | a 2.72 um AOI21 drawn by hand in tests/cases | both DRC decks 0 in a kit tap row, LVS unique, the reader returns its intent | not built | #15 |  |
 | reader-bad-input | 2 | fault | reader bad input - no such cell, a device the layout lacks, an unlabelled pin, a device under no implant | each a clear error naming the file and the device or net, no output written | not built | #15 |  |
