@@ -5,7 +5,7 @@ on its extracted netlist at tt and ss, the tap interval at its limit, and damage
 rail)."""
 import pytest
 
-from conftest import DENSE
+from conftest import DENSE, ROOT
 from uvt.tech import tech_for, load_corners
 from uvt.verify import magic, klayout_drc, rows
 from uvt.verify.signoff import signoff, lvs_check
@@ -15,7 +15,7 @@ CORNERS = list(load_corners())
 GRID = 0.005
 
 
-@pytest.mark.check("dense DRC+LVS")
+@pytest.mark.check("DRC+LVS")
 @pytest.mark.parametrize("name", sorted(DENSE))
 def test_dense_cell_signoff(name, generated, dense_rows, tmp_path):
     spec, cell, gds = generated(name)
@@ -125,3 +125,105 @@ def test_tie_output_shorted_to_rail_caught_by_lvs(name, out, rail, generated, tm
     bad = damage.short_to_rail(gds, spec.full_name, tech, out, y, tmp_path / "bad.gds")
     ok, detail = lvs_check(bad, spec, tmp_path / "lvs")["lvs"]
     assert not ok, detail
+
+
+# ---------------------------------------------------------------- committed views of uvt238
+DENSE_LIB = "uvt238"
+DENSE_DIR = ROOT / "library" / DENSE_LIB
+
+
+def dense_liberty(corner):
+    return DENSE_DIR / "lib" / f"{DENSE_LIB}__{load_corners()[corner].liberty_name}.lib"
+
+
+@pytest.mark.check("committed LEF")
+def test_dense_committed_lef_equals_regenerated(generated, tmp_path):
+    from uvt.views.lef import write_lef
+    specs = list(DENSE.values())
+    for s in specs:
+        _, _, gds = generated(s.full_name)
+        (tmp_path / gds.name).write_bytes(gds.read_bytes())
+    text = write_lef(specs, tmp_path, tech_for(specs[0]), tmp_path / "regen.lef")
+    assert text == (DENSE_DIR / "lef" / f"{DENSE_LIB}.lef").read_text()
+
+
+@pytest.mark.check("LEF pins")
+@pytest.mark.parametrize("name", sorted(DENSE))
+def test_dense_lef_pins_on_layout_pins(name, generated):
+    from uvt.verify.views_check import lef_pins_on_layout
+    spec, _, gds = generated(name)
+    assert lef_pins_on_layout(DENSE_DIR / "lef" / f"{DENSE_LIB}.lef", gds, spec.full_name,
+                              tech_for(spec)) == []
+
+
+@pytest.mark.check("kit XOR")
+@pytest.mark.parametrize("name", sorted(DENSE))
+def test_dense_cell_equals_no_kit_cell(name, generated):
+    from uvt.verify.views_check import equal_kit_cells
+    spec, _, gds = generated(name)
+    assert equal_kit_cells(gds, spec.full_name, tech_for(spec)) == []
+
+
+@pytest.mark.check("sim+Liberty {corner}")
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("name", sorted(DENSE))
+def test_dense_liberty_equals_fresh_measurement(name, corner, generated, extracted, tmp_path):
+    """The committed Liberty's cell equals a fresh characterization of the extracted layout
+    (NLDM for inv_1, leakage and the tie functions for row cells); inv_1's table re-simulated
+    off its grid agrees within the check's tolerance."""
+    from test_views import numbers_differ
+    from uvt.characterize import nldm, rowcells
+    from uvt.characterize.check import resimulate, TOLERANCE
+    from uvt.views.liberty import write_liberty
+    from uvt.views.liberty_read import cell_block
+    spec, cell, _ = generated(name)
+    netlist = extracted(name)
+    c = load_corners()[corner]
+    if spec.role == "logic":
+        data = nldm.characterize(spec, netlist, c, tmp_path)
+    else:
+        data = rowcells.characterize(spec, netlist, c, tmp_path)
+    area = cell.width * tech_for(spec).template.height
+    write_liberty(DENSE_LIB, c, [spec], {spec.name: data}, {spec.name: area}, tmp_path / "fresh.lib")
+    diff = numbers_differ(cell_block(dense_liberty(corner), spec.full_name),
+                          cell_block(tmp_path / "fresh.lib", spec.full_name))
+    assert diff is None, diff
+    if spec.role == "logic":
+        for kind, (table, sim, err) in resimulate(spec, netlist, c, dense_liberty(corner),
+                                                  tmp_path).items():
+            assert err <= TOLERANCE, f"{kind}: table {table:.4f} ns, simulated {sim:.4f} ns"
+
+
+@pytest.mark.check("OpenSTA {corner}")
+@pytest.mark.parametrize("corner", CORNERS)
+def test_dense_committed_liberty_read_and_timed_by_opensta(corner, tmp_path):
+    """The committed dense Liberty: OpenSTA reads it without a warning and times a path from a
+    tie through inv_1."""
+    from uvt.verify import opensta
+    from test_views import sta_script
+    v = tmp_path / "d.v"
+    v.write_text(f"""module chain (a, y, z);
+  input a; output y, z; wire hi, lo;
+  {DENSE_LIB}__tiehi t1 (.HI(hi));
+  {DENSE_LIB}__tielo t0 (.LO(lo));
+  {DENSE_LIB}__inv_1 u1 (.A(a), .Y(y));
+  {DENSE_LIB}__inv_1 u2 (.A(hi), .Y(z));
+endmodule
+""")
+    tcl = tmp_path / "sta.tcl"
+    tcl.write_text(sta_script(dense_liberty(corner), v))
+    text = opensta.run(tcl)
+    assert "Warning" not in text and "Error" not in text, text
+    assert "u1/Y" in text and "slack" in text, text
+
+
+@pytest.mark.check("site grid")
+@pytest.mark.parametrize("name", sorted(DENSE))
+def test_dense_cell_on_site_grid(name, generated):
+    """The GDS boundary and the committed LEF SIZE sit on the uvt238site grid, one row high."""
+    from test_signoff import gds_boundary, lef_size, site_grid_problems
+    spec, _, gds = generated(name)
+    tech = tech_for(spec)
+    boundary = gds_boundary(gds, spec.full_name, tech)
+    size = lef_size(DENSE_DIR / "lef" / f"{DENSE_LIB}.lef", spec.full_name)
+    assert site_grid_problems(boundary, size, tech.template.site_width, tech.template.height) == []

@@ -77,10 +77,11 @@ def cell_table(cases):
             ok, secs = grid.get((p["cell"], p["check"]), (True, 0.0))
             grid[(p["cell"], p["check"])] = (ok and c["outcome"] == "passed", secs + c["seconds"])
     width = max([len(k) for k in checks] + [9])
-    head = f"{'cell':<12}" + "".join(f" {k:>{width}}" for k in checks)
+    name_width = max([len(c) for c in cells] + [12])
+    head = f"{'cell':<{name_width}}" + "".join(f" {k:>{width}}" for k in checks)
     lines = [head, "-" * len(head)]
     for cell in cells:
-        row = f"{cell:<12}"
+        row = f"{cell:<{name_width}}"
         for k in checks:
             if (cell, k) not in grid:
                 row += f" {'-':>{width}}"

@@ -3,12 +3,14 @@
 A standard-cell library generator for SkyWater SKY130, in Python on klayout.db. Each cell is a
 hand-written SPICE schematic plus placement intent; the layout is generated from the project's own
 PCells, rule tables and grid router, and signed off with Magic, the kit's KLayout deck and netgen.
+Two libraries: uvt272 on 2.72 um rows that abut sky130_fd_sc_hd, and uvt238 on 2.38 um dense
+rows (7 met1 tracks, its own SITE) with the cells every dense row needs.
 
 ## Set-up on a fresh machine (two commands)
 
 With the tools below on PATH and the kit installed:
 
-    make library      # build and verify the whole library: one progress line per cell, a summary table
+    make library      # build and verify both libraries: one progress line per cell, a summary table
     make test         # the landing gate (what .ci/run calls): the test suite, then its summary
 
 `make test` runs `python3 -m uvt.gate`: the whole test suite in parallel (pytest-xdist, one worker
@@ -21,13 +23,15 @@ hung tool and sit above CI's 120 minutes. Tests name their cell, check and damag
 pytest markers (`check`, `damage`) recorded as junit properties (`tests/conftest.py`). A new cell
 in `library.yaml` joins every per-cell check by itself.
 
-`make library` writes the library in the kit's libs.ref layout under `build/uvt272/`
-(`gds/<cell>.gds`, `spice/` hand-written schematics, `verilog/` behavioural models, `lef/`,
-`lib/` one Liberty per corner), the sign-off and simulation work folders under
-`build/verify/<cell>/`, and regenerates `reports/cells.md` (width, area, DRC, LVS, model check
-against the kit's cells) and `reports/comparison.md` (delay and energy against the kit's Liberty).
-The small LEF and Liberty files are also written to `library/uvt272/` and committed; the tests
-check that they equal what the sources regenerate. Nothing else generated is committed.
+`make library` writes each library in the kit's libs.ref layout under `build/uvt272/` and
+`build/uvt238/` (`gds/<cell>.gds`, `spice/` hand-written schematics, `verilog/` behavioural
+models, `lef/`, `lib/` one Liberty per corner), the sign-off and simulation work folders under
+`build/verify/<library>/<cell>/`, and regenerates `reports/cells.md` (width, area, DRC, LVS,
+model check against the kit's cells; the dense table with tie levels and decap capacitance) and
+`reports/comparison.md` (delay and energy against the kit's Liberty). `--cells a,b` builds some
+cells only (short names match in both libraries, `uvt238__inv_1` one). The small LEF and Liberty
+files are also written to `library/<library>/` and committed; the tests check that they equal
+what the sources regenerate. Nothing else generated is committed.
 
 ## Tools
 
@@ -71,17 +75,21 @@ tag while the list has a row.
 
 - `uvt/tech/` rule tables as data: `sky130_rules.yaml` (each value named by its SKY130 rule),
   `layers.yaml`, `template_272.yaml` (the 2.72 um row that abuts sky130_fd_sc_hd: site unithd
-  0.46 um, met1 rails 0.48 um), `corners.yaml`, `process.yaml`. Bad tables raise `TechError`.
+  0.46 um, met1 rails 0.48 um), `template_238.yaml` (the 2.38 um dense row, site uvt238site,
+  the arithmetic of each edge written out), `corners.yaml`, `process.yaml`. Bad tables raise
+  `TechError`.
 - `uvt/pcells/` the project's own PCells: MOS rows and stand-alone transistors (nfet_01v8,
   pfet_01v8, pfet_01v8_hvt), licon/mcon contacts, gate contacts through npc, taps.
 - `uvt/cells/` `spice/<cell>.spice` (hand-written, never extracted), `library.yaml` (gate slots =
-  placement intent, function, kit equivalent), `domino.py` (domino sizes).
+  placement intent, function, kit equivalent), `domino.py` (domino sizes); `library_238.yaml`
+  and `spice/uvt238/` the dense library (its template and schematic folder named in the file).
 - `uvt/layout/` column planning (`plan.py`), the li1/met1 grid router (`router.py`; met2 for
   cells that ask for it), negotiated congestion for dense cells (`negotiate.py`), `generator.py`.
 - `uvt/verify/` Magic, the kit KLayout deck, netgen, the tap row and abutment array builders,
   `signoff.py` (called by the main job and the tests).
 - `uvt/characterize/` ngspice benches on Magic-extracted netlists: model check, NLDM, domino
-  benches, re-simulation check, comparison with the kit, robustness sweeps.
+  benches, row cells (`rowcells.py`: leakage, tie levels, decap capacitance), re-simulation
+  check, comparison with the kit, robustness sweeps.
 - `uvt/views/` library folders, Verilog models, LEF read from the GDS, Liberty writer and reader.
 - `uvt/block/` the routed block; `uvt/flow.py` the main job; `uvt/gate.py` the gate;
   `uvt/robust.py` the sweeps.
@@ -96,6 +104,11 @@ the ends). Magic DRC counts a flattened copy and refuses a run whose check box i
 run with no rule executed is a failure. netgen LVS must say "Circuits match uniquely." with no
 pin, property or net mismatch. Kit cells are placed as instances read from the kit GDS in the
 build folder only.
+
+A dense cell is checked among its own only (kit cells cannot abut a 2.38 um row): between two of
+our taps, and in a 3-row array (alternate rows flipped) beside itself, its mirror and every other
+dense cell, taps at most 64 sites (29.44 um) apart, the interval that keeps every diffusion within
+Magic's LU.2/LU.3 15 um ([docs/dense.md](docs/dense.md)).
 
 The tests also damage copies of AOI21_1 and require each to be caught: an li1 spacing cut below
 li.3 (both DRC decks), the only contact of input A1 removed (LVS), A1 and B1 swapped (LVS), the
@@ -132,6 +145,16 @@ Widths in 0.46 um sites (`reports/cells.md`); kit = the sky130_fd_sc_hd cells ea
 | mcc4 | 59 | 4-bit Manchester carry chain (own tap column) | 4 a21o_1 |
 | penc8 | 80 | 8-input priority encoder (two tap columns) | 12 static cells |
 
+uvt238, on 2.38 um rows (area 0.875x the kit cell's of the same width in sites):
+
+| cell | sites | what | kit |
+|---|---|---|---|
+| tap | 1 | well and substrate taps to VPWR / VGND | tapvpwrvgnd_1 |
+| tiehi, tielo | 5, 3 | HI / LO through a driven device, within 50 mV at 10 uA (tt, ss) | conb_1 |
+| fill_1, fill_2, fill_4 | 1, 2, 4 | rails, wells, implants | fill_1, fill_2, fill_4 |
+| decap_3, decap_4 | 3, 4 | long nfet between the rails: 3.16, 3.84 fF/um at tt | decap_3, decap_4 |
+| inv_1 | 3 | Y = !A (nfet 0.65, pfet 0.665 um) | inv_1 |
+
 ## Measured
 
 On this machine (8 vCPUs, shared with other work; timings vary up to 5x with the host's load):
@@ -156,5 +179,6 @@ shared the host, each pinned to its own cores):
 - [docs/datapath.md](docs/datapath.md): MCC4, ONES8, PENC8, model-check vector sets, their
   Liberty.
 - [docs/robustness.md](docs/robustness.md): the robustness sweeps (`make robust`) and their test.
+- [docs/dense.md](docs/dense.md): the 2.38 um template, the dense row cells, their tests.
 - [docs/block.md](docs/block.md): the routed block, cells placed first, pin access, why detailed
   routing converges slowly.
