@@ -10,7 +10,9 @@ contact row from licon.14 and licon.9 + nsd.5a, nwell from difftap.8, implant ba
 windows from nsd.1/psd.1). The largest devices without folding are an nfet of 0.65 um (the kit's
 and uvt272's) and a pfet of 0.665 um; the generator refuses a wider device and names it, and an
 nfet below 0.42 um must be `sky130_fd_pr__special_nfet_01v8` (down to 0.36 um), the name Magic
-extracts. Five li1 rows fit inside a cell (six on 2.72 um).
+extracts. Five li1 rows fit inside a cell (six on 2.72 um). `uvt/tech/edges.py` recomputes
+each edge from the rule table (both templates pass; `tests/test_tech.py` moves each tight edge of
+template_238.yaml one grid step past its rule and requires the check to name it).
 
 A cell of the dense library (`uvt/cells/library_238.yaml`, schematics in `uvt/cells/spice/uvt238/`)
 names its template and schematic folder in the library file; `role` says what a cell is for
