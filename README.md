@@ -158,10 +158,11 @@ uvt238, on 2.38 um rows (area 0.875x the kit cell's of the same width in sites):
 ## Measured
 
 On this machine (8 vCPUs, shared with other work; timings vary up to 5x with the host's load):
-`make library` for 14 cells 698 s wall with 6 jobs (2026-12-17; sign-off 9 to 100 s per cell;
-characterization 10 to 405 s per cell and corner, PENC8 and MCC4 the longest). `make test`
-(174 tests), each from a clean clone of main with an empty HOME (2026-12-17, 02:53; the two runs
-shared the host, each pinned to its own cores):
+`make library` for both libraries (23 cells) 726 s wall with 7 jobs (2026-12-17; uvt238 alone
+29 s; sign-off 9 to 94 s per cell; characterization 4 to 405 s per cell and corner, PENC8 and
+MCC4 the longest). `make test` from a clean clone of main with an empty HOME, 8 workers
+(2026-12-17, 05:20): 300 tests, 974 s wall (4740 s of test time), 300 passed, unmet: 93. Earlier,
+with 174 tests (2026-12-17, 02:53; the two runs shared the host, each pinned to its own cores):
 
 - 2 cores: `taskset -c 0,1 make test JOBS=2` 1875 s wall (31 min; 3746 s of test time),
   174 passed, 0 failed, unmet: 101.
