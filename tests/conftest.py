@@ -44,13 +44,11 @@ def generated(tmp_path_factory, tech):
 
 @pytest.fixture(scope="session")
 def dense_rows(generated):
-    """The dense row context (rows.DenseRows): every uvt238 cell generated, our tap first."""
-    from uvt.verify.rows import DenseRows
-    cells = [generated(name) for name in DENSE]
-    tap = next((spec, gds) for spec, _, gds in cells if spec.role == "tap")
-    t = tech_for(tap[0]).template
-    return DenseRows((tap[1], tap[0].full_name), [(gds, spec.full_name) for spec, _, gds in cells],
-                     t.height, t.num("tap.interval"))
+    """The dense row context (rows.DenseRows) of every uvt238 cell generated, as the main job
+    makes it."""
+    from uvt.flow import dense_context
+    built = {name: {"gds": generated(name)[2]} for name in DENSE}
+    return dense_context(list(DENSE.values()), built)
 
 
 @pytest.fixture(scope="session")

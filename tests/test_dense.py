@@ -3,6 +3,8 @@ tap row and on the 3-row dense array, LVS against its hand-written schematic, in
 on its extracted netlist at tt and ss, the tap interval at its limit, and damaged copies caught
 (a cell moved one grid step in the array, the tap's licons removed, a tie output shorted to its
 rail)."""
+import dataclasses
+
 import pytest
 
 from conftest import DENSE, ROOT
@@ -107,8 +109,7 @@ def test_tap_licon_removed_caught_by_magic(kind, rule, generated, dense_rows, tm
     tap_spec, _, tap_gds = generated("uvt238__tap")
     bad_tap = damage.remove_tap_licon(tap_gds, tap_spec.full_name, tech_for(tap_spec), kind,
                                       tmp_path / "bad_tap.gds")
-    bad_rows = rows.DenseRows((bad_tap, tap_spec.full_name), dense_rows.neighbours,
-                              dense_rows.height, dense_rows.interval)
+    bad_rows = dataclasses.replace(dense_rows, tap=(bad_tap, tap_spec.full_name))
     spec, _, gds = generated("uvt238__inv_1")
     top = rows.tap_row(gds, spec.full_name, tmp_path / "row.gds", bad_rows)
     result = magic.drc(tmp_path / "row.gds", top, tmp_path / "magic")

@@ -39,18 +39,22 @@ OFF_NFET = ("Xoff VPWR VGND VGND {body} sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 "
             "ad=0.126 as=0.126 pd=1.44 ps=1.44")
 
 
-@pytest.fixture(scope="session")
-def rowdata(tmp_path_factory, extracted):
-    """characterize() of a row cell at a corner, once per session and worker."""
+def once_per_cell_and_corner(root, extracted, measure):
+    """measure(spec, netlist, corner, workdir) of a dense cell at a corner, cached."""
     cache = {}
-    root = tmp_path_factory.mktemp("rowcells")
 
     def get(name, corner):
         if (name, corner) not in cache:
-            cache[name, corner] = characterize(DENSE[name], extracted(name), CORNERS[corner],
-                                               root / f"{name}_{corner}")
+            cache[name, corner] = measure(DENSE[name], extracted(name), CORNERS[corner],
+                                          root / f"{name}_{corner}")
         return cache[name, corner]
     return get
+
+
+@pytest.fixture(scope="session")
+def rowdata(tmp_path_factory, extracted):
+    """characterize() of a row cell at a corner, once per session and worker."""
+    return once_per_cell_and_corner(tmp_path_factory.mktemp("rowcells"), extracted, characterize)
 
 
 def test_lists_are_not_empty():
@@ -162,15 +166,8 @@ def cap_problems(ac_ff, ref_ff):
 
 @pytest.fixture(scope="session")
 def charge_cap(tmp_path_factory, extracted):
-    cache = {}
-    root = tmp_path_factory.mktemp("charge")
-
-    def get(name, corner):
-        if (name, corner) not in cache:
-            cache[name, corner] = charge_cap_ff(DENSE[name], extracted(name), CORNERS[corner],
-                                                root / f"{name}_{corner}")
-        return cache[name, corner]
-    return get
+    """charge_cap_ff() of a decap at a corner, once per session and worker."""
+    return once_per_cell_and_corner(tmp_path_factory.mktemp("charge"), extracted, charge_cap_ff)
 
 
 @pytest.mark.check("decap C {corner}")

@@ -363,7 +363,7 @@ def run_cells(libraries, corners, base, workroot, jobs):
                     print(f"  {r['cell']:<18} FAIL {r['error']}", flush=True)
                     lib = by_lib[spec.library]
                     if is_dense(spec) and all(s.full_name in results for s in lib) and \
-                            any(w for w in waiting[spec.library]):
+                            waiting[spec.library]:
                         start_signoff(spec.library)
                     continue
                 bad = [k for k, (ok, _) in r["checks"].items() if not ok]
