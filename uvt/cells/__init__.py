@@ -182,11 +182,6 @@ def load_library(path=LIBRARY_FILE):
             for i, entry in enumerate(data.get("cells") or [])]
 
 
-def load_all():
-    """Every cell of every library (source and dense), in library order."""
-    return [s for f in LIBRARY_FILES for s in load_library(f)]
-
-
 def spec_from_entry(path, setting, i, entry, schematic_name=None):
     """One CellSpec from its library.yaml entry (the schematic file is the entry's
     `schematic_name`, by default its own name); setting = library_setting()."""

@@ -17,9 +17,10 @@ capacitors, so its supply current is 0 and its leakage 0.
 from dataclasses import dataclass, field
 
 from . import spice
+from ..cells import ROLES
 from .nldm import parse
 
-ROW_ROLES = ("tap", "tie", "fill", "decap")
+ROW_ROLES = tuple(r for r in ROLES if r != "logic")
 TIE_LOAD_UA = 10.0          # DC load on each tie output (uA): sourced from HI, sunk into LO
 TIE_LIMIT_V = 0.050         # a loaded tie output stays within this of its rail (V)
 # The decap's AC frequency. Im(Y) of a series R-C is wC / (1 + (wRC)^2): the cell's largest

@@ -34,8 +34,9 @@ def judge_empty(report_text, layout_text):
     Not checked."), so it passes only if the layout has no device either and every pin has its
     match (a pin shorted to another in the layout shows as "(no matching pin)")."""
     reasons = []
-    if devices_in(layout_text):
-        reasons.append(f"layout has devices, schematic none: {devices_in(layout_text)[:2]}")
+    layout_devices = devices_in(layout_text)
+    if layout_devices:
+        reasons.append(f"layout has devices, schematic none: {layout_devices[:2]}")
     if "Cell pin lists are equivalent." not in report_text:
         reasons.append("pin lists differ")
     if "(no matching pin)" in report_text:

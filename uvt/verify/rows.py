@@ -44,7 +44,7 @@ def cell_width(layout, cell):
     raise ValueError(f"cell {cell.name} has no prBoundary or areaid.standardc")
 
 
-def _import_kit_cell(layout, name, gds=None):
+def _import_cell(layout, name, gds=None):
     """Copy cell `name` from the kit GDS (or from `gds`) into `layout`, once."""
     existing = layout.cell(name)
     if existing is not None:
@@ -107,9 +107,9 @@ def tap_row(gds, name, out_gds, dense=None):
     a dense row (dense = DenseRows); returns its top cell name."""
     layout, cell = _load_cell(gds, name)
     if dense is None:
-        tap, height = _import_kit_cell(layout, KIT_TAP), 2.72
+        tap, height = _import_cell(layout, KIT_TAP), 2.72
     else:
-        tap, height = _import_kit_cell(layout, dense.tap[1], dense.tap[0]), dense.height
+        tap, height = _import_cell(layout, dense.tap[1], dense.tap[0]), dense.height
     top_name = f"{name}_taprow"
     top = layout.create_cell(top_name)
     _place_row(layout, top, [(tap, False), (cell, False), (tap, False)], 0.0, False, height)
@@ -144,10 +144,10 @@ def dense_array(gds, name, out_gds, dense, rows=DENSE_ROWS):
     """Write the dense abutment array of cell `name`: `rows` rows, odd rows flipped (rails
     shared) and reversed, so the cell also sits above and below other cells; returns its top."""
     layout, cell = _load_cell(gds, name)
-    cells = {name: cell, dense.tap[1]: _import_kit_cell(layout, dense.tap[1], dense.tap[0])}
+    cells = {name: cell, dense.tap[1]: _import_cell(layout, dense.tap[1], dense.tap[0])}
     for other_gds, other in dense.neighbours:
         if other != name:
-            cells[other] = _import_kit_cell(layout, other, other_gds)
+            cells[other] = _import_cell(layout, other, other_gds)
     others = [o for _, o in dense.neighbours if o not in (name, dense.tap[1])]
     widths = {n: cell_width(layout, c) for n, c in cells.items()}
     row = with_taps(dense_sequence(name, others), widths, dense.tap[1], dense.interval)
@@ -163,8 +163,8 @@ def dense_array(gds, name, out_gds, dense, rows=DENSE_ROWS):
 def abutment_array(gds, name, out_gds, height=2.72):
     """Write the two-row abutment array of cell `name`; returns its top cell name."""
     layout, cell = _load_cell(gds, name)
-    tap = _import_kit_cell(layout, KIT_TAP)
-    inv = _import_kit_cell(layout, KIT_NEIGHBOUR)
+    tap = _import_cell(layout, KIT_TAP)
+    inv = _import_cell(layout, KIT_NEIGHBOUR)
     top_name = f"{name}_array"
     top = layout.create_cell(top_name)
     row = [(tap, False), (inv, False), (cell, False), (cell, False), (tap, False),
@@ -180,8 +180,8 @@ def interval_row(dense, victim, filler, sites, out_gds):
     victim (gds, name) in the middle: the row that shows how far apart taps may be (Magic's
     LU.2 / LU.3 on the victim's diffusion). filler = (gds, name) of a one-site cell."""
     layout, cell = _load_cell(*victim)
-    tap = _import_kit_cell(layout, dense.tap[1], dense.tap[0])
-    fill = _import_kit_cell(layout, filler[1], filler[0])
+    tap = _import_cell(layout, dense.tap[1], dense.tap[0])
+    fill = _import_cell(layout, filler[1], filler[0])
     site = cell_width(layout, fill)
     free = sites - int(round(cell_width(layout, cell) / site))
     if free < 0:
