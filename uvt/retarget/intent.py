@@ -1,0 +1,183 @@
+"""Placement intent read from a layout: library.yaml's slots, breaks, taps and matched sets.
+
+- slot: the devices on one poly column, left to right: [nmos, pmos] by schematic name ('-' for
+  none); an nmos and a pmos form one slot only when one poly shape is the gate of both;
+- break: between two slots, a strip across the whole cell height with no diffusion in either
+  row (and no tap). The generator draws a break three column steps wide (plan.py), so a wider
+  strip counts as that many breaks (mcc4's double break); a narrower one drawn by hand is one;
+- tap: a tap column (ntap and ptap diffusion) between slots, or the whole of a tap cell;
+- matched set: a current mirror drawn matched. Its devices are of one type and share a gate
+  net and a source net, at least one is diode-connected (gate on its drain) and one is not; it
+  is matched when all have equal L and finger width, the same gate orientation and sit in
+  consecutive slots with no break or tap between them. A mirror that misses one of these is
+  named in `unmatched`, so the retargeter knows it is not copying a matched pair.
+Source and drain alternate along a shared diffusion, so the side of the source is reported
+per device, not required equal within a set.
+"""
+from dataclasses import dataclass, field
+
+import klayout.db as db
+
+from ..layout.plan import column_step
+from ..pcells.mos import diff_end_extension
+from . import RetargetError
+
+BREAK_STEPS = 3          # columns a 'break' slot takes in the generator (plan.make_plan)
+
+
+@dataclass
+class Intent:
+    """A cell's placement intent as read from its layout."""
+    name: str
+    slots: list
+    matched: list = field(default_factory=list)
+    devices: dict = field(default_factory=dict)      # schematic name -> geometry read
+    unmatched: list = field(default_factory=list)    # mirrors not drawn matched (why)
+
+    def entry(self):
+        """The library.yaml fields this intent fills."""
+        out = {"name": self.name, "slots": self.slots}
+        if self.matched:
+            out["matched"] = self.matched
+        return out
+
+
+def columns(read, names):
+    """Slots as (x0, x1, {'n': name, 'p': name}) left to right: gates on one poly shape
+    share a slot."""
+    polys = list(read.regions["poly"].each())
+    by_poly = {}
+    for i, d in enumerate(read.devices):
+        if not d.vertical:
+            raise RetargetError(f"{read.gds}: {read.cell}: {names[i]} has a horizontal gate; "
+                                "slots are vertical poly columns")
+        centre = db.Point(round(d.x / read.dbu), round(d.y / read.dbu))
+        owner = next(k for k, p in enumerate(polys) if p.inside(centre))
+        by_poly.setdefault(owner, []).append(i)
+    cols = []
+    for members in by_poly.values():
+        rows = {}
+        for i in members:
+            d = read.devices[i]
+            if d.kind in rows:
+                others = sorted(names[j] for j in members if read.devices[j].kind == d.kind)
+                raise RetargetError(f"{read.gds}: {read.cell}: {', '.join(others)} share one "
+                                    f"poly shape in the {d.kind} row; a slot has one device per row")
+            rows[d.kind] = names[i]
+        x0 = min(read.devices[i].gate[0] for i in members)
+        x1 = max(read.devices[i].gate[2] for i in members)
+        cols.append((x0, x1, rows))
+    cols.sort(key=lambda c: (c[0], "n" not in c[2]))
+    return cols
+
+
+def _spans(region, dbu):
+    """Merged x intervals (um) covered by a region."""
+    spans = []
+    for p in sorted(region.each_merged(), key=lambda p: p.bbox().left):
+        a, b = p.bbox().left * dbu, p.bbox().right * dbu
+        if spans and a <= spans[-1][1] + 1e-9:
+            spans[-1][1] = max(spans[-1][1], b)
+        else:
+            spans.append([a, b])
+    return spans
+
+
+def _between(read, x0, x1, tech):
+    """The separators in the strip x0..x1 between two slots (or a cell edge): 'tap' per tap
+    column, else 'break' as many times as the widest diffusion-free gap holds break widths."""
+    taps = [s for s in _spans(read.regions["tap"], read.dbu) if x0 < (s[0] + s[1]) / 2 < x1]
+    if taps:
+        return ["tap"] * len(taps)
+    covered = [s for s in _spans(read.regions["diff"], read.dbu) if s[1] > x0 and s[0] < x1]
+    gaps, at = [], x0
+    for a, b in covered:
+        if a > at + 1e-9:
+            gaps.append(a - at)
+        at = max(at, b)
+    if at < x1 - 1e-9:
+        gaps.append(x1 - at)
+    if not gaps:
+        return []
+    step = column_step(tech, tech.rules["poly.1a"])
+    width = (max(gaps) + 2 * diff_end_extension(tech)) / (BREAK_STEPS * step)
+    return ["break"] * max(1, round(width))
+
+
+def slots(read, names, tech):
+    """library.yaml slots from the recognized devices (names: layout index -> schematic name)."""
+    cols = columns(read, names)
+    if not cols:
+        taps = _spans(read.regions["tap"], read.dbu)
+        return ["tap"] * len(taps)
+    out = []
+    box = read.box(read.regions["prBoundary"])
+    edges = [box[0]] + [c for col in cols for c in (col[0], col[1])] + [box[2]]
+    for k, col in enumerate(cols):
+        sep = _between(read, edges[2 * k], edges[2 * k + 1], tech)
+        out += [s for s in sep if s == "tap" or k > 0]     # diffusion ends at the cell edge
+        out.append([col[2].get("n", "-"), col[2].get("p", "-")])
+    out += [s for s in _between(read, edges[-2], edges[-1], tech) if s == "tap"]
+    return out
+
+
+def mirrors(read, names):
+    """Current mirrors: [(names left to right, why not matched or None)]."""
+    dev = {names[i]: d for i, d in enumerate(read.devices)}
+    groups = {}
+    for name, d in dev.items():
+        for here, there in (("D", "S"), ("S", "D")):
+            if d.nets["G"] == d.nets[here] != d.nets[there]:
+                key = (d.kind, d.nets["G"], d.nets[there])
+                groups.setdefault(key, set())
+    out = []
+    for (kind, gate, source), _ in sorted(groups.items()):
+        members = [n for n, d in dev.items() if d.kind == kind and d.nets["G"] == gate
+                   and source in (d.nets["S"], d.nets["D"])]
+        diodes = [n for n in members if gate in (dev[n].nets["S"], dev[n].nets["D"])]
+        if len(diodes) < len(members) and diodes:
+            out.append(sorted(members, key=lambda n: (dev[n].x, dev[n].y)))
+    return out
+
+
+def why_unmatched(group, dev, slot_list):
+    """None if the group is drawn matched, else what breaks it."""
+    ls = {dev[n].l for n in group}
+    ws = {dev[n].w for n in group}
+    orient = {dev[n].vertical for n in group}
+    if len(ls) > 1:
+        return f"L differ ({', '.join(f'{v:g}' for v in sorted(ls))})"
+    if len(ws) > 1:
+        return f"finger widths differ ({', '.join(f'{v:g}' for v in sorted(ws))})"
+    if len(orient) > 1:
+        return "gate orientations differ"
+    where = [k for k, s in enumerate(slot_list) if isinstance(s, list) and set(s) & set(group)]
+    if where != list(range(where[0], where[0] + len(where))) or len(where) != len(group):
+        return "not in consecutive slots"
+    return None
+
+
+def read_intent(read, names, schematic, tech, name):
+    """The Intent of a recognized cell whose devices are named after `schematic` (names:
+    layout index -> schematic device name)."""
+    slot_list = slots(read, names, tech)
+    dev = {names[i]: d for i, d in enumerate(read.devices)}
+    intent = Intent(name, slot_list)
+    for group in mirrors(read, names):
+        why = why_unmatched(group, dev, slot_list)
+        if why:
+            intent.unmatched.append(f"{', '.join(group)}: {why}")
+        else:
+            intent.matched.append(group)
+    for n, d in sorted(dev.items(), key=lambda kv: (kv[1].x, kv[1].y)):
+        source = _source_side(d, schematic.devices[n].source)
+        intent.devices[n] = {"model": d.model, "w": d.w, "l": d.l, "x": d.x, "y": d.y,
+                             "gate": "vertical" if d.vertical else "horizontal", "source": source}
+    return intent
+
+
+def _source_side(d, source_net):
+    """The side of the gate where the schematic's source is ('either' when both sides are
+    that net)."""
+    sides = [d.sides[t] for t in ("S", "D") if d.nets[t] == source_net]
+    return sides[0] if len(sides) == 1 else "either"

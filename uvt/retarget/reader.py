@@ -1,0 +1,74 @@
+"""Read a cell back from its layout: GDS + hand-written schematic -> placement intent.
+
+read_cell runs recognition (recognize.py), the device map (devmap.py) and the intent reading
+(intent.py); write_intent writes the result as YAML only once all of it has succeeded, so a
+bad input leaves no file behind. cross_check_magic compares the recognized sizes with Magic's
+extraction of the same cell, device by device.
+"""
+import os
+from pathlib import Path
+
+import yaml
+
+from ..cells import CellError, read_schematic
+from ..tech import Tech
+from . import RetargetError
+from .recognize import recognize, device_table
+from . import devmap
+from .intent import read_intent
+
+
+def short_name(cell):
+    """A library cell's name without its library prefix (uvt272__aoi21_1 -> aoi21_1)."""
+    return cell.split("__", 1)[1] if "__" in cell else cell
+
+
+def schematic_of(spice, cell, text=None):
+    try:
+        return read_schematic(spice, cell, text)
+    except CellError as e:
+        raise RetargetError(str(e)) from None
+
+
+def read_cell(gds, spice, cell, tech=None, text=None):
+    """The Intent of `cell` from its GDS and its schematic (`spice`, the subckt of the same
+    name; `text` is the schematic's rendered text when the file holds placeholders)."""
+    tech = tech or Tech()
+    schematic = schematic_of(spice, cell, text)
+    read = recognize(gds, cell, tech.layers)
+    names, nets = devmap.compare(read, schematic, spice)
+    devmap.check_sizes(read, schematic, names, device_table()[2])
+    for d in read.devices:
+        d.nets = {t: nets.get(n, n) for t, n in d.nets.items()}
+    return read_intent(read, names, schematic, tech, short_name(cell))
+
+
+def cross_check_magic(gds, cell, magic_spice, tech=None):
+    """Every recognized device has the W, L and model of its counterpart in Magic's extraction
+    (ext2spice of the same cell); RetargetError names each device that differs. Returns the
+    number of devices compared."""
+    tech = tech or Tech()
+    magic = schematic_of(magic_spice, cell)
+    read = recognize(gds, cell, tech.layers)
+    names, _ = devmap.compare(read, magic, magic_spice)
+    devmap.check_sizes(read, magic, names, device_table()[2])
+    return len(names)
+
+
+def intent_yaml(intent, gds, spice, cell):
+    head = (f"# placement intent of {cell}, read by uvt.retarget from {gds} and {spice}\n"
+            "# (library.yaml fields; 'devices' are the sizes and positions read, um)\n")
+    body = dict(intent.entry(), devices=intent.devices)
+    if intent.unmatched:
+        body["unmatched"] = intent.unmatched
+    return head + yaml.safe_dump(body, sort_keys=False, default_flow_style=None, width=100)
+
+
+def write_intent(intent, out, gds, spice, cell):
+    """Write the intent YAML atomically (a temporary file renamed into place)."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_name(out.name + ".tmp")
+    tmp.write_text(intent_yaml(intent, gds, spice, cell))
+    os.replace(tmp, out)
+    return out
