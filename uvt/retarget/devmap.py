@@ -2,8 +2,8 @@
 
 Both sides become a klayout.db Netlist of four-terminal n and p devices; KLayout's
 NetlistComparer matches them by topology, with each schematic port tied to the layout net of
-its label (same_nets). Sizes and kit models are checked after the match, so that a wrong size
-is reported as that, not as a topology mismatch. Fingers the schematic writes as separate
+its label (same_nets). Sizes and kit models are left out of the match and checked after it, so that
+a wrong size is reported as that, not as a topology mismatch. Fingers the schematic writes as separate
 devices map one to one; among fingers the comparer cannot tell apart (same nets, same size),
 layout order left to right follows the schematic's order.
 """
@@ -15,13 +15,13 @@ KINDS = ("n", "p")
 
 
 def _netlist(name, ports, devices):
-    """A Netlist with one circuit `name`: `devices` = [(key, kind, {S,G,D,B: net}, w, l)]."""
+    """A Netlist with one circuit `name`: `devices` = [(key, kind, {S,G,D,B: net}, w, l)].
+    Sizes stay out of it: the comparer matches topology only."""
     netlist = db.Netlist()
     classes = {}
     for kind in KINDS:
         cls = db.DeviceClassMOS4Transistor()
         cls.name = kind.upper()
-        cls.equal_parameters = db.EqualDeviceParameters()    # sizes are checked afterwards
         netlist.add(cls)
         classes[kind] = cls
     circuit = db.Circuit()
@@ -40,8 +40,6 @@ def _netlist(name, ports, devices):
         d = circuit.create_device(classes[kind], key)
         for t in ("S", "G", "D", "B"):
             d.connect_terminal(t, net(terms[t]))
-        d.set_parameter("W", w)
-        d.set_parameter("L", l)
     return netlist, circuit, nets
 
 
@@ -69,7 +67,7 @@ def check_pins(read, schematic, spice):
         raise RetargetError(f"{read.gds}: {read.cell}: one net carries pins {shorted[0]} (a short)")
 
 
-def compare(read, schematic, spice):
+def compare(read, schematic, spice, tolerance):
     """({layout index: schematic device name}, {layout net: schematic net}); RetargetError
     naming devices and nets when the layout and the schematic differ."""
     check_pins(read, schematic, spice)
@@ -88,23 +86,36 @@ def compare(read, schematic, spice):
             pairs[int(dp.first().name[1:])] = dp.second().name
         for np_ in xref.each_net_pair(cp):
             nets[np_.first().name] = np_.second().name
-    return _in_layout_order(read, schematic, pairs), nets
+    return _in_layout_order(read, schematic, pairs, tolerance), nets
 
 
-def _in_layout_order(read, schematic, pairs):
+MATCHED = (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning)
+
+
+def _in_layout_order(read, schematic, pairs, tolerance):
     """Among devices the comparer cannot tell apart (same kind, gate, body and source/drain
-    nets, same size), give the schematic names in the schematic's order, left to right."""
+    nets), each schematic device in the schematic's order takes the leftmost layout device of
+    its size (to `tolerance`), then of any size (check_sizes reports those)."""
     groups = {}
     for i, name in pairs.items():
         d = schematic.devices[name]
-        key = (d.kind, d.gate, d.body, frozenset((d.source, d.drain)), d.w, d.l)
-        groups.setdefault(key, []).append(i)
+        groups.setdefault((d.kind, d.gate, d.body, frozenset((d.source, d.drain))), []).append(i)
     order = list(schematic.devices)
     out = {}
     for members in groups.values():
+        free = sorted(members, key=lambda i: (read.devices[i].x, read.devices[i].y))
         names = sorted((pairs[i] for i in members), key=order.index)
-        for i, name in zip(sorted(members, key=lambda i: (read.devices[i].x, read.devices[i].y)), names):
-            out[i] = name
+        later = []
+        for name in names:
+            want = schematic.devices[name]
+            same = [i for i in free if abs(read.devices[i].w - want.w) <= tolerance + 1e-9
+                    and abs(read.devices[i].l - want.l) <= tolerance + 1e-9]
+            if same:
+                out[same[0]] = name
+                free.remove(same[0])
+            else:
+                later.append(name)
+        out.update(zip(free, later))
     return out
 
 
@@ -113,7 +124,7 @@ def _mismatch(read, schematic, spice, xref):
     only_layout, only_schematic, nets = [], [], []
     for cp in xref.each_circuit_pair():
         for dp in xref.each_device_pair(cp):
-            if dp.status() in (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning):
+            if dp.status() in MATCHED:
                 continue
             if dp.first() is not None:
                 only_layout.append(read.devices[int(dp.first().name[1:])].describe())
@@ -121,7 +132,7 @@ def _mismatch(read, schematic, spice, xref):
                 d = schematic.devices[dp.second().name]
                 only_schematic.append(f"{d.name} ({d.kind}fet, gate {d.gate}, {d.source}/{d.drain})")
         for np_ in xref.each_net_pair(cp):
-            if np_.status() not in (db.NetlistCrossReference.Match, db.NetlistCrossReference.MatchWithWarning):
+            if np_.status() not in MATCHED:
                 names = [n.name for n in (np_.first(), np_.second()) if n is not None]
                 nets.append("/".join(dict.fromkeys(names)))
     parts = []
@@ -137,16 +148,17 @@ def _mismatch(read, schematic, spice, xref):
     return f"{read.gds}: {read.cell} does not match {spice}: " + "; ".join(parts or ["topology differs"])
 
 
-def check_sizes(read, schematic, names, tolerance):
-    """Each mapped device has the schematic's model, W and L (to `tolerance` um)."""
+def check_sizes(read, schematic, names, tolerance, source):
+    """Each mapped device has the model, W and L of its counterpart in `schematic` (read
+    from the file `source`), to `tolerance` um."""
     bad = []
     for i, name in sorted(names.items(), key=lambda kv: kv[1]):
         got, want = read.devices[i], schematic.devices[name]
         if got.model.lower() != want.model.lower():
-            bad.append(f"{name} is {got.model} in the layout (W {got.w:g}), {want.model} in the schematic")
+            bad.append(f"{name} is {got.model} in the layout (W {got.w:g}), {want.model} in {source}")
         for what in ("w", "l"):
             if abs(getattr(got, what) - getattr(want, what)) > tolerance + 1e-9:
                 bad.append(f"{name} {what.upper()} {getattr(got, what):g} um in the layout, "
-                           f"{getattr(want, what):g} um in the schematic")
+                           f"{getattr(want, what):g} um in {source}")
     if bad:
         raise RetargetError(f"{read.gds}: {read.cell}: " + "; ".join(bad))

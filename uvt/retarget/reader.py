@@ -10,7 +10,8 @@ from pathlib import Path
 
 import yaml
 
-from ..cells import CellError, read_schematic
+from ..cells import CellError, CellSpec, check_slots, read_schematic
+from ..layout.plan import PlanError, make_plan
 from ..tech import Tech
 from . import RetargetError
 from .recognize import recognize, device_table
@@ -32,15 +33,19 @@ def schematic_of(spice, cell, text=None):
 
 def read_cell(gds, spice, cell, tech=None, text=None):
     """The Intent of `cell` from its GDS and its schematic (`spice`, the subckt of the same
-    name; `text` is the schematic's rendered text when the file holds placeholders)."""
+    name; `text` is the schematic's rendered text when the file holds placeholders), checked
+    to be a valid library entry (intent_spec)."""
     tech = tech or Tech()
     schematic = schematic_of(spice, cell, text)
     read = recognize(gds, cell, tech.layers)
-    names, nets = devmap.compare(read, schematic, spice)
-    devmap.check_sizes(read, schematic, names, device_table()[2])
+    tolerance = device_table()[2]
+    names, nets = devmap.compare(read, schematic, spice, tolerance)
+    devmap.check_sizes(read, schematic, names, tolerance, spice)
     for d in read.devices:
         d.nets = {t: nets.get(n, n) for t, n in d.nets.items()}
-    return read_intent(read, names, schematic, tech, short_name(cell))
+    intent = read_intent(read, names, schematic, tech, short_name(cell))
+    intent_spec(intent, schematic, spice, tech, text or "")
+    return intent
 
 
 def cross_check_magic(gds, cell, magic_spice, tech=None):
@@ -50,9 +55,26 @@ def cross_check_magic(gds, cell, magic_spice, tech=None):
     tech = tech or Tech()
     magic = schematic_of(magic_spice, cell)
     read = recognize(gds, cell, tech.layers)
-    names, _ = devmap.compare(read, magic, magic_spice)
-    devmap.check_sizes(read, magic, names, device_table()[2])
+    tolerance = device_table()[2]
+    names, _ = devmap.compare(read, magic, magic_spice, tolerance)
+    devmap.check_sizes(read, magic, names, tolerance, magic_spice)
     return len(names)
+
+
+def intent_spec(intent, schematic, spice, tech, text=""):
+    """The intent as a library cell (CellSpec), checked as library.yaml entries are: every
+    schematic device placed once, in its row, and the generator's column planner accepts the
+    slots (one L and one gate net per slot, one W per diffusion island, breaks where islands
+    would meet). RetargetError names what is wrong."""
+    library = schematic.name.split("__", 1)[0] if "__" in schematic.name else "read"
+    spec = CellSpec(intent.name, library, Path(spice), intent.slots, "", schematic,
+                    spice_text=text, matched=intent.matched, template=tech.template.path)
+    try:
+        check_slots(spice, spec)
+        make_plan(spec, tech)
+    except (CellError, PlanError) as e:
+        raise RetargetError(f"intent read from {spice}: {e}") from None
+    return spec
 
 
 def intent_yaml(intent, gds, spice, cell):

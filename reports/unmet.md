@@ -2,7 +2,7 @@
 
 Generated from uvt/unmet.yaml by `make unmet` (`python3 -m uvt.unmet --write`); the gate prints this list before its last line and `make release` refuses to tag while it holds a row. Kinds: figure (measured, off target), cell, view, block, tool (not built), fault (a damage class the gate does not show caught yet).
 
-93 rows.
+90 rows.
 
 | id | milestone | kind | figure | target | measured | issue | why |
 |---|---|---|---|---|---|---|---|
@@ -64,9 +64,6 @@ Generated from uvt/unmet.yaml by `make unmet` (`python3 -m uvt.unmet --write`); 
 | orfs-liberty-functions | 1 | view | Liberty that ORFS synthesis reads on both yosys paths (abc and abc_new) | domino outputs carry their function, domino cells dont_use, both paths map | abc_new stops ("has no timing (and thus no connectivity) information") on every domino cell | #27 |  |
 | orfs-user-flow | 1 | block | an RTL design through ORFS's own Makefile with our views added as a user adds them (make orfs, reports/orfs.md against a kit-only run) | synthesizes, places, routes; both DRC decks 0 and LVS unique on the final GDS | not built | #27 |  |
 | dense-tiehi-area-vs-kit | 2 | figure | uvt238 tiehi area against the kit's conb_1 (reports/cells.md dense table) | at most the row height ratio, 0.875x the kit cell's area | 1.458x (5 sites, 5.474 um2 against 3.754 um2; conb_1 gives HI and LO in 3 sites) | none yet | holding HI within 50 mV of VPWR while sourcing 10 uA at ss takes three fingers of the template's largest pfet (0.665 um; two fingers leave it 51.0 mV below); conb_1 ties through poly, not a driven device; no issue filed yet |
-| reader | 2 | tool | the cell reader (uvt/retarget/), devices, nets and placement intent from GDS and schematic | round trip equal to library.yaml for every cell; W and L equal Magic's extraction | not built | #15 |  |
-| hand-drawn-aoi21 | 2 | cell | a 2.72 um AOI21 drawn by hand in tests/cases | both DRC decks 0 in a kit tap row, LVS unique, the reader returns its intent | not built | #15 |  |
-| reader-bad-input | 2 | fault | reader bad input - no such cell, a device the layout lacks, an unlabelled pin, a device under no implant | each a clear error naming the file and the device or net, no output written | not built | #15 |  |
 | folding | 2 | tool | folding as a function of the template (n fingers of W/n on the 0.005 um grid, nfets >= 0.36 um) | unit tests at, just under and just over each fold boundary | not built | #20 |  |
 | dense-inv-2 | 2 | cell | uvt238 inv_2 | dense sign-off, model check tt and ss, Liberty, LEF; area <= 0.875x kit inv_2 at <= 1.1x its delay | not built | #20 |  |
 | dense-inv-4 | 2 | cell | uvt238 inv_4 (folded) | as inv_2, against kit inv_4 | not built | #20 |  |
