@@ -91,6 +91,10 @@ tag while the list has a row.
   benches, row cells (`rowcells.py`: leakage, tie levels, decap capacitance), re-simulation
   check, comparison with the kit, robustness sweeps.
 - `uvt/views/` library folders, Verilog models, LEF read from the GDS, Liberty writer and reader.
+- `uvt/retarget/` Milestone 2's retargeter, so far its reader: `recognize.py` (transistors from
+  the GDS, KLayout LayoutToNetlist; kit models from `uvt/tech/devices.yaml`), `devmap.py`
+  (schematic names, KLayout NetlistComparer), `intent.py` (slots, breaks, taps, matched
+  mirrors), `reader.py`.
 - `uvt/block/` the routed block; `uvt/flow.py` the main job; `uvt/gate.py` the gate;
   `uvt/robust.py` the sweeps.
 - `tests/` the test suite; `tests/cases/` malformed inputs written by the project.
@@ -113,6 +117,27 @@ Magic's LU.2/LU.3 15 um ([docs/dense.md](docs/dense.md)).
 The tests also damage copies of AOI21_1 and require each to be caught: an li1 spacing cut below
 li.3 (both DRC decks), the only contact of input A1 removed (LVS), A1 and B1 swapped (LVS), the
 internal node between the pull-up stacks cut (LVS); and the cell alone without taps (Magic).
+
+## Reading a cell back from its layout
+
+    python3 -m uvt.retarget read CELL.gds SCHEMATIC.spice [--cell NAME] [-o intent.yaml]
+
+reads a 2.72 um cell, ours or drawn by hand, and writes its placement intent in `library.yaml`'s
+form: `slots` left to right (the nmos and pmos on one poly shape share a slot), `break` where no
+diffusion crosses between two slots (one per generator break width), `tap` for a tap column,
+`matched` for a current mirror drawn matched (equal L and finger width, same gate orientation,
+consecutive slots), and per device its kit model, W, L, gate position and the side of its
+source. The schematic's ports are tied to the layout's labels; each layout device takes its
+schematic name (fingers in the schematic's order, left to right). A GDS without the cell, a
+schematic device the layout lacks, an unlabelled pin, a gate under no implant, a wrong model or a
+size more than half a database unit off stops with the file and the device or net named, and
+nothing is written.
+
+The tests read every cell of both libraries back: the intent equals its `library.yaml` entry and
+every W and L equals Magic's extraction device by device. `tests/cases/aoi21_hand.py` is an
+AOI21 drawn rectangle by rectangle (4 sites, gates B1 A1 A2, contacts beside the gates): it is
+clean in both DRC decks in the kit tap row and the abutment array, matches its schematic in LVS,
+and reads back in its own order.
 
 ## Simulation and views
 
