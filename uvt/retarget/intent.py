@@ -122,20 +122,20 @@ def slots(read, names, tech):
 
 
 def mirrors(read, names):
-    """Current mirrors: [(names left to right, why not matched or None)]."""
+    """Current mirrors, each as its device names left to right: the devices of one type on
+    the gate net and source net of a diode-connected device, when one of them is not a diode."""
     dev = {names[i]: d for i, d in enumerate(read.devices)}
-    groups = {}
-    for name, d in dev.items():
+    keys = set()
+    for d in dev.values():
         for here, there in (("D", "S"), ("S", "D")):
             if d.nets["G"] == d.nets[here] != d.nets[there]:
-                key = (d.kind, d.nets["G"], d.nets[there])
-                groups.setdefault(key, set())
+                keys.add((d.kind, d.nets["G"], d.nets[there]))
     out = []
-    for (kind, gate, source), _ in sorted(groups.items()):
+    for kind, gate, source in sorted(keys):
         members = [n for n, d in dev.items() if d.kind == kind and d.nets["G"] == gate
                    and source in (d.nets["S"], d.nets["D"])]
         diodes = [n for n in members if gate in (dev[n].nets["S"], dev[n].nets["D"])]
-        if len(diodes) < len(members) and diodes:
+        if diodes and len(diodes) < len(members):
             out.append(sorted(members, key=lambda n: (dev[n].x, dev[n].y)))
     return out
 
