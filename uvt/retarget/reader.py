@@ -31,18 +31,25 @@ def schematic_of(spice, cell, text=None):
         raise RetargetError(str(e)) from None
 
 
+def named(gds, cell, schematic, source, tech):
+    """(Recognized, {layout index: device name}) of `cell` mapped onto `schematic` (read from
+    the file `source`), every model and size checked; device nets renamed to the schematic's."""
+    read = recognize(gds, cell, tech.layers)
+    tolerance = device_table()[2]
+    names, nets = devmap.compare(read, schematic, source, tolerance)
+    devmap.check_sizes(read, schematic, names, tolerance, source)
+    for d in read.devices:
+        d.nets = {t: nets.get(n, n) for t, n in d.nets.items()}
+    return read, names
+
+
 def read_cell(gds, spice, cell, tech=None, text=None):
     """The Intent of `cell` from its GDS and its schematic (`spice`, the subckt of the same
     name; `text` is the schematic's rendered text when the file holds placeholders), checked
     to be a valid library entry (intent_spec)."""
     tech = tech or Tech()
     schematic = schematic_of(spice, cell, text)
-    read = recognize(gds, cell, tech.layers)
-    tolerance = device_table()[2]
-    names, nets = devmap.compare(read, schematic, spice, tolerance)
-    devmap.check_sizes(read, schematic, names, tolerance, spice)
-    for d in read.devices:
-        d.nets = {t: nets.get(n, n) for t, n in d.nets.items()}
+    read, names = named(gds, cell, schematic, spice, tech)
     intent = read_intent(read, names, schematic, tech, short_name(cell))
     intent_spec(intent, schematic, spice, tech, text or "")
     return intent
@@ -53,11 +60,7 @@ def cross_check_magic(gds, cell, magic_spice, tech=None):
     (ext2spice of the same cell); RetargetError names each device that differs. Returns the
     number of devices compared."""
     tech = tech or Tech()
-    magic = schematic_of(magic_spice, cell)
-    read = recognize(gds, cell, tech.layers)
-    tolerance = device_table()[2]
-    names, _ = devmap.compare(read, magic, magic_spice, tolerance)
-    devmap.check_sizes(read, magic, names, tolerance, magic_spice)
+    _, names = named(gds, cell, schematic_of(magic_spice, cell), magic_spice, tech)
     return len(names)
 
 

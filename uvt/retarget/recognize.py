@@ -114,41 +114,15 @@ def recognize(gds, cell, layers=None, table=DEVICE_TABLE):
     if regions["prBoundary"].is_empty():
         regions["prBoundary"] = db.Region(top.bbox())
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-    reg = {}
-
-    def drawn(name):
-        pair = layers[name]
-        return l2n.make_layer(layout.layer(*pair), name)
-
-    for name in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2", "nwell",
-                 "nsdm", "psdm", "hvtp", "areaid.standardc"):
-        reg[name] = drawn(name)
-    area = db.Region(top.bbox())
-    reg["pwell"] = area - reg["nwell"]
-    gate = reg["diff"] & reg["poly"]
-    reg["ngate"] = gate & reg[implants["n"]]
-    reg["pgate"] = gate & reg[implants["p"]]
-    reg["nsd"] = (reg["diff"] & reg[implants["n"]]) - reg["poly"]
-    reg["psd"] = (reg["diff"] & reg[implants["p"]]) - reg["poly"]
-    reg["ntap"] = reg["tap"] & reg[implants["n"]]
-    reg["ptap"] = reg["tap"] & reg[implants["p"]]
-    for name in ("pwell", "ngate", "pgate", "nsd", "psd", "ntap", "ptap"):
-        l2n.register(reg[name], name)
+    reg = _layers(l2n, layout, top, layers, implants)
     l2n.extract_devices(db.DeviceExtractorMOS4Transistor("N"),
                         {"SD": reg["nsd"], "G": reg["ngate"], "P": reg["poly"], "W": reg["pwell"]})
     l2n.extract_devices(db.DeviceExtractorMOS4Transistor("P"),
                         {"SD": reg["psd"], "G": reg["pgate"], "P": reg["poly"], "W": reg["nwell"]})
-    for name in dict.fromkeys(n for pair in STACK for n in pair):
-        l2n.connect(reg[name])
-    for a, b in STACK:
-        l2n.connect(reg[a], reg[b])
-    for conductor, texts in LABELS.items():
-        for text in texts:
-            pair = layers[text]
-            l2n.connect(reg[conductor], l2n.make_text_layer(layout.layer(*pair), text))
+    _connect(l2n, layout, layers, reg)
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(top.name)
-    untyped = gate - reg[implants["n"]] - reg[implants["p"]]
+    untyped = reg["gate"] - reg[implants["n"]] - reg[implants["p"]]
     if not untyped.is_empty():
         raise RetargetError(f"{gds}: {cell}: " + "; ".join(
             _untyped(l2n, reg["poly"], poly, layout.dbu, implants) for poly in untyped.each_merged()))
@@ -160,6 +134,36 @@ def recognize(gds, cell, layers=None, table=DEVICE_TABLE):
         for text in filter(None, n.name.split(",")):
             labels[text] = labels.get(text, 0) + 1
     return Recognized(Path(gds), cell, devices, names, labels, regions, layout.dbu)
+
+
+def _layers(l2n, layout, top, layers, implants):
+    """The drawn layers and the derived ones: gates and source/drain per type, n+ and p+
+    taps, and the substrate (the cell outside nwell)."""
+    reg = {name: l2n.make_layer(layout.layer(*layers[name]), name)
+           for name in ("diff", "tap", "poly", "licon1", "li1", "mcon", "met1", "via", "met2",
+                        "nwell", "nsdm", "psdm", "hvtp", "areaid.standardc")}
+    reg["pwell"] = db.Region(top.bbox()) - reg["nwell"]
+    reg["gate"] = reg["diff"] & reg["poly"]
+    reg["ngate"] = reg["gate"] & reg[implants["n"]]
+    reg["pgate"] = reg["gate"] & reg[implants["p"]]
+    reg["nsd"] = (reg["diff"] & reg[implants["n"]]) - reg["poly"]
+    reg["psd"] = (reg["diff"] & reg[implants["p"]]) - reg["poly"]
+    reg["ntap"] = reg["tap"] & reg[implants["n"]]
+    reg["ptap"] = reg["tap"] & reg[implants["p"]]
+    for name in ("pwell", "ngate", "pgate", "nsd", "psd", "ntap", "ptap"):
+        l2n.register(reg[name], name)
+    return reg
+
+
+def _connect(l2n, layout, layers, reg):
+    """Conductors through contacts and vias (STACK), net names from the labels (LABELS)."""
+    for name in dict.fromkeys(n for pair in STACK for n in pair):
+        l2n.connect(reg[name])
+    for a, b in STACK:
+        l2n.connect(reg[a], reg[b])
+    for conductor, texts in LABELS.items():
+        for text in texts:
+            l2n.connect(reg[conductor], l2n.make_text_layer(layout.layer(*layers[text]), text))
 
 
 def _untyped(l2n, poly, gate_poly, dbu, implants):
