@@ -87,6 +87,33 @@ def swap_labels(gds, name, tech, a, b, out):
     return out
 
 
+def remove_label(gds, name, tech, label, out):
+    """Remove every text `label` (label and pin layers): the pin is left unlabelled."""
+    layout, cell = _load(gds, name)
+    removed = 0
+    for layer in ("li1.label", "li1.pin", "met1.label", "met1.pin"):
+        shapes = cell.shapes(_layer(layout, tech, layer))
+        for shape in list(shapes.each()):
+            if shape.is_text() and shape.text.string == label:
+                shapes.erase(shape)
+                removed += 1
+    if removed == 0:
+        raise ValueError(f"no label {label}")
+    layout.write(str(out))
+    return out
+
+
+def remove_layer(gds, name, tech, layer, out):
+    """Remove every shape of one layer (e.g. the nsdm implant, hvtp)."""
+    layout, cell = _load(gds, name)
+    shapes = cell.shapes(_layer(layout, tech, layer))
+    if shapes.is_empty():
+        raise ValueError(f"no {layer} in {name}")
+    shapes.clear()
+    layout.write(str(out))
+    return out
+
+
 def cut_inner_net(gds, name, tech, grid, net, out):
     """Cut a plain routing node in the middle of an internal net's path (li1 or met1)."""
     layout, cell = _load(gds, name)

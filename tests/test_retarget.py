@@ -11,9 +11,9 @@
 import dataclasses
 import re
 
-import klayout.db as db
 import pytest
 
+import damage
 from conftest import CELLS, DENSE, CASES
 from uvt.cells import read_schematic
 from uvt.layout.generator import generate
@@ -107,29 +107,6 @@ def test_mirror_drawn_apart_is_not_read_as_matched(how, tmp_path):
     assert len(intent.unmatched) == 1 and why in intent.unmatched[0], intent.unmatched
 
 
-def edit_gds(gds, cell, out, edit):
-    layout = db.Layout()
-    layout.read(str(gds))
-    edit(layout, layout.cell(cell))
-    layout.write(str(out))
-    return out
-
-
-def drop_label(text):
-    def edit(layout, top):
-        for layer in layout.layer_indexes():
-            for shape in list(top.shapes(layer).each()):
-                if shape.is_text() and shape.text.string == text:
-                    top.shapes(layer).erase(shape)
-    return edit
-
-
-def drop_layer(pair):
-    def edit(layout, top):
-        top.shapes(layout.find_layer(*pair)).clear()
-    return edit
-
-
 def run_read(tmp_path, gds, spice, cell, capsys):
     """The command line on one input: (exit status, stderr, whether the output was written)."""
     out = tmp_path / "intent.yaml"
@@ -154,7 +131,7 @@ def test_good_input_writes_the_intent(aoi21, tmp_path, capsys):
 @pytest.mark.check("reader input errors")
 @pytest.mark.parametrize("case", ["no cell", "extra device", "unlabelled pin", "no implant",
                                   "no hvtp", "W one unit off"])
-def test_bad_input_names_file_and_device_or_net(case, aoi21, tmp_path, capsys):
+def test_bad_input_names_file_and_device_or_net(case, aoi21, tech, tmp_path, capsys):
     spec, gds, spice = aoi21
     cell, named = spec.full_name, []
     if case == "no cell":
@@ -165,13 +142,13 @@ def test_bad_input_names_file_and_device_or_net(case, aoi21, tmp_path, capsys):
         spice = CASES / "aoi21_1_extra_device.spice"
         named = [str(spice), "XMNX"]
     elif case == "unlabelled pin":
-        gds = edit_gds(gds, cell, tmp_path / "bad.gds", drop_label("B1"))
+        gds = damage.remove_label(gds, cell, tech, "B1", tmp_path / "bad.gds")
         named = [str(gds), "B1"]
     elif case == "no implant":
-        gds = edit_gds(gds, cell, tmp_path / "bad.gds", drop_layer((93, 44)))
+        gds = damage.remove_layer(gds, cell, tech, "nsdm", tmp_path / "bad.gds")
         named = [str(gds), "gate net A1", "nsdm"]
     elif case == "no hvtp":
-        gds = edit_gds(gds, cell, tmp_path / "bad.gds", drop_layer((78, 44)))
+        gds = damage.remove_layer(gds, cell, tech, "hvtp", tmp_path / "bad.gds")
         named = [str(gds), "XMPA1", "sky130_fd_pr__pfet_01v8 in the layout"]
     else:
         spice.write_text(spice.read_text().replace("XMNB1 Y B1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65",

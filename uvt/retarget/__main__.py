@@ -9,19 +9,14 @@ the file and the device or net, exit status 1, and nothing written.
 import argparse
 import sys
 
-import klayout.db as db
-
 from . import RetargetError
+from .recognize import read_gds
 from .reader import read_cell, write_intent, intent_yaml
 
 
 def top_cell(gds):
     """The only top cell of a GDS (the reader's default cell)."""
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as e:
-        raise RetargetError(f"{gds}: not a readable GDS ({e})") from None
+    layout = read_gds(gds)
     tops = [c.name for c in layout.top_cells()]
     if len(tops) != 1:
         raise RetargetError(f"{gds}: {len(tops)} top cells ({', '.join(tops) or 'none'}); name one with --cell")

@@ -85,8 +85,8 @@ def device_table(path=DEVICE_TABLE):
     return implants, models, tolerance
 
 
-def load_cell(gds, cell):
-    """(layout, flattened top cell) of `cell` in `gds`; RetargetError if the file or cell is missing."""
+def read_gds(gds):
+    """The layout of a GDS file; RetargetError naming it if it is missing or unreadable."""
     gds = Path(gds)
     if not gds.exists():
         raise RetargetError(f"{gds}: file not found")
@@ -95,6 +95,12 @@ def load_cell(gds, cell):
         layout.read(str(gds))
     except RuntimeError as e:
         raise RetargetError(f"{gds}: not a readable GDS ({e})") from None
+    return layout
+
+
+def load_cell(gds, cell):
+    """(layout, flattened top cell) of `cell` in `gds`; RetargetError if the file or cell is missing."""
+    layout = read_gds(gds)
     top = layout.cell(cell)
     if top is None:
         have = ", ".join(sorted(c.name for c in layout.each_cell())[:8]) or "none"
