@@ -122,22 +122,10 @@ internal node between the pull-up stacks cut (LVS); and the cell alone without t
 
     python3 -m uvt.retarget read CELL.gds SCHEMATIC.spice [--cell NAME] [-o intent.yaml]
 
-reads a 2.72 um cell, ours or drawn by hand, and writes its placement intent in `library.yaml`'s
-form: `slots` left to right (the nmos and pmos on one poly shape share a slot), `break` where no
-diffusion crosses between two slots (one per generator break width), `tap` for a tap column,
-`matched` for a current mirror drawn matched (equal L and finger width, same gate orientation,
-consecutive slots), and per device its kit model, W, L, gate position and the side of its
-source. The schematic's ports are tied to the layout's labels; each layout device takes its
-schematic name (fingers in the schematic's order, left to right). A GDS without the cell, a
-schematic device the layout lacks, an unlabelled pin, a gate under no implant, a wrong model or a
-size more than half a database unit off stops with the file and the device or net named, and
-nothing is written.
-
-The tests read every cell of both libraries back: the intent equals its `library.yaml` entry and
-every W and L equals Magic's extraction device by device. `tests/cases/aoi21_hand.py` is an
-AOI21 drawn rectangle by rectangle (4 sites, gates B1 A1 A2, contacts beside the gates): it is
-clean in both DRC decks in the kit tap row and the abutment array, matches its schematic in LVS,
-and reads back in its own order.
+writes the placement intent of a 2.72 um cell, ours or drawn by hand, in `library.yaml`'s form
+(slots, breaks, taps, matched mirrors, each device's model, W, L and position). Bad input stops
+with the file and the device or net named, and nothing written. Every cell of both libraries
+reads back to its entry, with W and L equal to Magic's ([docs/retarget.md](docs/retarget.md)).
 
 ## Simulation and views
 
@@ -183,18 +171,11 @@ uvt238, on 2.38 um rows (area 0.875x the kit cell's of the same width in sites):
 ## Measured
 
 On this machine (8 vCPUs, shared with other work; timings vary up to 5x with the host's load):
-`make library` for both libraries (23 cells) 726 s wall with 7 jobs (2026-12-17; uvt238 alone
-29 s; sign-off 9 to 94 s per cell; characterization 4 to 405 s per cell and corner, PENC8 and
-MCC4 the longest). `make test` from a clean clone of main with an empty HOME, 8 workers
-(2026-12-17, 05:20): 300 tests, 974 s wall (4740 s of test time), 300 passed, unmet: 93. Earlier,
-with 174 tests (2026-12-17, 02:53; the two runs shared the host, each pinned to its own cores):
-
-- 2 cores: `taskset -c 0,1 make test JOBS=2` 1875 s wall (31 min; 3746 s of test time),
-  174 passed, 0 failed, unmet: 101.
-- 6 cores: `taskset -c 2-7 make test JOBS=6` 892 s wall (3750 s of test time), 174 passed.
-- The longest tests (2-core run): PENC8 model check, Liberty and re-simulation 507 s (ss) and
-  402 s (tt), MCC4 374 s (ss) and 353 s (tt), the routed block 317 s.
-- `make block` with all 14 cells and 32 input flops (3 OpenROAD threads): 182 s, OpenROAD 140 s.
+`make library` for both libraries (23 cells) 726 s wall with 7 jobs (sign-off 9 to 94 s per
+cell; characterization 4 to 405 s per cell and corner, PENC8 and MCC4 the longest).
+`make test` from a clean clone with an empty HOME, 8 workers (2026-12-17): 377 tests, 1289 s
+wall (7042 s of test time), 377 passed, unmet: 90. `make block` with all 14 cells and 32
+input flops: 182 s.
 
 ## Design notes
 
@@ -206,5 +187,6 @@ with 174 tests (2026-12-17, 02:53; the two runs shared the host, each pinned to 
   Liberty.
 - [docs/robustness.md](docs/robustness.md): the robustness sweeps (`make robust`) and their test.
 - [docs/dense.md](docs/dense.md): the 2.38 um template, the dense row cells, their tests.
+- [docs/retarget.md](docs/retarget.md): reading a cell back from GDS and schematic.
 - [docs/block.md](docs/block.md): the routed block, cells placed first, pin access, why detailed
   routing converges slowly.
