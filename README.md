@@ -174,8 +174,8 @@ On this machine (8 vCPUs, shared with other work; timings vary up to 5x with the
 `make library` for both libraries (23 cells) 726 s wall with 7 jobs (sign-off 9 to 94 s per
 cell; characterization 4 to 405 s per cell and corner, PENC8 and MCC4 the longest).
 `make test` from a clean clone with an empty HOME, 8 workers (2026-12-17): 377 tests, 1289 s
-wall (7042 s of test time), 377 passed, unmet: 90. `make block` with all 14 cells and 32
-input flops: 182 s.
+wall (7042 s of test time), 377 passed, unmet: 90; on 2 cores (`taskset -c 0,1 bash .ci/run`)
+2332 s wall (39 min). `make block` with all 14 cells and 32 input flops: 182 s.
 
 ## Design notes
 
