@@ -1,5 +1,7 @@
-"""Damaged copies of a generated cell, written next to the original in the test's temporary
-folder. Each returns the path of the damaged GDS; the sources are never touched."""
+"""DELIBERATE TEST BUGS: damaged copies of a generated cell's layout (GDS), of its LEF, Liberty
+and schematic, and of its extracted netlist, written in the test's temporary folder for the
+tests that prove a check catches the damage. Each returns the path of the damaged copy; the
+sources are never touched. Damaged copies of a tool's report are in garble.py."""
 import re
 from pathlib import Path
 
@@ -250,3 +252,52 @@ def short_to_rail(gds, name, tech, label, rail_y, out):
         db.Box(p.x - half, min(p.y, y), p.x + half, max(p.y, y)))
     layout.write(str(out))
     return out
+
+
+def swap_subckt_ports(spice_in, spice_out, subckt, a, b):
+    """Deliberate test bug: pins `a` and `b` trade places in the `.subckt` line only (the
+    devices keep their nets), so a netlist that instantiates the cell by position mis-wires
+    them."""
+    lines = Path(spice_in).read_text().splitlines()
+    for k, line in enumerate(lines):
+        tok = line.split()
+        if tok[:2] == [".subckt", subckt] and a in tok and b in tok:
+            i, j = tok.index(a), tok.index(b)
+            tok[i], tok[j] = tok[j], tok[i]
+            lines[k] = " ".join(tok)
+            Path(spice_out).write_text("\n".join(lines) + "\n")
+            return Path(spice_out)
+    raise ValueError(f"{spice_in}: no .subckt {subckt} line with {a} and {b}")
+
+
+def scale_device(spice_in, spice_out, device, key, factor):
+    """Deliberate test bug: one device's `key` (w or l) multiplied by `factor` in a copy of
+    a schematic."""
+    lines = Path(spice_in).read_text().splitlines()
+    for k, line in enumerate(lines):
+        if line.split()[:1] == [device]:
+            m = re.search(rf"\b{key}=([0-9.eE+-]+)", line)
+            if not m:
+                raise ValueError(f"{spice_in}: {device} has no {key}=")
+            value = float(m.group(1)) * factor
+            lines[k] = line[:m.start(1)] + f"{value:.6g}" + line[m.end(1):]
+            Path(spice_out).write_text("\n".join(lines) + "\n")
+            return Path(spice_out)
+    raise ValueError(f"{spice_in}: no device {device}")
+
+
+def remove_routed_wire(gds, top, layer, out):
+    """Deliberate test bug: the largest routed shape on `layer` (a (layer, datatype) pair) of
+    the top cell (the routing, not a cell's own geometry) is deleted. Returns (out, box)."""
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.cell(top)
+    idx = layout.find_layer(*layer)
+    shapes = [s for s in cell.shapes(idx).each() if s.is_box() or s.is_path() or s.is_polygon()]
+    if not shapes:
+        raise ValueError(f"{gds}: no routed shape on {layer}")
+    victim = max(shapes, key=lambda s: s.bbox().width() + s.bbox().height())
+    box = victim.bbox()
+    cell.shapes(idx).erase(victim)
+    layout.write(str(out))
+    return Path(out), box

@@ -71,7 +71,7 @@ def test_lef_pin_moved_off_its_shape_caught(cell, tech, tmp_path):
     spec, layout, gds = cell
     bad = damage.move_lef_pin(LIB_DIR / "lef" / "uvt272.lef", tmp_path / "bad.lef",
                               spec.full_name, "A1", 1.0)
-    problems = lef_pins_on_layout(bad, gds, spec.full_name, tech)
+    problems = lef_pins_on_layout(bad, gds, spec, tech)
     assert any(p.startswith("A1:") for p in problems), problems
 
 
@@ -139,3 +139,15 @@ def test_domino_gate_cut_caught_by_lvs(cell_name, device, what, generated, tech,
     bad = damage.remove_gate_contact_of(gds, spec.full_name, tech, spec, device, tmp_path / "bad.gds")
     ok, detail = so.lvs_check(bad, spec, tmp_path / "lvs")["lvs"]
     assert not ok, f"{what}: {detail}"
+
+
+@pytest.mark.parametrize("a, b", [("IN0", "IN1"), ("IN0", "IN4")])
+@pytest.mark.damage("ones8: inputs {a} and {b} swapped (layout labels; AND8 is symmetric, so no "
+                    "model-check vector sees it)", caught_by="netgen LVS")
+def test_symmetric_input_swap_caught_by_lvs(a, b, generated, tech, tmp_path):
+    """A swap the model check cannot see (domino_check.py leaves it to LVS): IN0 and IN1 sit at
+    different places in one series stack, IN0 and IN4 in the two stacks."""
+    spec, layout, gds = generated("ones8")
+    bad = damage.swap_labels(gds, spec.full_name, tech, a, b, tmp_path / "bad.gds")
+    ok, detail = so.lvs_check(bad, spec, tmp_path / "lvs")["lvs"]
+    assert not ok, detail

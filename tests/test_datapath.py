@@ -154,5 +154,6 @@ report_checks -path_delay max -digits 4 -group_path_count 100
 """ + "".join(f"report_checks -from [get_ports {p}] -digits 4\n" for p in stable[:1]))
     log = opensta.run(tcl)
     assert "Warning" not in log and "Error" not in log, log
-    assert "/CLK (" in log, log                                     # clock arcs start paths
-    assert "library setup time" in log, log                         # stable inputs are checked
+    paths = opensta.paths(log, tmp_path / "sta.log")
+    assert any(p.pins()[0].endswith("/CLK") for p in paths), log     # clock arcs start paths
+    assert any(p.described("library setup time") for p in paths), log  # stable inputs are checked

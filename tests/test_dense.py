@@ -153,7 +153,7 @@ def test_dense_committed_lef_equals_regenerated(generated, tmp_path):
 def test_dense_lef_pins_on_layout_pins(name, generated):
     from uvt.verify.views_check import lef_pins_on_layout
     spec, _, gds = generated(name)
-    assert lef_pins_on_layout(DENSE_DIR / "lef" / f"{DENSE_LIB}.lef", gds, spec.full_name,
+    assert lef_pins_on_layout(DENSE_DIR / "lef" / f"{DENSE_LIB}.lef", gds, spec,
                               tech_for(spec)) == []
 
 
@@ -215,7 +215,8 @@ endmodule
     tcl.write_text(sta_script(dense_liberty(corner), v))
     text = opensta.run(tcl)
     assert "Warning" not in text and "Error" not in text, text
-    assert "u1/Y" in text and "slack" in text, text
+    assert "u1/Y" in {pin for path in opensta.paths(text, tmp_path / "sta.log")
+                      for pin in path.pins()}, text
 
 
 @pytest.mark.check("site grid")

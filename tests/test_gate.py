@@ -1,7 +1,8 @@
 """The gate itself: nothing is left out (a skip, an xfail or a deselection fails), every row of
 the unmet list is well formed and printed, reports/unmet.md is its rendering, `make release`
-refuses while it holds a row, figures against the kit in reports/comparison.md that are off
-target are rows of it, and a wrong kit setting stops every entry point with a clear error."""
+refuses while it holds a row, figures against the kit that are off target (ratios computed from
+the committed Liberty and the kit's, unrounded) are rows of it, and a wrong kit setting stops
+every entry point with a clear error."""
 import os
 import re
 import subprocess
@@ -9,7 +10,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, CELLS, ROOT
 from uvt import gate, unmet
 
 THIS = "test_gate.py"
@@ -111,56 +112,105 @@ def test_release_refused_while_rows_remain(capsys):
     assert recipe.index("uvt.unmet --release") < recipe.index("git tag")
 
 
-# reports/comparison.md: | cell | corner | arc | area | kit area | delay | kit delay | ratio |
-# energy | kit energy | ratio |
-COMPARISON_ROW = re.compile(r"^\| (\w+) \| (\w+) \| [^|]+ \| ([\d.]+) \| ([\d.]+) \| ([\w./]+) \| "
-                            r"[\w./]+ \| ([\w./]+) \| ([\w./]+) \| [\w./]+ \| ([\w./]+) \|$", re.M)
+def ratio_text(ratio):
+    """A ratio above 1 as the unmet list quotes it: two decimals, more where two would round it
+    to 1.00 (oai21_1's 1.0012 reads 1.001)."""
+    for digits in range(2, 10):
+        text = f"{ratio:.{digits}f}"
+        if float(text) > 1.0:
+            return text
+    return repr(ratio)
 
 
-def off_target(comparison_text):
-    """{(cell, figure): [tokens]} of every ratio against the kit above 1.00 in the comparison
-    report: area as 'r', delay and energy as 'corner r'."""
+def area_ratio(area, kit_area):
+    """Areas are whole multiples of 1e-6 um2 (0.005 um grid); compared in those units so that
+    the float product of a width and a height does not read 1.0000000001."""
+    return round(area * 1e6) / round(kit_area * 1e6)
+
+
+def off_target(rows):
+    """{(cell, figure): [tokens]} of every ratio against the kit above 1, unrounded, from
+    comparison rows (uvt.characterize.compare): area as 'r', delay and energy as 'corner r'."""
     found = {}
-    for cell, corner, area, kit_area, _d, d_ratio, _e, e_ratio in COMPARISON_ROW.findall(comparison_text):
-        ratio = float(area) / float(kit_area)
-        if round(ratio, 2) > 1.0:
-            found.setdefault((cell, "area"), set()).add(f"{ratio:.2f}")
+    for cell, corner, _arc, area, kit_area, _d, _kd, d_ratio, _e, _ke, e_ratio in rows:
+        ratio = area_ratio(area, kit_area)
+        if ratio > 1.0:
+            found.setdefault((cell, "area"), set()).add(ratio_text(ratio))
         for figure, value in (("delay", d_ratio), ("energy", e_ratio)):
-            if value != "n/a" and float(value) > 1.0:
-                found.setdefault((cell, figure), set()).add(f"{corner} {value}")
+            if value == value and value > 1.0:      # NaN only on an area-only row
+                found.setdefault((cell, figure), set()).add(f"{corner} {ratio_text(value)}")
     return {k: sorted(v) for k, v in found.items()}
 
 
-def vs_kit_problems(rows, comparison_text):
-    """Rows missing for, or not quoting, a ratio above 1 in the comparison report; rows for a
-    figure that the report shows met."""
-    want = off_target(comparison_text)
+def vs_kit_problems(rows, comparison):
+    """Unmet rows missing for, or not quoting, a ratio above 1 in the comparison rows; rows for
+    a figure that the comparison shows met."""
+    want = off_target(comparison)
     have = {(r["cell"], r["vs_kit"]): r for r in rows if "vs_kit" in r}
     problems = [f"{c} {f}: {', '.join(t)} has no unmet row" for (c, f), t in want.items()
                 if (c, f) not in have]
     problems += [f"{k[0]} {k[1]}: row {r['id']} does not quote {t}" for k, r in have.items()
                  if k in want for t in want[k] if t not in r["measured"]]
-    problems += [f"{k[0]} {k[1]}: row {r['id']} but the report shows it met" for k, r in have.items()
+    problems += [f"{k[0]} {k[1]}: row {r['id']} but the comparison shows it met" for k, r in have.items()
                  if k not in want]
     return problems
 
 
-def test_figures_against_the_kit_are_in_the_unmet_list():
-    text = (ROOT / "reports" / "comparison.md").read_text()
-    assert len(COMPARISON_ROW.findall(text)) >= 2 * 14, "comparison rows not read"
-    assert vs_kit_problems(unmet.load(), text) == []
+@pytest.fixture(scope="module")
+def comparison():
+    """The comparison rows computed from the committed Liberty and the kit's (numbers)."""
+    from uvt.characterize.compare import committed_rows
+    from uvt.flow import kit_sizes
+    from uvt.tech import load_corners
+    kit_area = {k: w * h for k, (w, h) in kit_sizes().items()}
+    return committed_rows(list(CELLS.values()), load_corners(), ROOT / "library" / "uvt272" / "lib",
+                          kit_area)
+
+
+def test_figures_against_the_kit_are_in_the_unmet_list(comparison):
+    assert len(comparison) == 2 * len(CELLS), "a comparison row per cell and corner"
+    assert vs_kit_problems(unmet.load(), comparison) == []
+
+
+def test_area_only_rows_have_their_comparison_in_the_unmet_list(comparison):
+    """A cell compared for area only (its kit equivalent is no chain: several outputs) has an
+    unmet row for the delay and energy comparison not made."""
+    area_only = {r[0] for r in comparison if r[2] == "area only"}
+    ids = [r["id"] for r in unmet.load()]
+    assert area_only and all(any(i.startswith(f"{c}-vs-kit") for i in ids) for c in area_only)
+
+
+def _row(cell, corner, area, kit_area, d_ratio, e_ratio):
+    return (cell, corner, "A->Y", area, kit_area, 1.0, 1.0, d_ratio, 1.0, 1.0, e_ratio)
+
+
+@pytest.mark.damage("a ratio against the kit of 1.0012 (rounds to 1.00) left out of the unmet list",
+                    caught_by="unmet list against the comparison numbers")
+def test_ratio_just_above_one_needs_a_row_and_one_at_one_does_not():
+    """Just past (1.0012, energy at one corner of two) needs a row quoting it; just inside
+    (1.0 exactly, and 0.9988) needs none; a row the numbers do not need is flagged."""
+    past = [_row("c", "tt", 2.0, 2.0, 0.9988, 1.0), _row("c", "ss", 2.0, 2.0, 1.0, 1.0012)]
+    assert off_target(past) == {("c", "energy"): ["ss 1.001"]}
+    row = {"id": "c-energy", "cell": "c", "vs_kit": "energy", "measured": "ours / kit ss 1.001"}
+    assert vs_kit_problems([], past) == ["c energy: ss 1.001 has no unmet row"]
+    assert vs_kit_problems([row], past) == []
+    inside = [_row("c", "tt", 2.0, 2.0, 1.0, 0.9988), _row("c", "ss", 2.0, 2.0, 0.9988, 1.0)]
+    assert off_target(inside) == {}
+    assert vs_kit_problems([row], inside) == ["c energy: row c-energy but the comparison shows it met"]
+    # area: one grid unit of 1e-6 um2 larger is above; a float product equal in grid units is not
+    assert off_target([_row("c", "tt", 2.000001, 2.0, 1.0, 1.0)]) == {("c", "area"): ["1.000001"]}
+    assert off_target([_row("c", "tt", 1.38 * 2.72, 3.7536, 1.0, 1.0)]) == {}
 
 
 @pytest.mark.damage("an off-target figure left out of the unmet list, or a met one kept",
-                    caught_by="unmet list against reports/comparison.md")
-def test_unmet_list_check_against_the_report_can_fail():
-    text = (ROOT / "reports" / "comparison.md").read_text()
+                    caught_by="unmet list against the comparison numbers")
+def test_unmet_list_check_against_the_comparison_can_fail(comparison):
     rows = [r for r in unmet.load() if "vs_kit" in r]
-    assert vs_kit_problems(rows[1:], text)                       # a row dropped
+    assert vs_kit_problems(rows[1:], comparison)                       # a row dropped
     stale = dict(rows[0], cell="no_such_cell", id="stale")
-    assert vs_kit_problems(rows + [stale], text)                 # a row the report does not need
+    assert vs_kit_problems(rows + [stale], comparison)                 # a row the numbers do not need
     changed = dict(rows[0], measured="tt 0.01")
-    assert vs_kit_problems([changed] + rows[1:], text)           # the measured figure not quoted
+    assert vs_kit_problems([changed] + rows[1:], comparison)           # the measured figure not quoted
 
 
 @pytest.mark.parametrize("env", [{"PDK": "nokit"}, {"PDK_ROOT": "/nonexistent/nokit"}],

@@ -6,7 +6,7 @@ import importlib.util
 
 import pytest
 
-from conftest import CASES
+from conftest import CASES, CELLS
 from uvt.retarget.__main__ import main
 from uvt.retarget.reader import cross_check_magic, read_cell
 from uvt.verify import lvs, magic
@@ -34,7 +34,8 @@ def hand(tmp_path_factory):
 
 def lvs_result(gds, cell, workdir):
     extracted = magic.extract_lvs(gds, cell, workdir / "extract")
-    return lvs.lvs(extracted, SCHEMATIC, cell, workdir / "lvs")
+    # drawn as the library's AOI21: compared as a netlist instantiates it, in that interface order
+    return lvs.lvs(extracted, SCHEMATIC, cell, workdir / "lvs", CELLS["aoi21_1"].ports)
 
 
 @pytest.mark.check("hand-drawn DRC")

@@ -28,7 +28,7 @@ ALL = sorted(CELLS) + sorted(DENSE)
 
 
 def library_entry(spec):
-    want = {"name": spec.name, "slots": spec.slots}
+    want = {"name": spec.name, "pins": spec.pins, "slots": spec.slots}
     if spec.matched:
         want["matched"] = spec.matched
     return want

@@ -44,6 +44,18 @@ def test_tapped_cell_with_well_pins_is_refused():
     assert "library_tap_with_well_pins.yaml" in msg and "inv_1" in msg and "['VGND', 'VPWR']" in msg
 
 
+@pytest.mark.parametrize("case, words", [
+    ("library_no_pins.yaml", ["has no field 'pins'"]),
+    ("library_pins_missing_port.yaml", ["aoi21_1.pins", "missing ['B1']", "not ports ['C1']"]),
+    ("library_pins_power_first.yaml", ["aoi21_1.pins", "power pins must stand together"])])
+def test_library_pins_are_the_schematic_ports(case, words):
+    """The interface order is declared: without it, with a port left out or one the schematic
+    lacks, or with the power pins first, the library refuses the cell and says why."""
+    with pytest.raises(CellError) as err:
+        load_library(CASES / case)
+    assert case in str(err.value) and all(w in str(err.value) for w in words), str(err.value)
+
+
 @pytest.mark.check("template edges")
 @pytest.mark.parametrize("template", ["template_272.yaml", "template_238.yaml"])
 def test_template_edges_keep_their_rules(template):

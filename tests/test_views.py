@@ -54,7 +54,7 @@ def test_committed_lef_equals_regenerated(generated, tech, tmp_path):
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_lef_pins_on_layout_pins(name, generated, tech):
     spec, cell, gds = generated(name)
-    assert lef_pins_on_layout(COMMITTED / "lef" / f"{LIBRARY}.lef", gds, spec.full_name, tech) == []
+    assert lef_pins_on_layout(COMMITTED / "lef" / f"{LIBRARY}.lef", gds, spec, tech) == []
 
 
 @pytest.mark.check("kit XOR")
@@ -121,7 +121,8 @@ def test_opensta_reads_and_times(corner, tmp_path):
     tcl.write_text(sta_script(liberty_path(CORNERS[corner]), v))
     text = opensta.run(tcl)
     assert "Warning" not in text and "Error" not in text, text
-    assert "slack" in text and ("u6/SUM" in text or "u6/COUT" in text), text
+    pins = {pin for path in opensta.paths(text, tmp_path / "sta.log") for pin in path.pins()}
+    assert pins & {"u6/SUM", "u6/COUT"}, text
 
 
 DOMINO_CHAIN = f"""module dchain (clk, a, b, y);
@@ -159,9 +160,12 @@ report_checks -from [get_ports a] -digits 4
 """)
     text = opensta.run(tcl)
     assert "Warning" not in text and "Error" not in text, text
-    assert "edge-triggered" in text and "/CLK (" in text, text         # a clock arc starts a path
+    paths = opensta.paths(text, tmp_path / "sta.log")
+    clocked = [p for p in paths if "edge-triggered" in p.startpoint]
+    assert clocked and clocked[0].pins()[0].endswith("/CLK"), text   # a clock arc starts a path
+    pins = {pin for path in paths for pin in path.pins()}
     for inst in ("u1", "u2", "u3", "u4", "u5"):
-        assert f"{inst}/OUT" in text, text                           # evaluate arcs chain through
+        assert f"{inst}/OUT" in pins, text                           # evaluate arcs chain through
 
 
 def _scale_first_value(block, factor):
@@ -180,3 +184,34 @@ def test_liberty_comparison_can_fail():
     for factor in (1 + 1.1 * LIB_REL, 1 - 1.1 * LIB_REL):
         assert numbers_differ(block, _scale_first_value(block, factor))
     assert numbers_differ(block, block.replace("cell_rise", "cell_fall", 1)) == "structure differs"
+
+
+@pytest.mark.parametrize("order", ["positive first", "negative first"])
+def test_non_unate_table_is_the_worse_of_both_sensitizations(order):
+    """A non-unate arc (ha_1 SUM) writes, per slew x load point, the larger of its two
+    sensitizations' values: unequal values given in both orders, so a min in place of the max
+    fails either way."""
+    from uvt.views.liberty import _grid
+    keys = ["A->SUM|B=0", "A->SUM|B=1"] if order == "positive first" else ["A->SUM|B=1", "A->SUM|B=0"]
+    data = nldm.CellData("ha_1", "tt", (0.1, 0.2), (0.001,), [])
+    slow = {(0, 0): 0.25, (1, 0): 0.125}         # each key is the worse at one point
+    for k, key in enumerate(keys):
+        for (i, j), value in slow.items():
+            mine = value if k == 0 else 0.375 - value
+            data.points[(key, i, j)] = nldm.Point(d_rise=mine)
+    assert _grid(data, keys, "d_rise") == [[0.25], [0.25]]
+
+
+@pytest.mark.check("interface order: Verilog model, Liberty")
+def test_verilog_and_liberty_pins_follow_the_interface_order():
+    """The Verilog model lists every pin in `pins` order and the committed Liberty its signal
+    pins in that order (the LEF lists them alphabetically, as the kit's)."""
+    from uvt.views.liberty_read import read_cell
+    from uvt.views.verilog import verilog_model
+    lib = ROOT / "library" / "uvt272" / "lib" / "uvt272__tt_25C_1v80.lib"
+    for spec in CELLS.values():
+        model = verilog_model(spec)
+        header = model.split(f"module {spec.full_name} (", 1)[1].split(");", 1)[0]
+        assert re.findall(r"(?:input|output|inout) (\w+)", header) == spec.ports, spec.name
+        pins = [g.args[0] for g in read_cell(lib, spec.full_name).groups if g.kind == "pin"]
+        assert pins == spec.signal_ports, spec.name

@@ -103,10 +103,12 @@ def damage_table(cases):
 
 
 def other_table(cases):
+    """Library-wide checks: tests without a cell, and a test that is both a check and a damage
+    (the routed block: one OpenROAD run serves both) is listed here and among the damages."""
     lines = []
     for c in cases:
         p = c["props"]
-        if "damage" in p or ("cell" in p and "check" in p):
+        if ("cell" in p and "check" in p) or ("damage" in p and "check" not in p):
             continue
         label = p.get("check") or c["name"]
         state = "pass" if c["outcome"] == "passed" else c["outcome"].upper() + " " + c["message"]

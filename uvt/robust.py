@@ -22,7 +22,7 @@ from .tech import load_corners, read_yaml, TechError
 from .flow import build_cell, ROOT
 from .verify import exit_without_kit
 from .characterize import robust
-from . import views
+from . import runinfo, views
 
 CONFIG = Path(__file__).resolve().parent / "characterize" / "robust.yaml"
 PARAM_TAGS = {"keeper_ratio": "k", "keeper2_ratio": "kk", "mirror_ratio": "m", "diode_fingers": "d"}
@@ -199,16 +199,21 @@ def build_all(specs, inv_spec, base, workroot, jobs):
     return built
 
 
-def report_only(config, corners, reports):
-    """Plots and robust.md from reports/robust/<corner>.csv and run.yaml (FO4, diagnosis, time)."""
+def report_only(config, corners, reports, rewritten_by=None):
+    """Plots and robust.md from reports/robust/<corner>.csv and run.yaml (FO4, diagnosis, time,
+    the sweep's run line). rewritten_by: the line naming a --report-only run, written under the
+    sweep's."""
     from .characterize import robust_report
     out = reports / "robust"
     record = yaml.safe_load((out / "run.yaml").read_text())
+    run = record.get("run") or "Run: the sweep's run is not recorded in run.yaml beside its tables."
+    if rewritten_by:
+        run += "\n" + rewritten_by
     tables = {c.name: read_csv(out / f"{c.name}.csv") for c in corners}
     diags = {tuple(k.split()): v for k, v in record["diagnosis"].items()}
     robust_report.plots(tables, out)
     robust_report.write(tables, config, corners, record["fo4_ns"], reports / "robust.md",
-                        record["timing"], robust_report.diagnosis(diags))
+                        record["timing"], run, robust_report.diagnosis(diags))
     return 0
 
 
@@ -221,6 +226,7 @@ def main(argv=None):
     ap.add_argument("--report-only", action="store_true",
                     help="rewrite the plots and robust.md from the committed CSV and run record")
     args = ap.parse_args(argv)
+    cmd = runinfo.command("uvt.robust", argv)
     os.environ.setdefault("OMP_NUM_THREADS", "1")
     exit_without_kit()
     try:
@@ -232,7 +238,10 @@ def main(argv=None):
     every = load_corners(every=True)
     corners = [every[c] for c in config["corners"]]
     if args.report_only:
-        return report_only(config, corners, Path(args.reports))
+        return report_only(config, corners, Path(args.reports),
+                           runinfo.run_line(cmd, 1, "process", prefix="Text rewritten from "
+                                            "these tables by"))
+    run = runinfo.run_line(cmd, args.jobs)     # the sweep: the sources as read
     lib = {s.name: s for s in load_library()}
     inv_spec = lib[config["load"]["cell"]]
     start = time.monotonic()
@@ -292,7 +301,7 @@ def main(argv=None):
     if not only:
         record = {"fo4_ns": fo4, "diagnosis": {f"{k[0]} {k[1]}": v for k, v in diags.items()},
                   "timing": {"wall_s": round(wall), "measure_s": round(measure_s),
-                             "jobs": args.jobs, "sessions": len(futs)}}
+                             "jobs": args.jobs, "sessions": len(futs)}, "run": run}
         (out / "run.yaml").write_text(yaml.safe_dump(record, sort_keys=True))
         report_only(config, corners, Path(args.reports))
     failed = [r["point"] + "@" + c for c, rows in tables.items() for r in rows if r["status"] != "ok"]

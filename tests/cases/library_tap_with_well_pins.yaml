@@ -5,4 +5,5 @@ cells:
   - name: inv_1
     function: "Y = !A"
     kit: sky130_fd_sc_hd__inv_1
+    pins: [A, VGND, VNB, VPB, VPWR, Y]
     slots: [[XMN, XMP], tap]

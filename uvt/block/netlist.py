@@ -145,7 +145,7 @@ def write_spice(net, specs, kit_spice_path, cfg, path, extra=()):
     kit_spice_text = kit_spice_path.read_text()
     ports_of = {}
     for cell in net.cells() + sorted({c for _, c in extra}):
-        ports_of[cell] = (ours[cell].schematic.ports if cell in ours
+        ports_of[cell] = (ours[cell].ports if cell in ours
                           else subckt_ports(kit_spice_text, cell))
     ports = net.inputs + net.outputs + [pw["power"], pw["ground"]]
     lines = [f"* {net.name}: written from the structural Verilog (not extracted)"]

@@ -3,14 +3,16 @@ both Liberty files, floorplan on unithd, tap cells, power grid, global and detai
 fillers, global route, detailed route (TritonRoute), DEF, and OpenSTA's report with our Liberty.
 
 Only the platform's track and RC tables are read from ORFS (sky130hd); the rest is written here
-from block.yaml. Results are read from the log (markers printed by the script).
+from block.yaml. Results are read from the log file (markers printed by the script) after a
+zero exit status: a missing marker line, a number that does not read, or a timing report
+without its paths' slack is a BlockError naming the log.
 """
 import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..verify import HUNG_TOOL_S
+from ..verify import HUNG_TOOL_S, ToolError, opensta
 from . import BlockError, KIT_TECH_LEF, KIT_LEF, KIT_LIB, PLATFORM
 
 MARK = "UVT_BLOCK"
@@ -202,19 +204,65 @@ def _copy_platform(work):
         (work / name).write_text(src.read_text())
 
 
+def _line(log_text, log, name):
+    """The values of the marker line `UVT_BLOCK_<name>` (printed by the script); BlockError
+    naming the log when the line is missing."""
+    m = re.search(rf"^{MARK}_{name}\b(.*)$", log_text, re.M)
+    if not m:
+        raise BlockError(f"openroad: no {MARK}_{name} line in {log} (the run stopped before it)")
+    return m.group(1).split()
+
+
+def _number(value, kind, what, log):
+    try:
+        return kind(value)
+    except ValueError:
+        raise BlockError(f"openroad: {what} '{value}' is not a number in {log}") from None
+
+
+def _values(log_text, log, name, kinds):
+    """The numbers of one marker line, one per kind (float, int); BlockError naming the log
+    when the line is missing, has another count of values, or one does not read."""
+    words = _line(log_text, log, name)
+    if len(words) != len(kinds):
+        raise BlockError(f"openroad: {MARK}_{name} line has {len(words)} values, not "
+                         f"{len(kinds)}, in {log}")
+    return [_number(w, kind, f"{MARK}_{name} value", log) for w, kind in zip(words, kinds)]
+
+
 def _parse(log_text, log):
-    def grab(pattern):
-        m = re.search(pattern, log_text)
-        if not m:
-            raise BlockError(f"openroad: '{pattern}' not in {log}")
-        return m
-    wns = float(grab(rf"{MARK}_WNS (\S+)").group(1))
-    drc = int(grab(rf"{MARK}_ROUTE_DRC (\d+)").group(1))
-    area = grab(rf"{MARK}_AREA (\S+) (\S+) (\d+)")
-    sta = log_text.split(f"{MARK}_WORST")[1].split(f"{MARK}_END_STA")[0]
-    arc = clock_arc(sta)
-    core, std = float(area.group(1)), float(area.group(2))
-    return wns, arc, drc, int(area.group(3)), core, std / core
+    """(worst slack s, clock arc, route DRC count, instances, core area, utilization) from the
+    markers of the log; BlockError naming the log for a missing or garbled one."""
+    (wns,) = _values(log_text, log, "WNS", (float,))
+    (drc,) = _values(log_text, log, "ROUTE_DRC", (int,))
+    core, std, n = _values(log_text, log, "AREA", (float, float, int))
+    start, end = f"{MARK}_WORST", f"{MARK}_END_STA"
+    if start not in log_text or end not in log_text.split(start, 1)[1]:
+        raise BlockError(f"openroad: no timing report between {start} and {end} in {log}")
+    sta = log_text.split(start, 1)[1].split(end, 1)[0]
+    for k, report in enumerate(re.split(rf"^{MARK}_(?:WNS|DOMINO)\b.*$", sta, flags=re.M)):
+        if k != 1:      # the worst path, then one report per domino output (not the WNS line)
+            _timing_paths(report, log)
+    if core <= 0:
+        raise BlockError(f"openroad: core area {core} is not positive in {log}")
+    return wns, clock_arc(sta), drc, n, core, std / core
+
+
+def _timing_paths(report, log):
+    """OpenSTA's path reports of one report_checks in the log (uvt.verify.opensta.paths):
+    BlockError when it has none or one stops before its slack."""
+    try:
+        return opensta.paths(report, log)
+    except ToolError as e:
+        raise BlockError(f"openroad: timing report: {e}") from None
+
+
+def read_log(log):
+    """_parse of an OpenROAD log file; BlockError naming it when it is missing."""
+    log = Path(log)
+    if not log.exists():
+        raise BlockError(f"openroad: log {log} not found")
+    return _parse(log.read_text(), log)
 
 
 def clock_arc(report):
@@ -250,5 +298,5 @@ def run(cfg, views, verilog, net, specs, work, threads):
     if proc.returncode != 0:
         tail = "\n".join((proc.stdout + proc.stderr).splitlines()[-15:])
         raise BlockError(f"openroad failed (exit {proc.returncode}), see {log}:\n{tail}")
-    wns, arc, drc, n, core, util = _parse(proc.stdout, log)
+    wns, arc, drc, n, core, util = read_log(log)
     return RouteResult(work / f"{cfg['design']}.def", wns, arc, drc, n, core, util, seconds, log)

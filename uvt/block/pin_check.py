@@ -10,17 +10,23 @@
   spacing to the cell's other met2.
 The pin's own metal never blocks it (measured: with a pin's own met2 written as OBS, TritonRoute
 reached four PENC8 inputs only by met1 across the VPWR rail). A pin with none names the cell,
-the pin and the shapes in the way. Numbers are the kit's: the via definitions of the tech LEF,
+the pin and the shapes in the way; a signal pin with no li1, met1 or met2 rectangle to judge
+is a problem too (power pins, skipped by name, are the rails'). The LEF is read strictly
+(uvt.views.lef.read_lef). Numbers are the kit's: the via definitions of the tech LEF,
 met1 spacing (m1.2) and met2 spacing (m2.2).
 """
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 from . import KIT_TECH_LEF
+from ..cells import POWER_PORTS
+from ..views.lef import read_lef
 
 MET1_SPACING = 0.14     # m1.2
 MET2_SPACING = 0.14     # m2.2
 STEP = 0.005            # manufacturing grid
+JUDGED_LAYERS = ("li1", "met1", "met2")     # the layers a pin is reached on (pin_reachable)
 
 
 @dataclass
@@ -28,8 +34,11 @@ class PinProblem:
     cell: str
     pin: str
     blockers: list      # met1 and met2 rectangles in the way of every via position
+    reason: str = ""    # set when the pin could not be judged at all
 
     def __str__(self):
+        if self.reason:
+            return f"{self.cell}/{self.pin}: {self.reason}"
         rects = "; ".join(" ".join(f"{v:.3f}" for v in r) for r in self.blockers[:3])
         return (f"{self.cell}/{self.pin}: no via stack (mcon landing and escape, or on its met1 or "
                 f"met2) clear of the cell's other metal (blocked by {rects})")
@@ -42,38 +51,24 @@ def mcon_vias(tlef=KIT_TECH_LEF):
     for body in re.findall(r"VIA L1M1_PR\S* DEFAULT(.*?)END", text, re.S):
         cut = re.search(r"LAYER mcon ;\s*RECT (\S+) (\S+) (\S+) (\S+)", body)
         pad = re.search(r"LAYER met1 ;\s*RECT (\S+) (\S+) (\S+) (\S+)", body)
+        if not cut or not pad:
+            raise ValueError(f"{tlef}: an L1M1_PR via without its mcon cut or met1 pad")
         out.append((float(cut.group(3)), float(pad.group(3)), float(pad.group(4))))
+    if not out:
+        raise ValueError(f"{tlef}: no L1M1_PR via (the mcon vias a router lands on pins with)")
     return sorted(set(out))
 
 
-def read_macros(lef_text):
+def read_macros(lef_path):
     """{macro: {'pins': {pin: [(layer, rect)]}, 'met1': [rect], 'met2': [rect]}} (met1 and met2:
-    OBS and every pin's)."""
-    macros, cur, pin, layer, in_obs = {}, None, None, None, False
-    for line in lef_text.splitlines():
-        tok = line.split()
-        if not tok:
-            continue
-        if tok[0] == "MACRO":
-            cur = macros.setdefault(tok[1], {"pins": {}, "met1": [], "met2": []})
-        elif cur is None:
-            continue
-        elif tok[0] == "PIN":
-            pin, in_obs = tok[1], False
-            cur["pins"][pin] = []
-        elif tok[0] == "OBS":
-            pin, in_obs = None, True
-        elif tok[0] == "LAYER":
-            layer = tok[1]
-        elif tok[0] == "RECT":
-            rect = tuple(float(v) for v in tok[1:5])
-            if layer in ("met1", "met2"):
-                cur[layer].append(rect)
-            if pin and not in_obs:
-                cur["pins"][pin].append((layer, rect))
-        elif tok[0] == "END" and len(tok) > 1 and tok[1] == pin:
-            pin = None
-    return macros
+    OBS and every pin's), read by uvt.views.lef.read_lef: a garbled RECT, a PIN or MACRO never
+    ENDed or a truncated file raises LefError naming the file."""
+    out = {}
+    for name, m in read_lef(lef_path).items():
+        shapes = [s for rects in m["pins"].values() for s in rects] + m["obs"]
+        out[name] = {"pins": m["pins"], **{layer: [r for lay, r in shapes if lay == layer]
+                                           for layer in ("met1", "met2")}}
+    return out
 
 
 def _gap(a, b):
@@ -182,12 +177,17 @@ def pin_reachable(rects, met1, vias, escape=None, met2=()):
 
 
 def check_lef(lef_path, signal_only=True):
-    """PinProblem for every pin that met1 cannot reach."""
+    """PinProblem for every signal pin that met1 cannot reach, and for every signal pin with no
+    li1, met1 or met2 rectangle to judge (power pins, by name, are checked with the rails)."""
     vias, escape = mcon_vias(), _escape()
     problems = []
-    for name, m in read_macros(lef_path.read_text()).items():
+    for name, m in read_macros(Path(lef_path)).items():
         for pin, rects in m["pins"].items():
-            if not any(layer == "li1" for layer, _ in rects):
+            if pin in POWER_PORTS:
+                continue
+            if not any(layer in JUDGED_LAYERS for layer, _ in rects):
+                problems.append(PinProblem(name, pin, [], reason=f"no {', '.join(JUDGED_LAYERS)} "
+                                           f"rectangle in {lef_path} to reach it on"))
                 continue
             ok, blockers = pin_reachable(rects, m["met1"], vias, escape, m["met2"])
             if not ok:

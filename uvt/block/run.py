@@ -13,6 +13,7 @@ from . import (BUILD, COMMITTED_LIB, KIT_SPICE, ROOT, BlockError, load_config, p
 from . import check, image, merge, openroad, pin_check, report
 from .netlist import build_netlist, write_spice, write_verilog
 from ..cells import load_library
+from .. import runinfo
 from ..verify import exit_without_kit
 
 REPORT = ROOT / "reports" / "block.md"
@@ -27,8 +28,11 @@ def physical_cells(def_path, cfg):
 
 
 def run_block(build=BUILD, gds_dir=None, lib=COMMITTED_LIB, threads=3, report_path=REPORT,
-              only=None):
-    """Run the whole block job in build/; returns the summary dict (also written as report)."""
+              only=None, run=None):
+    """Run the whole block job in build/; returns the summary dict (also written as report,
+    under the run line `run`: uvt.runinfo's, by default naming this call)."""
+    run = run or runinfo.run_line(f"uvt.block.run.run_block(threads={threads})", threads,
+                                  "threads")
     start = time.monotonic()
     cfg, specs = load_config(), load_library()
     if only:        # diagnosis only: the block job itself always uses every cell
@@ -64,7 +68,7 @@ def run_block(build=BUILD, gds_dir=None, lib=COMMITTED_LIB, threads=3, report_pa
     except BlockError as e:
         summary["error"] = str(e)
     summary["seconds"] = time.monotonic() - start
-    report.write(report_path, summary)
+    report.write(report_path, summary, run)
     return summary
 
 
@@ -77,9 +81,10 @@ def main(argv=None):
     ap.add_argument("--report", type=Path, default=REPORT)
     ap.add_argument("--cells", default="", help="diagnosis only: a subset of cells (a,b)")
     args = ap.parse_args(argv)
+    run = runinfo.run_line(runinfo.command("uvt.block", argv), args.threads, "threads")
     exit_without_kit()
     only = [c for c in args.cells.split(",") if c]
-    s = run_block(args.build, args.gds_dir, args.lib, args.threads, args.report, only)
+    s = run_block(args.build, args.gds_dir, args.lib, args.threads, args.report, only, run)
     print(Path(args.report).read_text())
     ok = "error" not in s and s.get("signoff") is not None and s["signoff"].passed and s.get("clock_arc")
     return 0 if ok else 1

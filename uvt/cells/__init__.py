@@ -1,8 +1,15 @@
 """Cell descriptions: a hand-written SPICE schematic plus placement intent.
 
-The library (library.yaml) lists each cell's schematic subckt, its gate slots (left to right,
-each an (nmos, pmos) pair of schematic device names, '-' for none, or 'break' for a diffusion
-break) and the kit cell it is compared with. Nothing here is geometry.
+The library (library.yaml) lists each cell's schematic subckt, its pins in order, its gate
+slots (left to right, each an (nmos, pmos) pair of schematic device names, '-' for none, or
+'break' for a diffusion break) and the kit cell it is compared with. Nothing here is geometry.
+
+The pin order (`pins`) is the cell's interface: the port order of its Verilog model and of every
+netlist that instantiates it by position (the block's, a user's), and the order of the signal
+pins in its Liberty (its LEF lists pins alphabetically, as the kit's does). It is declared here,
+not read from the schematic's .subckt line, so that LVS (uvt/verify/lvs.py, which instantiates
+the schematic by position in this order) fails a schematic whose .subckt line lists the same
+pins in another order.
 """
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -105,6 +112,7 @@ class CellSpec:
     template: Path = None                         # the row template it is drawn on (uvt/tech)
     role: str = "logic"                           # ROLES
     sites: int = 0                                # width in sites when fixed (fill, decap)
+    pins: list = field(default_factory=list)      # the interface order (module docstring)
 
     def write_spice(self, path):
         Path(path).write_text(self.spice_text)
@@ -125,10 +133,19 @@ class CellSpec:
         return out
 
     @property
+    def ports(self):
+        """Every pin in the cell's interface order (library.yaml `pins`)."""
+        return list(self.pins)
+
+    @property
+    def signal_ports(self):
+        """The signal pins (power pins left out), in interface order."""
+        return [p for p in self.pins if p not in POWER_PORTS]
+
+    @property
     def inputs(self):
-        """Data inputs (the clock of a domino cell excluded)."""
-        return [p for p in self.schematic.ports
-                if p not in POWER_PORTS and p not in self.outputs and p != self.clock]
+        """Data inputs (the clock of a domino cell excluded), in interface order."""
+        return [p for p in self.signal_ports if p not in self.outputs and p != self.clock]
 
     @property
     def late(self):
@@ -144,7 +161,7 @@ class CellSpec:
     def power_pins(self):
         """The kit's power pins this cell has: all four, or VGND and VPWR for a tapped cell
         (its taps tie VNB and VPB to the rails inside it, like the kit's tapvpwrvgnd_1)."""
-        return [p for p in POWER_PORTS if p in self.schematic.ports]
+        return [p for p in POWER_PORTS if p in self.pins]
 
     @property
     def full_name(self):
@@ -186,7 +203,7 @@ def spec_from_entry(path, setting, i, entry, schematic_name=None):
     """One CellSpec from its library.yaml entry (the schematic file is the entry's
     `schematic_name`, by default its own name); setting = library_setting()."""
     lib, template, schematics = setting
-    for key in ("name", "slots", "kit", "function"):
+    for key in ("name", "pins", "slots", "kit", "function"):
         if key not in entry:
             raise CellError(f"{path}: cells[{i}] has no field '{key}'")
     role = entry.get("role", "logic")
@@ -215,7 +232,9 @@ def spec_from_entry(path, setting, i, entry, schematic_name=None):
     spec = CellSpec(entry["name"], lib, spice, entry["slots"], entry["kit"], sch,
                     entry["function"], text, family, entry.get("params") or {},
                     entry.get("matched") or [], entry.get("route") or {},
-                    entry.get("stable") or [], entry.get("vectors") or "", template, role, sites)
+                    entry.get("stable") or [], entry.get("vectors") or "", template, role, sites,
+                    entry["pins"])
+    check_pins(path, spec)
     check_slots(path, spec)
     check_power_pins(path, spec)
     check_function(path, spec)
@@ -272,6 +291,26 @@ def check_slots(path, spec):
         raise CellError(f"{path}: {spec.name}.slots: unplaced {sorted(missing)}, twice {sorted(twice)}")
 
 
+def check_pins(path, spec):
+    """`pins` names each schematic port once (the order is LVS's to check); the power pins
+    stand together and, when the cell has signal pins, after the first of them (the Verilog
+    model puts them inside one `ifdef USE_POWER_PINS`)."""
+    pins = spec.pins
+    if not isinstance(pins, list) or not all(isinstance(p, str) for p in pins):
+        raise CellError(f"{path}: {spec.name}.pins must be a list of pin names")
+    twice = sorted({p for p in pins if pins.count(p) > 1})
+    missing = [p for p in spec.schematic.ports if p not in pins]
+    extra = [p for p in pins if p not in spec.schematic.ports]
+    if twice or missing or extra:
+        raise CellError(f"{path}: {spec.name}.pins against schematic {spec.spice.name}: "
+                        f"missing {missing}, not ports {extra}, twice {twice}")
+    power = [k for k, p in enumerate(pins) if p in POWER_PORTS]
+    if power and (power != list(range(power[0], power[0] + len(power))) or
+                  (power[0] == 0 and len(power) < len(pins))):
+        raise CellError(f"{path}: {spec.name}.pins: the power pins must stand together, after "
+                        f"a signal pin when the cell has one (got {pins})")
+
+
 def check_power_pins(path, spec):
     """Untapped cells have VGND, VNB, VPB, VPWR; a tapped cell only VGND and VPWR."""
     want = ["VGND", "VPWR"] if spec.tapped else list(POWER_PORTS)
@@ -288,7 +327,7 @@ def check_function(path, spec):
     except ValueError:
         raise CellError(f"{path}: {spec.name}.function must be 'OUT = expr; ...'") from None
     for out in outs:
-        if out not in spec.schematic.ports:
+        if out not in spec.pins:
             raise CellError(f"{path}: {spec.name}.function drives '{out}', not a port")
     bad = [i for i in spec.stable if i not in spec.inputs]
     if bad or (spec.stable and not spec.clock):
@@ -306,7 +345,7 @@ def find_cell(name, path=LIBRARY_FILE):
 def check_role(path, spec):
     """A tie cell's outputs are constants (0 or 1); tap, fill and decap cells have no signal
     ports; fill and decap have a fixed width in sites."""
-    signal = [p for p in spec.schematic.ports if p not in POWER_PORTS]
+    signal = spec.signal_ports
     if spec.role == "tie":
         if spec.inputs or any(e not in ("0", "1") for e in spec.outputs.values()):
             raise CellError(f"{path}: {spec.name}: a tie cell's function gives each output 0 or 1 "

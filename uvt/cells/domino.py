@@ -1,8 +1,9 @@
 """The domino wide-OR family: sizes of the hand-written schematics from the ratios of the DFD
-paper (Alvandpour-style definitions, reference 000):
+paper, "Diode-footed domino: a leakage-tolerant high fan-in dynamic circuit design style"
+(keeper ratio: section 1, equation 1; mirror ratio: section 3, equation 3):
 
-  keeper ratio  K = (mu_p * W_keeper / L_keeper) / (mu_n * W_eval / L_eval)        (paper eq. 1)
-  mirror ratio  M = (W / L)_mirror / (W / L)_diode footer                          (paper eq. 3)
+  keeper ratio  K = (mu_p * W_keeper / L_keeper) / (mu_n * W_eval / L_eval)        (section 1)
+  mirror ratio  M = (W / L)_mirror / (W / L)_diode footer                          (section 3)
 
 mu_n / mu_p is the n/p drive ratio measured in this process (tech/process.yaml). Keepers keep the
 pfet row's width and are weakened by length; the diode footer and the mirror share L and finger

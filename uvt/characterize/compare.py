@@ -1,5 +1,7 @@
 """Comparison with the kit: one stated slew/load point, our Liberty against the kit's Liberty
-for the equivalent cell (same pin names), at each corner the kit has a file for.
+for the equivalent cell (same pin names), at each library corner (the kit must have a Liberty
+for it). A missing kit Liberty, arc or table is a CompareError, never a row of "n/a"; only a
+cell whose kit equivalent is no chain gets an area-only row.
 
 A domino cell is compared with its kit static equivalent as a chain (library.yaml 'kit', e.g.
 nor4_1*2+nand2_1): IN0 rising through the first stage's A->Y fall, loaded by the next stage's
@@ -14,21 +16,28 @@ POINT_SLEW_NS = 0.05
 POINT_LOAD_PF = 0.005
 
 
+class CompareError(ValueError):
+    """A comparison that cannot be made: a kit Liberty, an arc or a table it needs is missing."""
+
+
 def kit_liberty(corner):
+    """The kit's Liberty for `corner`; CompareError naming the file when the kit has none (a
+    comparison with nothing to compare against is not a row of "n/a")."""
     temp = f"n{-int(corner.temp):02d}" if corner.temp < 0 else f"{int(corner.temp):03d}"
     volts = f"{corner.vdd:.2f}".replace(".", "v")
     path = PDK / f"libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__{corner.lib}_{temp}C_{volts}.lib"
-    return path if path.exists() else None
+    if not path.exists():
+        raise CompareError(f"no kit Liberty {path} for corner {corner.name}")
+    return path
 
 
 def _arc_values(cell, pin, out, slew, load):
-    """(mean delay ns, mean internal energy pJ) of pin->out at (slew, load)."""
+    """(mean delay ns, mean internal energy pJ) of pin->out at (slew, load); CompareError when
+    the cell lacks a table of the arc."""
     opin, timing = _timing(cell, pin, out)
     delays = [_table_at(timing, k, slew, load) for k in ("cell_rise", "cell_fall")]
     energies = [_power_at(opin, pin, k, slew, load) for k in ("rise_power", "fall_power")]
-    energies = [v for v in energies if v == v]
-    energy = sum(energies) / len(energies) if energies else float("nan")
-    return sum(delays) / 2, energy
+    return sum(delays) / 2, sum(energies) / 2
 
 
 def compare_rows(specs, corner, our_lib, areas, kit_areas):
@@ -39,28 +48,35 @@ def compare_rows(specs, corner, our_lib, areas, kit_areas):
         pin, out = spec.inputs[0], list(spec.outputs)[0]
         ours = read_cell(our_lib, spec.full_name)
         d, e = _arc_values(ours, pin, out, POINT_SLEW_NS, POINT_LOAD_PF)
-        kd = ke = float("nan")
-        if kit_lib:
-            kit = read_cell(kit_lib, spec.kit)
-            kd, ke = _arc_values(kit, pin, out, POINT_SLEW_NS, POINT_LOAD_PF)
+        kit = read_cell(kit_lib, spec.kit)
+        kd, ke = _arc_values(kit, pin, out, POINT_SLEW_NS, POINT_LOAD_PF)
         rows.append((spec.name, corner.name, f"{pin}->{out}", areas[spec.name],
-                     kit_areas.get(spec.kit, float("nan")), d, kd, d / kd, e, ke, e / ke))
+                     _kit_value(kit_areas, spec.kit, "area"), d, kd, d / kd, e, ke, e / ke))
     return rows
 
 
 def _table_at(timing, kind, slew, load):
-    return interpolate(*timing.table(kind), slew, load)
+    table = timing.table(kind)
+    if table is None:
+        raise CompareError(f"no {kind} table in the timing group related to "
+                           f"{timing.attrs.get('related_pin')}")
+    return interpolate(*table, slew, load)
 
 
 def _timing(cell, pin, out):
-    opin = cell.find("pin", out)[0]
-    return opin, [t for t in opin.find("timing") if t.attrs.get("related_pin") == pin][0]
+    opins = cell.find("pin", out)
+    timings = [t for p in opins for t in p.find("timing") if t.attrs.get("related_pin") == pin]
+    if not timings:
+        raise CompareError(f"{cell.args[0]}: no timing arc {pin}->{out}")
+    return opins[0], timings[0]
 
 
 def _power_at(opin, pin, kind, slew, load):
     power = [p for p in opin.find("internal_power") if p.attrs.get("related_pin") == pin]
     table = power[0].table(kind) if power else None
-    return interpolate(*table, slew, load) if table else float("nan")
+    if table is None:
+        raise CompareError(f"pin {opin.args[0]}: no internal_power {kind} table related to {pin}")
+    return interpolate(*table, slew, load)
 
 
 def kit_chain_values(kit_lib, expr, slew, load):
@@ -90,6 +106,13 @@ def _kit_chain_edge(cells, slew, load, rising_in):
     return delay, energy
 
 
+def _kit_value(table, name, what):
+    """A kit cell's entry in `table` (areas or sizes read from the kit); CompareError if absent."""
+    if name not in table:
+        raise CompareError(f"no kit {what} for {name}")
+    return table[name]
+
+
 def kit_terms(expr):
     """[(kit cell, count)] of a kit equivalent 'a*2+b'."""
     return [(term.strip().partition("*")[0], int(term.strip().partition("*")[2] or 1))
@@ -99,7 +122,7 @@ def kit_terms(expr):
 def is_chain(spec, kit_lib):
     """Can the domino cell be timed against its kit equivalent as an inverting A->Y chain (one
     output, its first input a late input, every kit stage with pins A and Y)?"""
-    if len(spec.outputs) != 1 or spec.inputs[0] not in spec.late or kit_lib is None:
+    if len(spec.outputs) != 1 or spec.inputs[0] not in spec.late:
         return False
     names = [read_cell(kit_lib, name) for name, _ in kit_terms(spec.kit)]
     return all(c.find("pin", "A") and c.find("pin", "Y") for c in names)
@@ -112,7 +135,7 @@ def compare_domino_rows(specs, corner, our_lib, areas, kit_areas):
     kit_lib = kit_liberty(corner)
     rows = []
     for spec in specs:
-        kit_area = sum(kit_areas.get(name, float("nan")) * n for name, n in kit_terms(spec.kit))
+        kit_area = sum(_kit_value(kit_areas, name, "area") * n for name, n in kit_terms(spec.kit))
         if not is_chain(spec, kit_lib):
             nan = float("nan")
             rows.append((spec.name, corner.name, "area only", areas[spec.name], kit_area,
@@ -123,9 +146,7 @@ def compare_domino_rows(specs, corner, our_lib, areas, kit_areas):
         opin, timing = _timing(cell, pin, out)
         d = _table_at(timing, "cell_rise", POINT_SLEW_NS, POINT_LOAD_PF)
         e = clock_energy(cell, spec.clock, out)
-        kd = ke = float("nan")
-        if kit_lib:
-            kd, ke = kit_chain_values(kit_lib, spec.kit, POINT_SLEW_NS, POINT_LOAD_PF)
+        kd, ke = kit_chain_values(kit_lib, spec.kit, POINT_SLEW_NS, POINT_LOAD_PF)
         rows.append((spec.name, corner.name, f"{pin}->{out} (eval)", areas[spec.name],
                      kit_area, d, kd, d / kd, e, ke, e / ke))
     return rows
@@ -145,8 +166,9 @@ def _num(value, digits):
     return "n/a" if value != value else f"{value:.{digits}f}"
 
 
-def write_comparison(rows, path, widths=(), clocks=()):
-    lines = ["# uvt272 against sky130_fd_sc_hd (Liberty values)", "",
+def write_comparison(rows, path, run, widths=(), clocks=()):
+    """reports/comparison.md; `run` is the run line (uvt.runinfo) written under the title."""
+    lines = ["# uvt272 against sky130_fd_sc_hd (Liberty values)", "", run, "",
              f"Regenerated by `make library`. Point: input slew {POINT_SLEW_NS} ns (20-80 %), load "
              f"{POINT_LOAD_PF} pF. Delay = mean of cell_rise and cell_fall (50 %-50 %) of the arc; "
              "energy = mean of rise_power and fall_power (internal energy per output transition, pJ). "
@@ -191,8 +213,8 @@ def width_rows(specs, widths, kit_sizes):
     (cell, kit equivalent, width, kit width, area, kit area, area ratio)."""
     rows = []
     for spec in specs:
-        kw = sum(kit_sizes.get(name, (float("nan"), 0))[0] * n for name, n in kit_terms(spec.kit))
-        kh = max(kit_sizes.get(name, (0, float("nan")))[1] for name, _ in kit_terms(spec.kit))
+        kw = sum(_kit_value(kit_sizes, name, "size")[0] * n for name, n in kit_terms(spec.kit))
+        kh = max(_kit_value(kit_sizes, name, "size")[1] for name, _ in kit_terms(spec.kit))
         w = widths[spec.name]
         rows.append((spec.name, spec.kit, w, kw, w * 2.72, kw * kh, w * 2.72 / (kw * kh)))
     return rows
@@ -212,4 +234,19 @@ def clock_rows(specs, corner, our_lib):
                          _table_at(timings["rising_edge"], "cell_rise", POINT_SLEW_NS, POINT_LOAD_PF),
                          _table_at(timings["falling_edge"], "cell_fall", POINT_SLEW_NS, POINT_LOAD_PF),
                          clock_energy(cell, spec.clock, out)))
+    return rows
+
+
+def committed_rows(specs, corners, lib_dir, kit_area):
+    """compare_rows and compare_domino_rows of `specs` at each of `corners` ({name: Corner})
+    from the Liberty files in `lib_dir` (the committed ones; our areas from their `area`),
+    kit_area {kit cell: um2}: the figures the unmet list is held to, as numbers."""
+    rows = []
+    for corner in corners.values():
+        lib = Path(lib_dir) / f"{specs[0].library}__{corner.liberty_name}.lib"
+        if not lib.exists():
+            raise CompareError(f"no Liberty {lib} for corner {corner.name}")
+        areas = {s.name: float(read_cell(lib, s.full_name).attrs["area"]) for s in specs}
+        rows += compare_rows([s for s in specs if not s.clock], corner, lib, areas, kit_area)
+        rows += compare_domino_rows([s for s in specs if s.clock], corner, lib, areas, kit_area)
     return rows

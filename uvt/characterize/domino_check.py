@@ -23,11 +23,13 @@ Vector sets (library.yaml `vectors`):
 - `all_ones`: all low, all high, each input low alone, each input high alone (ONES8: all high
   needs every stack device and both dynamic nodes; each single low catches a device shorted or
   an inner node tied low; the function is symmetric, so a swap of two inputs is invisible to
-  any simulation and is left to LVS).
+  any simulation and is left to LVS, which fails IN0/IN1 and IN0/IN4 swapped in the layout:
+  tests/test_damage.py::test_symmetric_input_swap_caught_by_lvs).
 
-Full swing as in logic.py: a 1 is >= 0.9 VDD, a 0 <= 0.1 VDD.
+Full swing as in logic.py: a 1 is >= 0.9 VDD, a 0 <= 0.1 VDD. As there, the waveforms are read
+through spice.read_wrdata with the output columns required, and a sample time outside the
+simulated span (data cut short) is an error, never a reading.
 """
-from bisect import bisect_left
 import itertools
 from pathlib import Path
 
@@ -172,11 +174,17 @@ def check(spec, netlist, corner, workdir):
                   f"domino_{corner.name}")
     else:
         _run_long(head, tail, stop, workdir, corner)
-    cols = spice.read_wrdata(Path(workdir).resolve() / "domino.dat")
-    time = cols[next(iter(cols))]
-    result = LogicResult(corner.name, len(seq), len(samples))
+    return judge(spec, corner, Path(workdir).resolve() / "domino.dat", len(seq), samples)
+
+
+def judge(spec, corner, data, cycle_count, samples):
+    """The LogicResult of the waveforms in wrdata file `data`: at each sample (time ns, wanted
+    output values, label) the first point at or after the time, every output at its level."""
+    cols = spice.read_wrdata(data, ["time"] + [f"v({o})" for o in spec.outputs])
+    time = cols["time"]
+    result = LogicResult(corner.name, cycle_count, len(samples))
     for t, want, label in samples:
-        idx = min(bisect_left(time, t * 1e-9), len(time) - 1)
+        idx = spice.index_at_or_after(time, t * 1e-9, data)
         for o in spec.outputs:
             volts = cols[f"v({o})"][idx]
             ok = volts >= HIGH_FRACTION * corner.vdd if want[o] else volts <= LOW_FRACTION * corner.vdd

@@ -22,10 +22,13 @@ turning it on and then switching the output inverter.
 
 Pin capacitances (CLK and the measured input, from the source charge; stable inputs from their
 own edge) and leakage with the dynamic nodes held.
+
+Every value is read from the session's `UVT` echo lines through spice.results, each transient's
+keys as its deck echoes them (`point_keys`, STABLE_KEYS, LEAK_KEYS): a point or key missing from
+the log, or a value that is not a number, is an error naming the log and the point.
 """
 from dataclasses import dataclass, field
 import itertools
-import re
 
 from . import spice
 from .logic import evaluate_outputs
@@ -117,6 +120,23 @@ def phase_ns(spec):
     return float(spec.params.get("phase_ns", PHASE_NS))
 
 
+def point_keys(outs, pin):
+    """The keys one transient of `_point` echoes, in its order: per output (suffix k when there
+    are several) the clock arcs and transitions, with a late pin its arc and setup; then the
+    supply and CLK charges, with a late pin its charge."""
+    keys = []
+    for k, _ in enumerate(outs):
+        s = "" if len(outs) == 1 else str(k)
+        keys += [f"{n}{s}" for n in ("cr", "cf", "tr", "tf")]
+        if pin:
+            keys += [f"{n}{s}" for n in ("ir", "itr", "su")]
+    return keys + ["qr", "qf", "qc"] + (["qi"] if pin else [])
+
+
+STABLE_KEYS = ("d", "q")        # echoed by stable_script
+LEAK_KEYS = ("ql",)             # echoed by the leakage run
+
+
 def _point(tag, spec, vdd, slew, load, outs=("OUT",), pin="IN0"):
     """One transient: precharge, evaluate with `pin` rising with CLK, precharge again (`pin` falls
     with CLK), then an evaluate in which `pin` rises alone, then a precharge where `pin` falls
@@ -141,27 +161,22 @@ def _point(tag, spec, vdd, slew, load, outs=("OUT",), pin="IN0"):
         stop = t3
     lines += [f"alter c{o.lower()} = {load:g}p" for o in outs]
     lines.append(f"tran {MAX_STEP_NS:g}n {stop:g}n")
-    keys = []
     for k, o in enumerate(outs):
         s = "" if len(outs) == 1 else str(k)
         lines += [f"meas tran cr{s} TRIG v(CLK) VAL={half:g} RISE=1 TARG v({o}) VAL={half:g} RISE=1",
                   f"meas tran cf{s} TRIG v(CLK) VAL={half:g} FALL=1 TARG v({o}) VAL={half:g} FALL=1",
                   f"meas tran tr{s} TRIG v({o}) VAL={lo:g} RISE=1 TARG v({o}) VAL={hi:g} RISE=1",
                   f"meas tran tf{s} TRIG v({o}) VAL={hi:g} FALL=1 TARG v({o}) VAL={lo:g} FALL=1"]
-        keys += [f"{n}{s}=$&{n}{s}" for n in ("cr", "cf", "tr", "tf")]
         if pin:
             lines += [f"meas tran ir{s} TRIG v({pin}) VAL={half:g} RISE=2 TARG v({o}) VAL={half:g} RISE=2",
                       f"meas tran itr{s} TRIG v({o}) VAL={lo:g} RISE=2 TARG v({o}) VAL={hi:g} RISE=2",
                       f"meas tran su{s} TRIG v({pin}) VAL={half:g} FALL=2 TARG v({o}) VAL={half:g} FALL=2"]
-            keys += [f"{n}{s}=$&{n}{s}" for n in ("ir", "itr", "su")]
     lines += [f"meas tran qr INTEG i(vvpwr) FROM={t1:g}n TO={t2:g}n",
               f"meas tran qf INTEG i(vvpwr) FROM={t2:g}n TO={t3:g}n",
               f"meas tran qc INTEG i(vclk) FROM={t1:g}n TO={t2:g}n"]
-    keys += ["qr=$&qr", "qf=$&qf", "qc=$&qc"]
     if pin:
         lines.append(f"meas tran qi INTEG i(v{pin.lower()}) FROM={t_in:g}n TO={t_late:g}n")
-        keys.append("qi=$&qi")
-    lines.append(f"echo UVT {tag} {' '.join(keys)}")
+    lines.append(spice.echo(tag, point_keys(outs, pin)))
     if tuple(outs) != ("OUT",) or pin != "IN0":
         lines += [f"alter c{o.lower()} = {OTHER_PF:g}p" for o in outs]
     return lines
@@ -198,7 +213,7 @@ def stable_script(tag, spec, vdd, pin, edge, side, out, slew):
         f"tran {MAX_STEP_NS:g}n {t_edge + 2 * P:g}n",
         f"meas tran d TRIG v({pin}) VAL={half:g} {kind}=1 TARG v({out}) VAL={half:g} RISE=1",
         f"meas tran q INTEG i(v{pin.lower()}) FROM={t_edge:g}n TO={t_edge + 2 * P:g}n",
-        f"echo UVT {tag} d=$&d q=$&q"]
+        spice.echo(tag, STABLE_KEYS)]
 
 
 OTHER_PF = 0.001     # on outputs not being measured
@@ -214,17 +229,6 @@ def _bench(spec, corner, netlist, ports, body):
         lines.append(f"C{o} {o} 0 {1 if len(spec.outputs) == 1 else OTHER_PF * 1000:g}f")
     lines += [".control", "set noaskquit", "set num_threads=1"] + body + [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def _parse(log, spec, corner, workdir):
-    vals = {}
-    for m in re.finditer(r"^UVT (\S+) (.*)$", log, re.M):
-        try:
-            vals[m.group(1)] = {k: float(v) for k, v in (kv.split("=", 1) for kv in m.group(2).split())}
-        except ValueError:
-            raise RuntimeError(f"{spec.name} {corner.name}: point {m.group(1)} did not complete, "
-                               f"see {workdir}/domino_nldm_{corner.name}.log") from None
-    return vals
 
 
 def _output_tables(data, vals, spec, k, o, s, shared, pin, vdd, slews, load_index):
@@ -272,12 +276,19 @@ def characterize(spec, netlist, corner, workdir, slews=SLEWS_NS, load_index=DOMI
     body += [f"alter @vclk[pwl] = {_pwl([(0, 0), (1, 0), (1.02, vdd)])}"]
     body += [f"alter @v{i.lower()}[pwl] = {_pwl([(0, 0), (1, 0)])}" for i in
              (spec.inputs[:1] if legacy else spec.inputs)]
-    body += ["tran 0.01n 6n", "meas tran ql INTEG i(vvpwr) FROM=4n TO=6n", "echo UVT leak ql=$&ql"]
+    body += ["tran 0.01n 6n", "meas tran ql INTEG i(vvpwr) FROM=4n TO=6n",
+             spice.echo("leak", LEAK_KEYS)]
     deck = _bench(spec, corner, netlist, ports, body)
     if not legacy:     # as in domino_check: shunt and Gear against "timestep too small"
         deck = deck.replace(".control\n", f"{SOLVER}\n.control\n", 1)
-    log = spice.run(deck, workdir, f"domino_nldm_{corner.name}")
-    vals = _parse(log, spec, corner, workdir)
+    name = f"domino_nldm_{corner.name}"
+    log = spice.run(deck, workdir, name)
+    expect = {_tag(spec, k, a, b): point_keys(outs, pin) for k, (pin, _, outs) in enumerate(groups)
+              for a in range(len(slews)) for b in range(len(load_index))}
+    expect.update({f"st_{pin}_{edge}_{a}": STABLE_KEYS for (pin, edge) in edges
+                   for a in range(len(slews))})
+    expect["leak"] = LEAK_KEYS
+    vals = spice.results(log, spice.log_path(workdir, name), expect)
     data = DominoData(spec.name, corner.name, tuple(slews), tuple(load_index))
     for k, (pin, side, outs) in enumerate(groups):
         for n, o in enumerate(outs):

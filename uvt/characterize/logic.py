@@ -3,6 +3,10 @@ ngspice session per cell and corner; each output sampled just before the next ve
 full-swing level equal to the model's value.
 
 Full swing: a 1 is at least HIGH_FRACTION x VDD, a 0 at most LOW_FRACTION x VDD.
+
+The waveforms are read through spice.read_wrdata with the columns the check needs, and each
+sample through spice.nearest_index: a missing or unreadable file, a missing column and a sample
+time outside the simulated span (data cut short) are errors, never a reading.
 """
 import itertools
 from pathlib import Path
@@ -16,6 +20,7 @@ PERIOD_NS = 2.0        # each vector is held this long (settles at ss with margi
 EDGE_NS = 0.05
 LOAD_FF = 5.0          # on every output
 SAMPLE_AT = 0.9        # fraction of the period at which outputs are sampled
+DATA = "logic.dat"     # the wrdata file of the check's transient, in its work folder
 
 
 def evaluate(expr, values):
@@ -74,19 +79,31 @@ def check(spec, netlist, corner, workdir):
     for o in outs:
         lines.append(f"C{o} {o} 0 {LOAD_FF:g}f")
     stop = len(vecs) * PERIOD_NS
-    samples = [(k + SAMPLE_AT) * PERIOD_NS for k in range(len(vecs))]
-    data = "logic.dat"
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               f"tran 5p {stop:g}n",
               "linearize",
-              f"wrdata {data} " + " ".join(f"v({o})" for o in outs),
+              f"wrdata {DATA} " + " ".join(f"v({o})" for o in outs),
               ".endc", ".end"]
     spice.run("\n".join(lines) + "\n", workdir, f"logic_{corner.name}")
-    cols = spice.read_wrdata(Path(workdir).resolve() / data)
+    return judge(spec, corner, Path(workdir).resolve() / DATA, vecs, sample_times(len(vecs)))
+
+
+def sample_times(n):
+    """The time (ns) at which the outputs of each of `n` vectors are read."""
+    return [(k + SAMPLE_AT) * PERIOD_NS for k in range(n)]
+
+
+def judge(spec, corner, data, vecs, samples):
+    """The LogicResult of the waveforms in wrdata file `data`: the outputs at each sample time
+    (ns) against the model's values for the vector applied then."""
+    if len(vecs) != len(samples):
+        raise ValueError(f"{len(vecs)} vectors but {len(samples)} sample times")
+    outs = list(spec.outputs)
+    cols = spice.read_wrdata(data, ["time"] + [f"v({o})" for o in outs])
     result = LogicResult(corner.name, len(vecs), len(samples))
-    time = cols[next(iter(cols))]
-    for k, (vec, t) in enumerate(zip(vecs, samples)):
-        idx = min(range(len(time)), key=lambda i: abs(time[i] - t * 1e-9))
+    time = cols["time"]
+    for vec, t in zip(vecs, samples):
+        idx = spice.nearest_index(time, t * 1e-9, data)
         wants = evaluate_outputs(spec.outputs, vec)
         for o in outs:
             volts = cols[f"v({o})"][idx]

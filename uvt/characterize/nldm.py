@@ -2,10 +2,11 @@
 (slew, load) point, one transient with the input rising then falling gives cell delay (50 %),
 output transition (20-80 %) and supply energy for both output edges. All points of a cell and
 corner run in ONE ngspice session (an unrolled .control script). Input capacitance comes from
-the input source's charge, leakage from an operating point per input vector."""
+the input source's charge, leakage from an operating point per input vector. Every value is read
+from the session's `UVT` echo lines through spice.results: a point or key missing from the log,
+or a value that is not a number, is an error naming the log and the point."""
 from dataclasses import dataclass, field
 import itertools
-import re
 
 from . import spice
 from .arcs import arcs as cell_arcs
@@ -15,6 +16,8 @@ OTHER_LOAD_PF = 0.001       # on outputs that are not being measured
 T_DELAY_NS = 0.2            # before the first input edge
 SETTLE_NS = 2.0             # wait after the ramp, plus LOAD_SETTLE_NS_PER_PF x load
 LOAD_SETTLE_NS_PER_PF = 50.0
+POINT_KEYS = ("d1", "d2", "tr", "tf", "q1", "q2", "c1", "c2")    # echoed per (arc, slew, load)
+LEAK_KEYS = ("i",)               # echoed per input vector (leakage_script: i=$&ileak)
 
 
 @dataclass
@@ -77,7 +80,7 @@ def point_script(tag, arc, slew, load, spec, vdd):
         f"meas tran q2 INTEG i(vvpwr) FROM={mid:g}n TO={stop:g}n",
         f"meas tran c1 INTEG i(v{p.lower()}) FROM={T_DELAY_NS:g}n TO={mid:g}n",
         f"meas tran c2 INTEG i(v{p.lower()}) FROM={mid:g}n TO={stop:g}n",
-        f"echo UVT {tag} d1=$&d1 d2=$&d2 tr=$&tr tf=$&tf q1=$&q1 q2=$&q2 c1=$&c1 c2=$&c2",
+        spice.echo(tag, POINT_KEYS),
     ]
     return lines
 
@@ -91,17 +94,6 @@ def bench(spec, netlist, corner, ports, body):
         lines.append(f"C{o} {o} 0 {OTHER_LOAD_PF:g}p")
     lines += [".control", "set noaskquit", "set num_threads=1"] + body + [".endc", ".end", ""]
     return "\n".join(lines)
-
-
-def parse(log):
-    out = {}
-    for m in re.finditer(r"^UVT (\S+) (.*)$", log, re.M):
-        vals = dict(kv.split("=", 1) for kv in m.group(2).split())
-        try:
-            out[m.group(1)] = {k: float(v) for k, v in vals.items()}
-        except ValueError:
-            out[m.group(1)] = None   # a measurement did not complete
-    return out
 
 
 def to_point(vals, arc, load, vdd):
@@ -138,32 +130,36 @@ def characterize(spec, netlist, corner, workdir, slews=SLEWS_NS, load_index=None
                 tags[tag] = (arc, i, j, c)
                 body += point_script(tag, arc, s, c, spec, corner.vdd)
     body += leakage_script(spec, corner.vdd)
-    log = spice.run(bench(spec, netlist, corner, ports, body), workdir, f"nldm_{corner.name}")
-    values = parse(log)
+    name = f"nldm_{corner.name}"
+    log = spice.run(bench(spec, netlist, corner, ports, body), workdir, name)
+    vectors = list(itertools.product((0, 1), repeat=len(spec.inputs)))
+    expect = {tag: POINT_KEYS for tag in tags}
+    expect.update({f"leak{k}": LEAK_KEYS for k in range(len(vectors))})
+    values = spice.results(log, spice.log_path(workdir, name), expect)
     data = CellData(spec.name, corner.name, tuple(slews), tuple(load_index), arc_list)
     for tag, (arc, i, j, c) in tags.items():
-        vals = values.get(tag)
-        if not vals:
-            raise RuntimeError(f"{spec.name} {corner.name}: point {tag} ({arc.key}) did not "
-                               f"complete, see {workdir}/nldm_{corner.name}.log")
-        data.points[(arc.key, i, j)] = to_point(vals, arc, c, corner.vdd)
-    for k, bits in enumerate(itertools.product((0, 1), repeat=len(spec.inputs))):
-        vals = values.get(f"leak{k}")
-        if not vals:
-            raise RuntimeError(f"{spec.name} {corner.name}: leakage vector {k} did not complete")
-        data.leakage[bits] = abs(vals["i"]) * corner.vdd * 1e9
+        data.points[(arc.key, i, j)] = to_point(values[tag], arc, c, corner.vdd)
+    for k, bits in enumerate(vectors):
+        data.leakage[bits] = abs(values[f"leak{k}"]["i"]) * corner.vdd * 1e9
     for pin in spec.inputs:
         first = next(a for a in arc_list if a.pin == pin)
         data.pin_cap[pin] = data.points[(first.key, 1, 0)].q_in / corner.vdd
     return data
 
 
+POINT_TAG = "p"     # the tag of simulate_point's one point
+
+
 def simulate_point(spec, netlist, corner, arc, slew, load, workdir):
     """One point from scratch (its own ngspice session): for checking the tables."""
     ports = spice.subckt_ports(netlist, spec.full_name)
-    body = point_script("p", arc, slew, load, spec, corner.vdd)
-    log = spice.run(bench(spec, netlist, corner, ports, body), workdir, f"point_{corner.name}")
-    vals = parse(log).get("p")
-    if not vals:
-        raise RuntimeError(f"{spec.name}: point did not complete, see {workdir}")
-    return to_point(vals, arc, load, corner.vdd)
+    body = point_script(POINT_TAG, arc, slew, load, spec, corner.vdd)
+    name = f"point_{corner.name}"
+    spice.run(bench(spec, netlist, corner, ports, body), workdir, name)
+    return point_from_log(spice.log_path(workdir, name), arc, load, corner.vdd)
+
+
+def point_from_log(log_path, arc, load, vdd):
+    """The Point of simulate_point's session log (spice.read_results: every key or fails)."""
+    vals = spice.read_results(log_path, {POINT_TAG: POINT_KEYS})[POINT_TAG]
+    return to_point(vals, arc, load, vdd)

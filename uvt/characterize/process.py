@@ -5,13 +5,13 @@ keeper-ratio definition, uvt/cells/domino.py), read from uvt/tech/process.yaml. 
 measured once by hand; this module measures it again so that a test can hold the file to the
 models: saturation current per square of sky130_fd_pr__nfet_01v8 over
 sky130_fd_pr__pfet_01v8_hvt, W/L = 1/0.15 um, |Vgs| = |Vds| = the corner's supply (1.8 V at tt),
-combined sky130 models (spice.MODELS), both devices in ONE ngspice session (one `op` point).
+combined sky130 models (spice.MODELS), both devices in ONE ngspice session (one `op` point),
+both currents read through spice.results (a current missing from the log is an error naming it).
 """
 from pathlib import Path
 
 from ..cells.domino import NMOS, PMOS, drive_ratio as stated_ratio   # the one reader of the file
 from . import spice
-from .nldm import parse
 
 W_UM = 1.0                  # drawn width of both devices (um, `.option scale=1.0u`)
 L_UM = 0.15                 # drawn length of both devices (um)
@@ -19,6 +19,7 @@ SQUARES = W_UM / L_UM       # both devices have the same W/L: the ratio per squa
 REL_TOLERANCE = 0.02        # the stated ratio must agree with the measured one within 2 %
 PAIR = "drive_pair"         # subcircuit holding the two devices
 SESSION = "drive_ratio"     # ngspice deck and log names in the work folder
+EXPECT = {"idsat": ("n", "p")}   # the session's echo line: the two drain currents (A)
 
 __all__ = ["drive_ratio", "drain_currents", "ratio_within", "stated_ratio", "REL_TOLERANCE"]
 
@@ -55,10 +56,9 @@ def drain_currents(corner, workdir):
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     netlist = pair_netlist(workdir / f"{PAIR}.spice")
-    log = spice.run(deck(corner, netlist), workdir, f"{SESSION}_{corner.name}")
-    vals = parse(log).get("idsat")
-    if not vals:
-        raise RuntimeError(f"no drain currents in {workdir}/{SESSION}_{corner.name}.log")
+    name = f"{SESSION}_{corner.name}"
+    log = spice.run(deck(corner, netlist), workdir, name)
+    vals = spice.results(log, spice.log_path(workdir, name), EXPECT)["idsat"]
     return vals["n"], vals["p"]
 
 

@@ -1,5 +1,6 @@
 """Robustness benches of a domino cell on its extracted netlist, one ngspice session per cell and
-corner (the DFD paper's measures, section 2 and 4):
+corner (the measures of "Diode-footed domino: a leakage-tolerant high fan-in dynamic circuit
+design style": section 2, the unity-noise-gain metric; section 4, delay and power):
 
 - delay: IN0 rising -> OUT rising (50 %-50 %) during evaluation, all other inputs low, OUT
   loaded by FANOUT of the library's INV_1 (extracted, on their own supply) plus a wire capacitance;
@@ -10,14 +11,21 @@ corner (the DFD paper's measures, section 2 and 4):
   amplitude whose peak at OUT equals it, found by bisection inside the session (.control loop,
   `alter` of the pulse source), STEPS halvings of [0, VDD] after one run at VDD: a bisection is
   bounded by its count of transients, TRANSIENTS_PER_BISECTION. A pulse of amplitude VDD whose
-  OUT peak stays below VDD means no amplitude reaches unity gain: the run is censored.
+  OUT peak stays below CENSOR_FRACTION x VDD means no amplitude reaches unity gain: the run is
+  censored. Censored comes only from that parsed peak.
+
+Every value is read from the session's `UVT` echo lines through spice.results (`expected`): a
+line, key or number missing from the log is an error naming the log and the tag/key, never a
+censored UNG, a zero leakage or a failing cell. The one measurement that may fail in a good run,
+the delay of a cell that does not evaluate, says so in the deck: `let d = -1` before its `meas`
+(DELAY_NOT_MEASURED, a number in the log).
 
 The FO4 delay of the process (INV_1 driving four INV_1, mean of rise and fall) is measured per
 corner by `fo4_delay`; the short noise pulse is that wide (the paper's 30 ps was one gate delay
 in the paper's process), the long pulse is quasi-DC (a level the keeper must hold against).
 """
 from dataclasses import dataclass, field
-import re
+import math
 
 from . import spice
 
@@ -33,6 +41,14 @@ SLEW_NS = 0.1             # IN0 20-80 % slew in the delay run
 FANOUT = 4
 CENSOR_FRACTION = 0.99   # OUT peak below this x VDD for a VDD pulse: censored
 WIRE_FF = 2.0
+DELAY_NOT_MEASURED = -1  # the delay run's `d` when OUT did not rise (the deck's `let d = -1`)
+# the keys each echo line of a session carries (the deck echoes them, `expected` reads them)
+DELAY_KEYS = ("d", "qs", "qc", "qi")
+HOLD_KEYS = ("pk", "ql")
+TOP_KEYS = ("pk",)              # the UNG run at VDD: its OUT peak
+BISECTION_KEYS = ("lo", "hi")   # the final bracket of a bisection
+FO4_KEYS = ("tf", "tr")
+DIAG_KEYS = ("tin", "tdyn", "tout", "foot", "footmax", "stall")
 
 
 @dataclass
@@ -90,27 +106,11 @@ def fo4_delay(inv_netlist, inv_cell, corner, workdir):
     lines += [".control", "set num_threads=1", "tran 1p 5n",
               f"meas tran tf TRIG v(a1) VAL={half:g} RISE=1 TARG v(a2) VAL={half:g} FALL=1",
               f"meas tran tr TRIG v(a1) VAL={half:g} FALL=1 TARG v(a2) VAL={half:g} RISE=1",
-              "echo UVT fo4 tf=$&tf tr=$&tr", ".endc", ".end", ""]
-    log = spice.run("\n".join(lines), workdir, f"fo4_{corner.name}")
-    vals = _results(log, workdir, f"fo4_{corner.name}")["fo4"]
+              spice.echo("fo4", FO4_KEYS), ".endc", ".end", ""]
+    name = f"fo4_{corner.name}"
+    log = spice.run("\n".join(lines), workdir, name)
+    vals = spice.results(log, spice.log_path(workdir, name), {"fo4": FO4_KEYS})["fo4"]
     return (vals["tf"] + vals["tr"]) / 2 * 1e9
-
-
-def _results(log, workdir, name):
-    """{tag: {key: float}} from the session's 'UVT tag k=v ...' lines."""
-    out = {}
-    for m in re.finditer(r"^UVT (\S+) (.*)$", log, re.M):
-        vals = {}
-        for kv in m.group(2).split():
-            k, v = kv.split("=", 1)
-            try:
-                vals[k] = float(v)
-            except ValueError:
-                vals[k] = None
-        out[m.group(1)] = vals
-    if not out:
-        raise RuntimeError(f"no results in {workdir}/{name}.log")
-    return out
 
 
 def delay_energy_lines(vdd):
@@ -125,12 +125,13 @@ def delay_energy_lines(vdd):
     half = vdd / 2
     c1, c2 = 3 * P, 4 * P     # second evaluation (energy: its evaluation and the next precharge)
     return [f"alter @vclk[pwl] = {_pwl(clk)}", f"alter @vin0[pwl] = {_pwl(in0)}",
-            "alter @vnoise[pwl] = [ 0 0 1n 0 ]", f"tran 5p {5 * P:g}n", "let d = -1",
+            "alter @vnoise[pwl] = [ 0 0 1n 0 ]", f"tran 5p {5 * P:g}n",
+            f"let d = {DELAY_NOT_MEASURED}",
             f"meas tran d TRIG v(IN0) VAL={half:g} RISE=1 TARG v(OUT) VAL={half:g} RISE=1",
             f"meas tran qs INTEG i(vvpwr) FROM={c1:g}n TO={c1 + 2 * P:g}n",
             f"meas tran qc INTEG i(vclk) FROM={c1:g}n TO={c2:g}n",
             f"meas tran qi INTEG i(vin0) FROM={c1:g}n TO={c2:g}n",
-            "echo UVT delay d=$&d qs=$&qs qc=$&qc qi=$&qi", "destroy all"]
+            spice.echo("delay", DELAY_KEYS), "destroy all"]
 
 
 def hold_lines(vdd):
@@ -139,7 +140,7 @@ def hold_lines(vdd):
             "alter @vin0[pwl] = [ 0 0 1n 0 ]", f"tran 20p {HOLD_NS + 1:g}n",
             f"meas tran pk MAX v(OUT) FROM=1n TO={HOLD_NS + 1:g}n",
             f"meas tran ql AVG i(vvpwr) FROM={HOLD_NS - 4:g}n TO={HOLD_NS + 1:g}n",
-            "echo UVT hold pk=$&pk ql=$&ql", "destroy all"]
+            spice.echo("hold", HOLD_KEYS), "destroy all"]
 
 
 def ung_lines(tag, width_ns, vdd, steps=STEPS):
@@ -156,7 +157,7 @@ def ung_lines(tag, width_ns, vdd, steps=STEPS):
            f"tran {step:g}n {stop:g}n", f"meas tran pk MAX v(OUT) FROM={t0:g}n TO={stop:g}n"]
     return ([f"alter @vclk[pwl] = {_pwl([(0, 0), (CLK_AT_NS, 0), (CLK_AT_NS + 0.05, vdd)])}",
              f"set mid = {vdd:g}"] + run +
-            [f"echo UVT {tag}top pk=$&pk", "destroy all",
+            [spice.echo(f"{tag}top", TOP_KEYS), "destroy all",
              "set lo = 0", f"set hi = {vdd:g}", f"repeat {steps}",
              "let m = ( $lo + $hi ) / 2", 'set mid = "$&m"'] + run +
             ["if pk > $mid", "set hi = $mid", "else", "set lo = $mid", "end",
@@ -184,31 +185,54 @@ def deck(spec_name, inputs, netlist, ports, corner, load, widths):
                      [".endc", ".end", ""])
 
 
+def expected(widths):
+    """{tag: keys} of the echo lines a robustness session prints (see `deck`)."""
+    out = {"delay": DELAY_KEYS, "hold": HOLD_KEYS}
+    for k in range(len(widths)):
+        out[f"ung{k}top"] = TOP_KEYS
+        out[f"ung{k}"] = BISECTION_KEYS
+    return out
+
+
+def session_name(corner_name):
+    """The deck and log name of a robustness session in its work folder."""
+    return f"robust_{corner_name}"
+
+
 def measure(spec, netlist, corner, workdir, load, widths, name=None):
     """Robustness of one cell at one corner: a Robustness record."""
     import time
     name = name or spec.full_name
     ports = spice.subckt_ports(netlist, name)
     text = deck(name, spec.inputs, netlist, ports, corner, load, widths)
-    tag = f"robust_{corner.name}"
+    tag = session_name(corner.name)
     start = time.monotonic()
-    log = spice.run(text, workdir, tag, tolerate=("Error: measure  d ",))
-    seconds = time.monotonic() - start
-    vals = _results(log, workdir, tag)
+    spice.run(text, workdir, tag, tolerate=("Error: measure  d ",))
+    r = from_log(spec.name, corner, spice.log_path(workdir, tag), widths)
+    r.session_seconds = time.monotonic() - start
+    return r
+
+
+def from_log(cell, corner, log_path, widths):
+    """The Robustness record of a session log (see the module docstring): every expected value
+    must be in the log (spice.results); the delay is None only for the deck's own marker
+    (DELAY_NOT_MEASURED, or any delay not above 0: OUT did not rise after IN0), an UNG censored
+    only when the run at VDD peaked below CENSOR_FRACTION x VDD."""
+    log = spice.read_log(log_path)
+    vals = spice.results(log, log_path, expected(widths))
     vdd = corner.vdd
-    r = Robustness(spec.name, corner.name, vdd)
-    d = vals.get("delay", {})
-    if d.get("d") is not None and d["d"] > 0:
+    r = Robustness(cell, corner.name, vdd)
+    d = vals["delay"]
+    if d["d"] > 0:
         r.delay_ns = d["d"] * 1e9
         # supply energy over one cycle, plus what the CLK and IN0 drivers put into the pins
         r.energy_pj = (-d["qs"] - d["qc"] - d["qi"]) * vdd * 1e12
-    h = vals.get("hold", {})
-    r.held = h.get("pk") is not None and h["pk"] < 0.1 * vdd
-    r.leakage_nw = abs(h.get("ql") or 0.0) * vdd * 1e9
+    h = vals["hold"]
+    r.held = h["pk"] < 0.1 * vdd
+    r.leakage_nw = abs(h["ql"]) * vdd * 1e9
     for k, w in enumerate(widths):
-        top = vals.get(f"ung{k}top", {}).get("pk")
-        res = vals.get(f"ung{k}", {})
-        if top is None or top < CENSOR_FRACTION * vdd or res.get("hi") is None:
+        res = vals[f"ung{k}"]
+        if censored(vals[f"ung{k}top"]["pk"], vdd):
             r.ung[w] = None
         else:
             r.ung[w] = (res["lo"] + res["hi"]) / 2
@@ -218,8 +242,13 @@ def measure(spec, netlist, corner, workdir, load, widths, name=None):
     marks = spice.cpu_marks(log)
     if len(marks) == len(widths) + 1 and widths:
         r.seconds_per_bisection = (marks[-1] - marks[0]) / len(widths)
-    r.session_seconds = seconds
     return r
+
+
+def censored(top_peak, vdd):
+    """True when OUT's peak for a noise pulse of amplitude VDD (a parsed number) stays below
+    CENSOR_FRACTION x VDD: no amplitude reaches unity gain."""
+    return top_peak < CENSOR_FRACTION * vdd
 
 
 def diagnose_dfd(spec, corner, workdir, load):
@@ -247,10 +276,10 @@ def diagnose_dfd(spec, corner, workdir, load):
               "meas tran foot FIND v(xdut.foot) AT=tdyn",
               "meas tran footmax MAX v(xdut.foot)",
               "meas tran stall FIND v(xdut.dyn) AT=tout10",
-              "echo UVT diag tin=$&tin tdyn=$&tdyn tout=$&tout foot=$&foot footmax=$&footmax "
-              "stall=$&stall", ".endc", ".end", ""]
-    log = spice.run("\n".join(lines), workdir, f"diag_{corner.name}")
-    v = _results(log, workdir, f"diag_{corner.name}")["diag"]
+              spice.echo("diag", DIAG_KEYS), ".endc", ".end", ""]
+    name = f"diag_{corner.name}"
+    log = spice.run("\n".join(lines), workdir, name)
+    v = spice.results(log, spice.log_path(workdir, name), {"diag": DIAG_KEYS})["diag"]
     return {"foot_at_dyn_half_v": v["foot"], "foot_max_v": v["footmax"], "dyn_stall_v": v["stall"],
             "in_to_dyn_ns": (v["tdyn"] - v["tin"]) * 1e9, "dyn_to_out_ns": (v["tout"] - v["tdyn"]) * 1e9}
 
@@ -264,28 +293,52 @@ def bisection_count_problems(counts, bisections):
             for k, n in enumerate(counts) if n != TRANSIENTS_PER_BISECTION]
 
 
+NO_EVALUATION = "no evaluation"     # a committed row's delay_ns for a cell that does not evaluate
+CENSORED = "censored"               # a committed row's UNG when no amplitude reaches unity gain
+
+
+def _committed_number(row, key, word):
+    """A committed CSV field: None for `word` (the row's marker for no value), else its number;
+    anything else (empty, garbled) is not a committed result: ValueError."""
+    text = row.get(key)
+    if text == word:
+        return None
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        value = math.nan
+    if not math.isfinite(value):
+        raise ValueError(f"committed {key} {text!r} is neither a number nor '{word}'")
+    return value
+
+
 def compare_to_row(r, row, delay_rel, ung_abs):
     """Differences between a fresh measurement and a committed CSV row (reports/robust/*.csv):
     [] when delay is within delay_rel (relative) and each UNG within ung_abs volts, censored
-    matching censored."""
+    matching censored, no evaluation matching no evaluation. A committed field that is neither
+    a number nor its marker is a difference."""
     problems = []
-    want = row.get("delay_ns")
     try:
-        want_d = float(want)
-    except (TypeError, ValueError):
-        want_d = None
-    if want_d is None or r.delay_ns is None:
-        if (want_d is None) != (r.delay_ns is None):
-            problems.append(f"delay {r.delay_ns} against committed {want}")
-    elif abs(r.delay_ns - want_d) > delay_rel * want_d:
-        problems.append(f"delay {r.delay_ns:.4f} ns against committed {want_d:.4f} ns")
+        want_d = _committed_number(row, "delay_ns", NO_EVALUATION)
+    except ValueError as e:
+        problems.append(str(e))
+    else:
+        if want_d is None or r.delay_ns is None:
+            if (want_d is None) != (r.delay_ns is None):
+                problems.append(f"delay {r.delay_ns} against committed {row.get('delay_ns')}")
+        elif abs(r.delay_ns - want_d) > delay_rel * want_d:
+            problems.append(f"delay {r.delay_ns:.4f} ns against committed {want_d:.4f} ns")
     for key, width in (("ung_short_v", float(row["pulse_short_ns"])),
                        ("ung_long_v", float(row["pulse_long_ns"]))):
         got = r.ung.get(width, "missing")
-        want = row.get(key)
-        if want == "censored" or got is None:
-            if not (want == "censored" and got is None):
-                problems.append(f"{key} {got} against committed {want}")
-        elif got == "missing" or abs(got - float(want)) > ung_abs:
-            problems.append(f"{key} {got} against committed {want}")
+        try:
+            want = _committed_number(row, key, CENSORED)
+        except ValueError as e:
+            problems.append(str(e))
+            continue
+        if want is None or got is None:
+            if not (want is None and got is None):
+                problems.append(f"{key} {got} against committed {row.get(key)}")
+        elif got == "missing" or abs(got - want) > ung_abs:
+            problems.append(f"{key} {got} against committed {row.get(key)}")
     return problems

@@ -13,12 +13,15 @@ rails. Each call runs ONE ngspice session per cell and corner:
 
 A cell without devices (tap, fill) still gets its bench: its netlist holds only rails and
 capacitors, so its supply current is 0 and its leakage 0.
+
+Every figure is read from the session's `UVT` echo lines through spice.results (`expected`): a
+step or level missing from the log, or a value that is not a number, is an error naming the log
+and the step/key.
 """
 from dataclasses import dataclass, field
 
 from . import spice
 from ..cells import ROLES
-from .nldm import parse
 
 ROW_ROLES = tuple(r for r in ROLES if r != "logic")
 TIE_LOAD_UA = 10.0          # DC load on each tie output (uA): sourced from HI, sunk into LO
@@ -55,6 +58,17 @@ def _load_source(out, value):
     return f"Iload_{out} {out} 0 DC 0" if value else f"Iload_{out} 0 {out} DC 0"
 
 
+def expected(spec):
+    """{tag: keys} of the echo lines `bench` prints for `spec`."""
+    levels = [f"v_{o}" for o in spec.tie_value]
+    out = {"op": ["ileak"] + levels}
+    if spec.tie_value:
+        out["loaded"] = levels
+    if spec.role == "decap":
+        out["ac"] = ["cap"]
+    return out
+
+
 def bench(spec, netlist, corner, ports):
     """The deck of one cell and corner (see the module docstring for its steps)."""
     ties = spec.tie_value
@@ -86,12 +100,7 @@ def characterize(spec, netlist, corner, workdir):
     ports = spice.subckt_ports(netlist, spec.full_name)
     name = f"rowcell_{corner.name}"
     log = spice.run(bench(spec, netlist, corner, ports), workdir, name)
-    values = parse(log)
-    steps = ["op"] + ["loaded"] * bool(spec.tie_value) + ["ac"] * (spec.role == "decap")
-    for step in steps:
-        if not values.get(step):
-            raise RuntimeError(f"{spec.full_name} {corner.name}: step '{step}' did not complete, "
-                               f"see {workdir}/{name}.log")
+    values = spice.results(log, spice.log_path(workdir, name), expected(spec))
     op = values["op"]
     leakage = op["ileak"] * corner.vdd * 1e9 + 0.0          # + 0.0: no "-0" without devices
     if abs(op["ileak"]) < ABSTOL_A:

@@ -30,13 +30,14 @@ class Intent:
     """A cell's placement intent as read from its layout."""
     name: str
     slots: list
+    pins: list = field(default_factory=list)         # interface order: the schematic's .subckt
     matched: list = field(default_factory=list)
     devices: dict = field(default_factory=dict)      # schematic name -> geometry read
     unmatched: list = field(default_factory=list)    # mirrors not drawn matched (why)
 
     def entry(self):
         """The library.yaml fields this intent fills."""
-        out = {"name": self.name, "slots": self.slots}
+        out = {"name": self.name, "pins": self.pins, "slots": self.slots}
         if self.matched:
             out["matched"] = self.matched
         return out
@@ -162,7 +163,7 @@ def read_intent(read, names, schematic, tech, name):
     layout index -> schematic device name)."""
     slot_list = slots(read, names, tech)
     dev = {names[i]: d for i, d in enumerate(read.devices)}
-    intent = Intent(name, slot_list)
+    intent = Intent(name, slot_list, list(schematic.ports))
     for group in mirrors(read, names):
         why = why_unmatched(group, dev, slot_list)
         if why:

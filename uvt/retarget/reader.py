@@ -71,7 +71,8 @@ def intent_spec(intent, schematic, spice, tech, text=""):
     would meet). RetargetError names what is wrong."""
     library = schematic.name.split("__", 1)[0] if "__" in schematic.name else "read"
     spec = CellSpec(intent.name, library, Path(spice), intent.slots, "", schematic,
-                    spice_text=text, matched=intent.matched, template=tech.template.path)
+                    spice_text=text, matched=intent.matched, template=tech.template.path,
+                    pins=intent.pins)
     try:
         check_slots(spice, spec)
         make_plan(spec, tech)

@@ -1,6 +1,8 @@
 """Sign-off runners: Magic DRC and extraction, the kit KLayout DRC deck, netgen LVS, and the test
 rows (tap row, abutment array) they run on. Each runner works in its own directory and returns a
-result object whose pass/fail is decided from the tool's report content, never its exit code.
+result object whose pass/fail is decided from the tool's exit status and its report together: a
+non-zero exit, or a report missing, cut short or without the section the verdict reads, is a
+ToolError naming the tool and the file.
 
 The kit is `$PDK_ROOT/$PDK` (defaults /opt/pdk and sky130A). The library is drawn for sky130A
 only: `require_kit()` refuses another kit name or a missing kit with a message naming the setting.

@@ -42,13 +42,15 @@ def drc_checks(gds, name, workdir, dense=None):
     return out
 
 
-def lvs_check(gds, spec, workdir):
-    """LVS of the layout against the cell's hand-written schematic (sizes filled in)."""
+def lvs_check(gds, spec, workdir, schematic=None):
+    """LVS of the layout against the cell's hand-written schematic (sizes filled in; or the
+    SPICE file `schematic`), the cell instantiated in its interface order (lvs.lvs)."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    schematic = spec.write_spice(workdir / f"{spec.full_name}.schematic.spice")
+    if schematic is None:
+        schematic = spec.write_spice(workdir / f"{spec.full_name}.schematic.spice")
     extracted = magic.extract_lvs(gds, spec.full_name, workdir / "extract")
-    result = lvs.lvs(extracted, schematic, spec.full_name, workdir / "lvs")
+    result = lvs.lvs(extracted, schematic, spec.full_name, workdir / "lvs", spec.ports)
     return {"lvs": (result.match, "unique match" if result.match else "; ".join(result.reasons))}
 
 

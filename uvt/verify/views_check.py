@@ -1,5 +1,6 @@
-"""Checks that the views stay true to the layout: every LEF pin rectangle lies on the layout's
-pin shape of the same name, and no cell is geometrically equal to a kit cell (KLayout XOR)."""
+"""Checks that the views stay true to the layout: the LEF's signal pins are the schematic's
+signal ports (none missing, none extra), every LEF pin rectangle lies on the layout's pin shape
+of the same name, and no cell is geometrically equal to a kit cell (KLayout XOR)."""
 import klayout.db as db
 
 from .rows import kit_layout, cell_width
@@ -9,14 +10,14 @@ from ..views.lef import read_lef_pins, net_of
 XOR_LAYERS = ("diff", "poly", "li1", "met1")
 
 
-def lef_pins_on_layout(lef_path, gds, cell_name, tech):
-    """List of problems: LEF signal-pin rectangles (li1, met1 and met2; every mcon and via is an
-    obstruction) not covered by the layout's net of that pin (grown from the li1 pin shape under
-    the label through mcon and via)."""
+def _layout_pins(gds, cell_name, tech):
+    """{pin label: {layer: Region}} of a cell's GDS: the net of each li1 pin label, grown from
+    the li1 pin shape under it through mcon and via (its li1 limited to the pin shape)."""
     layout = db.Layout()
     layout.read(str(gds))
     cell = layout.cell(cell_name)
-    dbu = layout.dbu
+    if cell is None:
+        raise ValueError(f"{gds}: no cell {cell_name}")
 
     def region(name):
         return db.Region(cell.shapes(layout.layer(*tech.layers[name]))).merged()
@@ -31,17 +32,38 @@ def lef_pins_on_layout(lef_path, gds, cell_name, tech):
             start = pin_region.interacting(db.Region(db.Box(p, p).enlarged(1, 1)))
             net = net_of(start, li1, mcon, met1, via, met2)
             named[shape.text.string] = {**net, "li1": net["li1"] & pin_region}
+    return named, layout.dbu
+
+
+def pin_set_problems(lef_pins, ports):
+    """The LEF's signal pins against the schematic's signal ports: a port with no PIN, a PIN
+    that is no port (power pins, by name, are left to the power checks)."""
+    lef = {p for p in lef_pins if p not in POWER_PORTS}
+    want = {p for p in ports if p not in POWER_PORTS}
+    return ([f"{p}: port of the schematic, no PIN in the LEF" for p in sorted(want - lef)] +
+            [f"{p}: PIN in the LEF, not a port of the schematic" for p in sorted(lef - want)])
+
+
+def lef_pins_on_layout(lef_path, gds, spec, tech):
+    """List of problems: the LEF's signal pins are not the schematic's signal ports (one
+    missing, one extra), or a LEF signal-pin rectangle (li1, met1 and met2; every mcon and via
+    is an obstruction) is not covered by the layout's net of that pin (grown from the li1 pin
+    shape under the label through mcon and via). The LEF is read strictly (lef.read_lef)."""
+    cell_name = spec.full_name
     macro = read_lef_pins(lef_path).get(cell_name)
     if macro is None:
         return [f"{lef_path}: no MACRO {cell_name}"]
-    problems = []
+    problems = pin_set_problems(macro, spec.schematic.ports)
+    named, dbu = _layout_pins(gds, cell_name, tech)
     for pin, rects in macro.items():
         if pin in POWER_PORTS:
             continue
+        if pin not in named:
+            problems.append(f"{pin}: no li1 pin label in the layout")
+            continue
+        if not rects:
+            problems.append(f"{pin}: PIN in the LEF with no rectangle")
         for layer, (x0, y0, x1, y1) in rects:
-            if pin not in named:
-                problems.append(f"{pin}: no li1 pin label in the layout")
-                continue
             box = db.Region(db.Box(round(x0 / dbu), round(y0 / dbu), round(x1 / dbu), round(y1 / dbu)))
             if layer not in named[pin] or not (box - named[pin][layer]).is_empty():
                 problems.append(f"{pin}: LEF {layer} rect {x0} {y0} {x1} {y1} is off the pin's net")

@@ -4,13 +4,13 @@ role (a tap is a WELLTAP, fill and decap are SPACERs, a tie is TIEHIGH or TIELOW
 from the li1 pin shapes under each label together with the met1 of the same net (joined to that
 li1 through mcon) and, in a cell that routes on met2, the met2 of the same net (joined through
 via); a router may land on any of them. Power pins on the met1 rails, VPB/VNB
-on nwell/pwell, OBS for the li1, met1 and met2 of no pin and for every mcon and via."""
-import re
+on nwell/pwell, OBS for the li1, met1 and met2 of no pin and for every mcon and via.
+read_lef reads a cell LEF back strictly: a garbled RECT, a block never ENDed or a file
+without END LIBRARY is a LefError naming the file and line, never a pin left out."""
 from pathlib import Path
 
 import klayout.db as db
 
-from ..cells import POWER_PORTS
 
 
 def _region(layout, cell, pair):
@@ -83,9 +83,12 @@ def cell_abstract(gds, spec, tech):
         pins[name] = {layer: _rects(net[layer], dbu) for layer in PIN_LAYERS}
         for layer in PIN_LAYERS:
             used[layer] += net[layer]
-    missing = [p for p in spec.schematic.ports if p not in POWER_PORTS and p not in pins]
+    missing = [p for p in spec.signal_ports if p not in pins]
     if missing:
         raise ValueError(f"{gds}: no li1 pin for {missing}")
+    extra = sorted(p for p in pins if p not in spec.signal_ports)
+    if extra:
+        raise ValueError(f"{gds}: li1 pin labels {extra} are not signal pins of {spec.full_name}")
     # every mcon is an obstruction: a router's own mcon must keep ct.2 (mcon.2) to them
     # (and every via: a router's via1 on a pin's met2 keeps via.2 to them)
     obs = {"li1": _rects(li_all - used["li1"], dbu), "mcon": _rects(mcon, dbu),
@@ -130,6 +133,8 @@ def macro(spec, abstract, tech):
     out = [f"MACRO {spec.full_name}", f"  CLASS {macro_class(spec)} ;",
            f"  FOREIGN {spec.full_name} ;", "  ORIGIN 0.000 0.000 ;", f"  SIZE {w:.3f} BY {h:.3f} ;",
            "  SYMMETRY X Y R90 ;", f"  SITE {t.site_name} ;"]
+    # alphabetical, as the kit's LEF: the order means nothing to a LEF reader, but TritonRoute's
+    # pin access follows it and the routed block's convergence changed with it (docs/block.md)
     for name in sorted(abstract["pins"]):
         direction = "OUTPUT" if name in spec.outputs else "INPUT"
         out += [f"  PIN {name}", f"    DIRECTION {direction} ;", "    USE SIGNAL ;", "    PORT"]
@@ -179,24 +184,126 @@ def write_lef(specs, gds_dir, tech, path):
     return text
 
 
-def read_lef_pins(path):
-    """{macro: {pin: [(layer, rect)]}} from a LEF file (signal and power pins)."""
-    macros, macro_name, pin, layer = {}, None, None, None
-    for line in Path(path).read_text().splitlines():
-        tok = line.split()
-        if not tok:
-            continue
+class LefError(ValueError):
+    """A LEF file that does not read: the message names the file, the line and the MACRO/PIN."""
+
+
+# Blocks a cell LEF opens, by the block they sit in; every other line is a statement ending in
+# ';' (a statement that spans lines is not read: it raises rather than being skipped).
+LEF_BLOCKS = {"LIBRARY": ("MACRO", "SITE", "UNITS", "PROPERTYDEFINITIONS"), "MACRO": ("PIN", "OBS"),
+              "PIN": ("PORT",)}
+# Statements inside PORT and OBS the readers cannot judge (their shapes would go unread)
+LEF_UNREAD = ("POLYGON", "VIA", "PATH")
+
+
+class _LefReader:
+    """Line-by-line reader of a cell LEF into {macro: {'pins': {pin: [(layer, rect)]},
+    'obs': [(layer, rect)]}}."""
+
+    def __init__(self, path):
+        self.path, self.macros, self.stack, self.layer = Path(path), {}, [("LIBRARY", None)], None
+
+    def fail(self, n, what):
+        """LefError at line n (None: at the end of the file), naming the open MACRO and PIN."""
+        names = " ".join(f"{k} {v}" for k, v in self.stack[1:] if v)
+        at = f"{self.path}:{n}" if n else f"{self.path}: at the end of the file"
+        raise LefError(f"{at}: {what}" + (f" (in {names})" if names else ""))
+
+    def read(self):
+        if not self.path.exists():
+            raise LefError(f"{self.path}: LEF file not found")
+        ended = False
+        for n, line in enumerate(self.path.read_text().splitlines(), 1):
+            tok = line.split("#", 1)[0].split()
+            if not tok:
+                continue
+            if ended:
+                self.fail(n, f"'{' '.join(tok)}' after END LIBRARY")
+            ended = self.line(n, tok)
+        if len(self.stack) > 1:
+            kind, name = self.stack[-1]
+            self.fail(None, f"{kind} {name or ''} is never ENDed (truncated file?)".replace("  ", " "))
+        if not ended:
+            raise LefError(f"{self.path}: no END LIBRARY (truncated file?)")
+        return self.macros
+
+    def line(self, n, tok):
+        """One line; True at END LIBRARY."""
+        kind, name = self.stack[-1]
+        if tok[0] == "END":
+            return self.end(n, tok)
+        if tok[-1] != ";" and tok[0] in LEF_BLOCKS.get(kind, ()):
+            self.open(n, tok)
+        elif tok[-1] != ";":
+            self.fail(n, f"'{' '.join(tok)}' is neither a statement ending in ';' nor a block "
+                         f"{kind} may hold")
+        elif kind in ("PORT", "OBS"):
+            self.shape(n, tok)
+        return False
+
+    def open(self, n, tok):
+        name = tok[1] if len(tok) > 1 else None
+        if tok[0] in ("MACRO", "PIN") and name is None:
+            self.fail(n, f"{tok[0]} without a name")
         if tok[0] == "MACRO":
-            macro_name = tok[1]
-            macros[macro_name] = {}
-        elif tok[0] == "PIN" and macro_name:
-            pin = tok[1]
-            macros[macro_name][pin] = []
-        elif tok[0] == "END" and len(tok) > 1 and tok[1] == pin:
-            pin = None
-        elif tok[0] == "LAYER":
-            layer = tok[1]
-        elif tok[0] == "RECT" and pin:
-            vals = [float(v) for v in re.findall(r"-?\d+\.\d+|-?\d+", line)[:4]]
-            macros[macro_name][pin].append((layer, tuple(vals)))
-    return macros
+            if name in self.macros:
+                self.fail(n, f"MACRO {name} twice")
+            self.macros[name] = {"pins": {}, "obs": []}
+        elif tok[0] == "PIN":
+            pins = self.macros[self.stack[-1][1]]["pins"]
+            if name in pins:
+                self.fail(n, f"PIN {name} twice")
+            pins[name] = []
+        self.layer = None
+        self.stack.append((tok[0], name))
+
+    def end(self, n, tok):
+        kind, name = self.stack[-1]
+        label = tok[1] if len(tok) > 1 else None
+        if label == "LIBRARY" and len(self.stack) == 1:
+            return True
+        if len(self.stack) == 1:
+            self.fail(n, f"'{' '.join(tok)}' closes no block")
+        if label != (name if kind not in ("OBS", "PORT") else None) and label != kind:
+            self.fail(n, f"'{' '.join(tok)}' where {kind} {name or ''} ends".replace("  ", " "))
+        self.stack.pop()
+        return False
+
+    def shape(self, n, tok):
+        """LAYER and RECT statements inside a PORT or OBS."""
+        if tok[0] == "LAYER":
+            if len(tok) != 3:
+                self.fail(n, f"'{' '.join(tok)}' is not 'LAYER name ;'")
+            self.layer = tok[1]
+            return
+        if tok[0] in LEF_UNREAD:
+            self.fail(n, f"{tok[0]} shapes are not read")
+        if tok[0] != "RECT":
+            return
+        if self.layer is None:
+            self.fail(n, "RECT before any LAYER")
+        try:
+            if len(tok) != 6:
+                raise ValueError
+            rect = tuple(float(v) for v in tok[1:5])
+        except ValueError:
+            self.fail(n, f"'{' '.join(tok)}' is not 'RECT x0 y0 x1 y1 ;'")
+        if rect[2] <= rect[0] or rect[3] <= rect[1]:
+            self.fail(n, f"'{' '.join(tok)}' is an empty rectangle")
+        macro = self.macros[self.stack[1][1]]
+        if self.stack[-1][0] == "OBS":
+            macro["obs"].append((self.layer, rect))
+        else:
+            macro["pins"][self.stack[2][1]].append((self.layer, rect))
+
+
+def read_lef(path):
+    """{macro: {'pins': {pin: [(layer, rect)]}, 'obs': [(layer, rect)]}} of a cell LEF; LefError
+    naming the file and line for a garbled RECT or LAYER, a PIN or MACRO never ENDed, a file
+    without END LIBRARY (truncated), or a shape it cannot read."""
+    return _LefReader(path).read()
+
+
+def read_lef_pins(path):
+    """{macro: {pin: [(layer, rect)]}} from a LEF file (signal and power pins); see read_lef."""
+    return {name: m["pins"] for name, m in read_lef(path).items()}

@@ -105,9 +105,18 @@ For every cell: Magic `drc(full)` and `sky130A_mr.drc` (feol, beol, offgrid) rep
 cell between two `sky130_fd_sc_hd__tapvpwrvgnd_1`, and (b) a two-row abutment array (second row
 flipped to share VPWR; the cell beside itself, its mirror and `sky130_fd_sc_hd__inv_1`, kit taps at
 the ends). Magic DRC counts a flattened copy and refuses a run whose check box is empty; a KLayout
-run with no rule executed is a failure. netgen LVS must say "Circuits match uniquely." with no
-pin, property or net mismatch. Kit cells are placed as instances read from the kit GDS in the
-build folder only.
+run passes only when klayout exits 0 and its report lists every rule the deck outputs for feol,
+beol and offgrid (the list is read from the deck) with none fired. LVS compares the cell as a
+netlist uses it: the schematic instantiated by position in the cell's pin order (`pins` in
+`library.yaml`, the Verilog model's port order), the layout by pin name; netgen's final result
+must be "Circuits match uniquely." with no pin, property or net mismatch anywhere in its report,
+so two pins swapped in the schematic's `.subckt` line, or a device's W or L more than netgen's
+1 % off, fail. Kit cells are placed as instances read from the kit GDS in the build folder only.
+
+Every tool run is judged on its exit status and its report: a missing, truncated or unreadable
+report (Magic's count line, the lyrdb, netgen's final result, every value a SPICE bench echoes,
+every wrdata column, OpenSTA's paths, the OpenROAD markers, a Liberty or LEF that does not parse)
+fails with the tool and file named; nothing missing is read as 0, "censored" or "n/a".
 
 A dense cell is checked among its own only (kit cells cannot abut a 2.38 um row): between two of
 our taps, and in a 3-row array (alternate rows flipped) beside itself, its mirror and every other
@@ -115,8 +124,11 @@ dense cell, taps at most 64 sites (29.44 um) apart, the interval that keeps ever
 Magic's LU.2/LU.3 15 um ([docs/dense.md](docs/dense.md)).
 
 The tests also damage copies of AOI21_1 and require each to be caught: an li1 spacing cut below
-li.3 (both DRC decks), the only contact of input A1 removed (LVS), A1 and B1 swapped (LVS), the
-internal node between the pull-up stacks cut (LVS); and the cell alone without taps (Magic).
+li.3 (both DRC decks), the only contact of input A1 removed (LVS), A1 and B1 swapped in the
+layout or in the schematic's `.subckt` line (LVS), one device's W or L at 1.011x or 0.989x (LVS;
+1.009x passes), the internal node between the pull-up stacks cut (LVS); and the cell alone
+without taps (Magic). Each tool's report is removed, cut before its verdict and garbled in a
+copy, and each must fail; the gate's damage table lists every case with the check that caught it.
 
 ## Reading a cell back from its layout
 

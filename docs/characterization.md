@@ -14,7 +14,9 @@ from `libs.tech/combined/sky130.lib.spice`.
   per cell and corner): 5 x 5 NLDM tables, input slew 0.01 .. 1.5 ns (20-80 %), load 0.5 fF ..
   0.1 pF times the drive; delay 50 %-50 %; internal energy = supply energy minus C_load VDD^2 on
   a rising output; input capacitance from the input source's charge; leakage per input vector.
-  Non-unate arcs (half-adder SUM) take the worse of both sensitizations. The committed Liberty is
+  Non-unate arcs (half-adder SUM) take, point by point, the worse of both sensitizations
+  (`tests/test_views.py::test_non_unate_table_is_the_worse_of_both_sensitizations`, unequal
+  values in both orders). The committed Liberty is
   compared with a fresh characterization with a relative tolerance of 1e-3 (plus 1e-6 absolute):
   ngspice is deterministic on one machine, the margin covers floating-point differences between
   hosts. The committed LEF must be equal byte for byte.

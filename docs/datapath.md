@@ -6,6 +6,8 @@ chosen). Pins on li1, pfet_01v8_hvt precharge and keepers, keepers gated by the 
 
 ## The cells
 
+Widths as generated, with their sign-off: reports/cells.md.
+
 - `ones8` (30 sites, 13.8 um): OUT = IN0 & ... & IN7 while CLK is high, 0 in precharge. Two
   footed 4-input stacks on their own dynamic nodes and a static NOR2 of the two nodes (five
   devices in series instead of nine; the footer precharges the inner nodes whenever the inputs
@@ -33,10 +35,11 @@ chosen). Pins on li1, pfet_01v8_hvt precharge and keepers, keepers gated by the 
   IN7 | n6 (IN5 | n4 (IN3 | n2 IN1)), V = NAND2(h2, l2), l2's keeper gated by V, a CLK footer
   under every input device. Layout: one gate row with li1 and met1 cannot carry it (measured:
   negotiated-congestion routing, which converges on ONES8 and HA_1, leaves 150 to 260
-  contested nodes), so it routes on met2 too: every pin's landing is kept first and the met2
-  of a block router's via stack at the end of its met1 escape (M1M2_PR and M2M3_PR) stays
-  clear of the cell's met2; negotiated congestion (`uvt/layout/negotiate.py`) converges in
-  about 20 passes (110 s). Its LEF pins carry the met2 of their nets (the rest of its via and
+  contested nodes; runs not recorded beyond commit 1cd5734), so it routes on met2 too: every
+  pin's landing is kept first and the met2 of a block router's via stack at the end of its met1
+  escape (M1M2_PR and M2M3_PR) stays clear of the cell's met2; negotiated congestion
+  (`uvt/layout/negotiate.py`) converges in about 20 passes (110 s; run not recorded beyond
+  commit 8914812). Its LEF pins carry the met2 of their nets (the rest of its via and
   met2 is OBS), and the pin check (`uvt/block/pin_check.py`) also checks the via stack on a
   pin's met1 and met2 against the cell's other met2. Its `priority` vectors (all low, each
   one-hot, each pair, each fill, all high) change some output for every exchange of two inputs
@@ -50,12 +53,14 @@ the precharge and hold it through evaluation; late inputs rise 0.2 ns after CLK 
 outputs of a chain are evaluated in order (CO1 uses CO0). Vector sets (`vectors`):
 
 - `mcc4`: all 512 vectors of CIN, P0..P3, G0..G3 (one transient per corner, internal step at
-  most 20 ps, about 220 s per corner; Gear integration, a 1 Tohm shunt per node and 1 mOhm in
-  series with each rail source, because without them ngspice stops on "timestep too small" at
-  clock edges of this 4 us run);
+  most 20 ps, about 220 s per corner, run not recorded beyond commit be58596; Gear integration,
+  a 1 Tohm shunt per node and 1 mOhm in series with each rail source, because without them
+  ngspice stops on "timestep too small" at clock edges of this 4 us run);
 - `ones8`: all low, all high, each input low alone, each input high alone (all high needs every
   stack device; each single low catches a shorted device or an inner node tied low; a swap of two
-  inputs is invisible to any vector of a symmetric function and is left to LVS);
+  inputs is invisible to any vector of a symmetric function and is left to LVS, which fails
+  IN0/IN1 (two places in one stack) and IN0/IN4 (the two stacks) swapped in the layout:
+  `tests/test_damage.py::test_symmetric_input_swap_caught_by_lvs`);
 - `priority` (one-hot, pairs, fills) for PENC8.
 
 Each ends with the 20 ns hold cycle.
@@ -74,8 +79,9 @@ the rising edge's number) and no arc to an output.
 
 The transients' largest internal step is 5 ps (`MAX_STEP_NS`). A step that follows the input
 ramp, down to 0.8 ps, makes MCC4's 25 points take 3x as long (measured on one point: 105 s
-against 34 s; the Liberty tables differ by 0.01 % median, 1.3 % at most). Phases of 4 ns (ONES8)
-and 6 ns (MCC4, whose CO3 evaluates through the whole chain) instead of 8 (`params.phase_ns`).
+against 34 s; the Liberty tables differ by 0.01 % median, 1.3 % at most; runs for commit fface58,
+not recorded). Phases of 4 ns (ONES8) and 6 ns (MCC4, whose CO3 evaluates through the whole
+chain) instead of 8 (`params.phase_ns`).
 
 ## Comparison with the kit
 

@@ -33,13 +33,14 @@ names its template and schematic folder in the library file; `role` says what a 
   from both taps' diffusion is then 14.855 um from it, inside Magic's LU.2/LU.3 15 um; an inv_1 in
   the middle of 64 sites is clean and of 65 sites fires LU.2 and LU.3 (`tests/test_dense.py`).
 - Tie test: each output within 50 mV of its rail while sourcing (HI) or sinking (LO) 10 uA, at tt
-  and ss, on the extracted netlist (`uvt/characterize/rowcells.py`). One or two pfet fingers leave
-  HI 102 / 51 mV below VPWR at ss, hence three.
+  and ss, on the extracted netlist (`uvt/characterize/rowcells.py`; levels in reports/cells.md).
+  One or two pfet fingers leave HI 102 / 51 mV below VPWR at ss, hence three (runs of the bench
+  for commit ef7b365, not recorded).
 - Decap: capacitance between the rails by an AC analysis at 1 MHz around VPWR = VDD, checked
   against the charge drawn by a 10 mV step within 10 %. An nfet and a pfet side by side would each
   need their own gate contact column, leaving L 0.15 um each and less capacitance than one long nfet.
 - Leakage of tap and fill is 0 (no devices); of tie and decap cells below the bench's resolution
-  (VDD x 1 pA): no channel joins the rails and the models have no gate leakage.
+  (VDD x 1 pA; reports/cells.md): no channel joins the rails and the models have no gate leakage.
 
 ## Sign-off on dense rows
 

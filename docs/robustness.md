@@ -11,17 +11,18 @@ point and corner, one process per session:
 - delay IN0 -> OUT (50 %-50 %), IN0 slew 0.1 ns, other inputs low, load 4 x INV_1 (extracted)
   plus 2 fF;
 - unity noise gain by bisection inside the session (12 halvings of [0, VDD], bracket < 0.5 mV)
-  for a pulse one FO4 delay wide (measured per corner: 113 / 167 / 96 ps) and a quasi-DC 2 ns
-  pulse; censored when a VDD pulse does not bring OUT to 0.99 VDD;
+  for a pulse one FO4 delay wide (measured per corner: 113 / 167 / 96 ps, reports/robust.md)
+  and a quasi-DC 2 ns pulse; censored when a VDD pulse does not bring OUT to 0.99 VDD;
 - energy per cycle with IN0 switching each evaluation, leakage with the node held, and a 20 ns
   hold check.
 
 ## Outputs
 
 `reports/robust/<corner>.csv`, `reports/robust/ung_delay_or{8,16}_<corner>.png` and
-`reports/robust.md` (tables, the iso-delay comparison at the DFD minimum-delay point against the
-paper's Table 1, DFD from OR8 to OR16, and the measured
-reason DFD is slow here).
+`reports/robust.md` (tables, the iso-delay comparison at the DFD minimum-delay point against
+Table 1, section 4, of the DFD paper, "Diode-footed domino: a leakage-tolerant high fan-in dynamic
+circuit design style", DFD from OR8 to OR16, and the measured reason DFD is slow here). The
+report names the run that made its figures under its title.
 
 ## The test
 

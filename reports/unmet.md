@@ -6,19 +6,19 @@ Generated from uvt/unmet.yaml by `make unmet` (`python3 -m uvt.unmet --write`); 
 
 | id | milestone | kind | figure | target | measured | issue | why |
 |---|---|---|---|---|---|---|---|
-| inv-1-delay-vs-kit | 1 | figure | inv_1 delay at the comparison point against inv_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 1.07, tt 1.20 | none yet | not diagnosed; the kit's Liberty itself differs from an extracted simulation of its own or4_1 by +11 % (rise) and +4..6 % (fall) at tt (shared/notes/toolchain-facts.md); no issue filed yet |
+| inv-1-delay-vs-kit | 1 | figure | inv_1 delay at the comparison point against inv_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 1.07, tt 1.20 | none yet | not diagnosed; the kit's Liberty is its own characterization, not our extraction and bench, so part of the ratio may be the method (issue 40 measures the kit cells the same way) |
 | inv-1-energy-vs-kit | 1 | figure | inv_1 energy per output transition at the comparison point against inv_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 1.17, tt 1.29 | none yet | not diagnosed; no issue filed yet |
 | aoi21-1-area-vs-kit | 1 | figure | aoi21_1 area against a21oi_1 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 1.25 | none yet | the input pads on one row at the 0.5 um gate pitch need li.3 and poly.2, one site more than the kit (aoi21_2 one more for pin access); no issue filed yet |
-| aoi21-1-delay-vs-kit | 1 | figure | aoi21_1 delay at the comparison point against a21oi_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit tt 1.15 | none yet | not diagnosed; the kit's Liberty itself differs from an extracted simulation of its own or4_1 by +11 % (rise) and +4..6 % (fall) at tt (shared/notes/toolchain-facts.md); no issue filed yet |
+| aoi21-1-delay-vs-kit | 1 | figure | aoi21_1 delay at the comparison point against a21oi_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit tt 1.15 | none yet | not diagnosed; the kit's Liberty is its own characterization, not our extraction and bench, so part of the ratio may be the method (issue 40 measures the kit cells the same way) |
 | aoi21-1-energy-vs-kit | 1 | figure | aoi21_1 energy per output transition at the comparison point against a21oi_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 1.25, tt 1.31 | none yet | not diagnosed; no issue filed yet |
 | aoi21-2-area-vs-kit | 1 | figure | aoi21_2 area against a21oi_2 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 1.29 | none yet | the input pads on one row at the 0.5 um gate pitch need li.3 and poly.2, one site more than the kit (aoi21_2 one more for pin access); no issue filed yet |
-| aoi21-2-delay-vs-kit | 1 | figure | aoi21_2 delay at the comparison point against a21oi_2 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit tt 1.14 | none yet | not diagnosed; the kit's Liberty itself differs from an extracted simulation of its own or4_1 by +11 % (rise) and +4..6 % (fall) at tt (shared/notes/toolchain-facts.md); no issue filed yet |
+| aoi21-2-delay-vs-kit | 1 | figure | aoi21_2 delay at the comparison point against a21oi_2 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit tt 1.14 | none yet | not diagnosed; the kit's Liberty is its own characterization, not our extraction and bench, so part of the ratio may be the method (issue 40 measures the kit cells the same way) |
 | aoi21-2-energy-vs-kit | 1 | figure | aoi21_2 energy per output transition at the comparison point against a21oi_2 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 1.19, tt 1.25 | none yet | not diagnosed; no issue filed yet |
 | oai21-1-area-vs-kit | 1 | figure | oai21_1 area against o21ai_1 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 1.25 | none yet | the input pads on one row at the 0.5 um gate pitch need li.3 and poly.2, one site more than the kit (aoi21_2 one more for pin access); no issue filed yet |
-| oai21-1-delay-vs-kit | 1 | figure | oai21_1 delay at the comparison point against o21ai_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit tt 1.12 | none yet | not diagnosed; the kit's Liberty itself differs from an extracted simulation of its own or4_1 by +11 % (rise) and +4..6 % (fall) at tt (shared/notes/toolchain-facts.md); no issue filed yet |
-| oai21-1-energy-vs-kit | 1 | figure | oai21_1 energy per output transition at the comparison point against o21ai_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit tt 1.01 | none yet | not diagnosed; no issue filed yet |
+| oai21-1-delay-vs-kit | 1 | figure | oai21_1 delay at the comparison point against o21ai_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit tt 1.12 | none yet | not diagnosed; the kit's Liberty is its own characterization, not our extraction and bench, so part of the ratio may be the method (issue 40 measures the kit cells the same way) |
+| oai21-1-energy-vs-kit | 1 | figure | oai21_1 energy per output transition at the comparison point against o21ai_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 1.001 (1.0012 unrounded), tt 1.01 | none yet | not diagnosed; no issue filed yet |
 | oai21-2-area-vs-kit | 1 | figure | oai21_2 area against o21ai_2 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 1.14 | none yet | the input pads on one row at the 0.5 um gate pitch need li.3 and poly.2, one site more than the kit (aoi21_2 one more for pin access); no issue filed yet |
-| oai21-2-delay-vs-kit | 1 | figure | oai21_2 delay at the comparison point against o21ai_2 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit tt 1.01 | none yet | not diagnosed; the kit's Liberty itself differs from an extracted simulation of its own or4_1 by +11 % (rise) and +4..6 % (fall) at tt (shared/notes/toolchain-facts.md); no issue filed yet |
+| oai21-2-delay-vs-kit | 1 | figure | oai21_2 delay at the comparison point against o21ai_2 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit tt 1.01 | none yet | not diagnosed; the kit's Liberty is its own characterization, not our extraction and bench, so part of the ratio may be the method (issue 40 measures the kit cells the same way) |
 | ha-1-area-vs-kit | 1 | figure | ha_1 area against ha_1 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 1.20 | none yet | 12 sites against the kit's 10, not diagnosed; no issue filed yet |
 | ha-1-energy-vs-kit | 1 | figure | ha_1 energy per output transition at the comparison point against ha_1 (reports/comparison.md) | at most the kit's (ratio <= 1.00) at tt and ss | ours / kit ss 3.60, tt 2.86 | #17 | the Liberty books an edge that switches both outputs twice (issue 16) |
 | dom-or8-area-vs-kit | 1 | figure | dom_or8 area against nor4_1*2+nand2_1 (reports/comparison.md) | at most the kit's area (ratio <= 1.00) | ours / kit 1.15 | none yet | the domino cell against the kit's static chain; no issue filed yet |
