@@ -80,8 +80,8 @@ tag while the list has a row.
   `TechError`.
 - `uvt/pcells/` the project's own PCells: MOS rows and stand-alone transistors (nfet_01v8,
   pfet_01v8, pfet_01v8_hvt), licon/mcon contacts, gate contacts through npc, taps.
-- `uvt/cells/` `spice/<cell>.spice` (hand-written, never extracted), `library.yaml` (gate slots =
-  placement intent, function, kit equivalent), `domino.py` (domino sizes); `library_238.yaml`
+- `uvt/cells/` `spice/<cell>.spice` (hand-written, never extracted), `library.yaml` (pin order,
+  gate slots = placement intent, function, kit equivalent), `domino.py` (domino sizes); `library_238.yaml`
   and `spice/uvt238/` the dense library (its template and schematic folder named in the file).
 - `uvt/layout/` column planning (`plan.py`), the li1/met1 grid router (`router.py`; met2 for
   cells that ask for it), negotiated congestion for dense cells (`negotiate.py`), `generator.py`.
@@ -135,7 +135,7 @@ copy, and each must fail; the gate's damage table lists every case with the chec
     python3 -m uvt.retarget read CELL.gds SCHEMATIC.spice [--cell NAME] [-o intent.yaml]
 
 writes the placement intent of a 2.72 um cell, ours or drawn by hand, in `library.yaml`'s form
-(slots, breaks, taps, matched mirrors, each device's model, W, L and position). Bad input stops
+(pins in the schematic's order, slots, breaks, taps, matched mirrors, each device's model, W, L and position). Bad input stops
 with the file and the device or net named, and nothing written. Every cell of both libraries
 reads back to its entry, with W and L equal to Magic's ([docs/retarget.md](docs/retarget.md)).
 
@@ -170,7 +170,8 @@ Widths in 0.46 um sites (`reports/cells.md`); kit = the sky130_fd_sc_hd cells ea
 | mcc4 | 59 | 4-bit Manchester carry chain (own tap column) | 4 a21o_1 |
 | penc8 | 80 | 8-input priority encoder (two tap columns) | 12 static cells |
 
-uvt238, on 2.38 um rows (area 0.875x the kit cell's of the same width in sites):
+uvt238, on 2.38 um rows (area 0.875x the kit cell's of the same width in sites; measured figures
+from reports/cells.md, which names its run):
 
 | cell | sites | what | kit |
 |---|---|---|---|
@@ -191,14 +192,9 @@ wall (7042 s of test time), 377 passed, unmet: 90; on 2 cores (`taskset -c 0,1 b
 
 ## Design notes
 
-- [docs/characterization.md](docs/characterization.md): extraction, model check, Liberty tables
-  and tolerances, re-simulation, OpenSTA, kit XOR, comparison with the kit.
-- [docs/domino.md](docs/domino.md): the domino wide ORs, DFD sizing, the tap column, their model
-  check and Liberty.
-- [docs/datapath.md](docs/datapath.md): MCC4, ONES8, PENC8, model-check vector sets, their
-  Liberty.
-- [docs/robustness.md](docs/robustness.md): the robustness sweeps (`make robust`) and their test.
-- [docs/dense.md](docs/dense.md): the 2.38 um template, the dense row cells, their tests.
-- [docs/retarget.md](docs/retarget.md): reading a cell back from GDS and schematic.
-- [docs/block.md](docs/block.md): the routed block, cells placed first, pin access, why detailed
-  routing converges slowly.
+[docs/characterization.md](docs/characterization.md) (extraction, model check, Liberty, re-simulation,
+OpenSTA, kit XOR, comparison), [docs/domino.md](docs/domino.md) (wide ORs, DFD sizing, tap column),
+[docs/datapath.md](docs/datapath.md) (MCC4, ONES8, PENC8), [docs/robustness.md](docs/robustness.md)
+(`make robust`), [docs/dense.md](docs/dense.md) (the 2.38 um template and row cells),
+[docs/retarget.md](docs/retarget.md) (reading a cell back), [docs/block.md](docs/block.md) (the
+routed block and why detailed routing converges slowly).

@@ -2,7 +2,7 @@
 
 Generated from uvt/unmet.yaml by `make unmet` (`python3 -m uvt.unmet --write`); the gate prints this list before its last line and `make release` refuses to tag while it holds a row. Kinds: figure (measured, off target), cell, view, block, tool (not built), fault (a damage class the gate does not show caught yet).
 
-90 rows.
+94 rows.
 
 | id | milestone | kind | figure | target | measured | issue | why |
 |---|---|---|---|---|---|---|---|
@@ -57,12 +57,13 @@ Generated from uvt/unmet.yaml by `make unmet` (`python3 -m uvt.unmet --write`); 
 | liberty-pin-capacitance | 1 | figure | domino input pin capacitance in the state that loads the driver most | within the independent bench's tolerance | ones8 IN0..IN7 and mcc4 CIN 0.86 fF, 0.63-0.79x the measured 1.09-1.36 fF; mcc4 P0..P3 1.6-2.0x (separate bench, issue 16) | #17 |  |
 | liberty-domino-leakage | 1 | figure | domino cell_leakage_power and leakage per `when` state | settled leakage per stated state (evaluate with dyn held, precharge), the cell value as the kit defines it | dfd_or8 1.05 / 8.05 nW, dfd_or16 5.3 / 21.4, ones8 0.41 / 0.25, mcc4 59.8 / 75.2 nW (tt / ss) against at most 0.07-2.1 nW over the held states (5x-190x); no `when` states | #17 |  |
 | liberty-setup | 1 | figure | domino setup constraints | the data-edge offset at which the next evaluation is still right, criterion stated | wide ORs' fall_constraint 10-20 ps under the 0.5 VDD offset and 40-110 ps under the 0.1 VDD one (optimistic); mcc4 stable inputs 0.2-0.65 ns where moving the edge finds -0.5..+0.21 ns (separate bench, issue 16) | #17 |  |
-| gate-just-past-cases | 1 | fault | a case just past each gate's limit, on each side (model-check levels 0.899/0.101 VDD, re-simulation +-10.5 %, committed LEF one database unit, robust delay +-2.1 % and UNG +-10.5 mV and censored both ways, hold 0.1 VDD, DRC one grid step under li.3 and m1.2 in both decks and rows, LVS W just past 1 % and a missing pin, LEF pin containment and pin access 0.005 um, kit XOR one grid step) | each fails just past its limit and passes just inside, shown in the damage table | not built (site grid, committed Liberty and the robust transient count have theirs; the others are shown gross faults only) | #18 |  |
-| spec-file | 1 | view | one spec file (corners, Liberty thresholds, max_transition and max_capacitance, block clock, delays, uncertainty, derates, driving cell, load, corner-RC pairs) that corners.yaml, the Liberty headers, the SDC and the OpenROAD script read | every value read from the spec and a test comparing each with it | not built | #18 |  |
-| block-two-corners | 1 | block | routed block timed after detailed routing at tt with nominal RC and ss with max RC (OpenRCX), setup and hold slack per corner | worst setup slack >= 0 at both corners | timed at tt only, before detailed routing's RC, no derates or limits (3.700 ns slack) | #18 |  |
+| gate-just-past-cases | 1 | fault | a case just past each gate's limit, on each side (model-check levels 0.899/0.101 VDD, re-simulation +-10.5 %, committed LEF one database unit, robust delay +-2.1 % and UNG +-10.5 mV and censored both ways, hold 0.1 VDD, DRC one grid step under li.3 and m1.2 in both decks and rows, LVS W just past 1 % and a missing pin, LEF pin containment and pin access 0.005 um, kit XOR one grid step) | each fails just past its limit and passes just inside, shown in the damage table | partly built (site grid, committed Liberty, the robust transient count and the censor level have theirs, LVS W and L at 1.011x / 0.989x fail and 1.009x passes, a ratio of 1.0012 against the kit needs an unmet row; the others are shown gross faults only) | #35 |  |
+| spec-file | 1 | view | one spec file (corners, Liberty thresholds, max_transition and max_capacitance, block clock, delays, uncertainty, derates, driving cell, load, corner-RC pairs) that corners.yaml, the Liberty headers, the SDC and the OpenROAD script read | every value read from the spec and a test comparing each with it | not built | #36 |  |
+| block-two-corners | 1 | block | routed block timed after detailed routing at tt with nominal RC and ss with max RC (OpenRCX), setup and hold slack per corner | worst setup slack >= 0 at both corners | timed at tt only, before detailed routing's RC, no derates or limits (3.700 ns slack) | #36 |  |
 | characterization-cost | 1 | figure | CPU of characterization for the whole library at both corners | at least 4x less than today, same tables; `make bench`; transients counted per cell | about 4500 s of CPU in characterization (make library, 8 cores) against about 450 s in sign-off | #19 |  |
 | orfs-liberty-functions | 1 | view | Liberty that ORFS synthesis reads on both yosys paths (abc and abc_new) | domino outputs carry their function, domino cells dont_use, both paths map | abc_new stops ("has no timing (and thus no connectivity) information") on every domino cell | #27 |  |
 | orfs-user-flow | 1 | block | an RTL design through ORFS's own Makefile with our views added as a user adds them (make orfs, reports/orfs.md against a kit-only run) | synthesizes, places, routes; both DRC decks 0 and LVS unique on the final GDS | not built | #27 |  |
+| kit-same-bench | 1 | figure | the kit's cells measured through our extraction and bench beside its Liberty, the reference of every delay and energy row against the kit | reports/comparison.md gives ours, the kit measured the same way and the kit's Liberty; the unmet rows against the kit judged against the kit measured the same way | not built (the rows against the kit compare our extracted simulation with the kit's Liberty) | #40 |  |
 | dense-tiehi-area-vs-kit | 2 | figure | uvt238 tiehi area against the kit's conb_1 (reports/cells.md dense table) | at most the row height ratio, 0.875x the kit cell's area | 1.458x (5 sites, 5.474 um2 against 3.754 um2; conb_1 gives HI and LO in 3 sites) | none yet | holding HI within 50 mV of VPWR while sourcing 10 uA at ss takes three fingers of the template's largest pfet (0.665 um; two fingers leave it 51.0 mV below); conb_1 ties through poly, not a driven device; no issue filed yet |
 | folding | 2 | tool | folding as a function of the template (n fingers of W/n on the 0.005 um grid, nfets >= 0.36 um) | unit tests at, just under and just over each fold boundary | not built | #20 |  |
 | dense-inv-2 | 2 | cell | uvt238 inv_2 | dense sign-off, model check tt and ss, Liberty, LEF; area <= 0.875x kit inv_2 at <= 1.1x its delay | not built | #20 |  |
@@ -92,6 +93,9 @@ Generated from uvt/unmet.yaml by `make unmet` (`python3 -m uvt.unmet --write`); 
 | retarget-ones8 | 2 | cell | ones8 retargeted | dense sign-off, model check tt and ss, Liberty, LEF, inside its MC window | not built | #24 |  |
 | retarget-penc8 | 2 | cell | penc8 retargeted | dense sign-off, priority-vector model check tt and ss, Liberty, LEF, inside its MC window | not built | #24 |  |
 | dense-penc8-swap | 2 | fault | two PENC8 inputs swapped in the dense cell's extracted netlist | caught by simulation | not built | #24 |  |
+| retarget-hand-styles | 2 | tool | the reader and generator on cells drawn in the common hand styles (SPICE with SI suffixes, .option scale, .param, m= and nf=; fingers joined by one poly shape; a notched diffusion island with devices of several widths) | such cells read, rebuilt on 2.38 um and signed off; a value that cannot be read names its file, line and field | not built (widths are read in plain um only; a shared poly shape and a notched island are refused) | #37 |  |
+| dense-block | 2 | block | a routed block of every uvt238 cell on an OpenROAD platform of our own (tracks, our tap at the template's interval, pdn on the met1 rails) | route DRC 0, Magic drc(full) 0, the kit KLayout deck 0, LVS unique, timed by OpenSTA | not built | #38 |  |
+| lvf-liberty | 2 | view | LVF sigma tables (delay and transition) from the mismatch Monte Carlo in the tt and ss Liberty, read by OpenSTA in POCV mode | a four-cell path's 3-sigma arrival within 15 % of a direct Monte Carlo of that path | not built (needs the Monte Carlo windows of issue 23) | #39 |  |
 | incrementer-16 | 3 | block | 16-bit incrementer in the dense rows, placed and routed by OpenROAD, timed by OpenSTA with the domino clock arcs | both DRC decks 0, LVS unique, timing met at tt and ss | not built | none yet | milestone 3, no issue filed yet (needs the dense cells of milestone 2) |
 | arbiter-rr | 3 | block | priority-encoded round-robin arbiter in the dense rows, placed, routed and timed | both DRC decks 0, LVS unique, timing met at tt and ss | not built | none yet | milestone 3, no issue filed yet (needs the dense cells of milestone 2) |
 | compaction-2d | 3 | tool | 2-D compaction of the retargeted layouts | named by the mission for after milestone 3 | not built | none yet | later work named by the mission; no issue filed yet |
