@@ -17,6 +17,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import HUNG_TOOL_S, NETGEN_SETUP, ToolError
+from ..characterize.spice import subckt_ports
 
 MATCH = "Circuits match uniquely."
 FINAL = "Final result:"
@@ -90,21 +91,12 @@ def judge_empty(report_text, layout_text, where="netgen report"):
     return LvsResult(not reasons, reasons)
 
 
-def subckt_ports(spice_text, name, where):
-    """Port list of `.subckt name` (continuation lines joined); ToolError if absent."""
-    text = spice_text.replace("\n+", " ")
-    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s+([^\n]*)$", text, re.M | re.I)
-    if not m:
-        raise ToolError(f"{where}: no .subckt {name}")
-    return [p for p in m.group(1).split() if "=" not in p]
-
-
 def wrap(netlist, top, ports, by_position, out):
     """A netlist file with a top cell `uvt_pos__<top>` (ports: the interface order) holding one
     instance of `top`: by position in `ports` order (the schematic) or by pin name (the
     layout)."""
     netlist = Path(netlist).resolve()
-    pins = ports if by_position else subckt_ports(netlist.read_text(), top, netlist)
+    pins = ports if by_position else subckt_ports(netlist, top)
     lines = [f"* {top} instantiated {'by position' if by_position else 'by pin name'}",
              f".include {netlist}", f".subckt {WRAP_PREFIX}{top} {' '.join(ports)}",
              f"Xcell {' '.join(pins)} {top}", ".ends", ""]
