@@ -3,7 +3,6 @@ the unmet list, which is rendered from uvt/unmet.yaml) carry a "Run:" line namin
 command in their first 5 lines; each report writer puts the run line of uvt.runinfo right under
 its title; and the run line names the commit (with uncommitted changes when tracked files
 differ), the command and the jobs, in a git repository made for the test, never the project's."""
-import os
 import re
 import shutil
 import subprocess
@@ -127,12 +126,22 @@ def repo(tmp_path, monkeypatch):
 
 
 @pytest.mark.check("report run lines")
+@pytest.mark.parametrize("usable, words", [({0, 1}, "2 of the host's 8 cores"),
+                                           (set(range(8)), "a host of 8 cores")])
+def test_run_line_names_the_cores_the_run_had(monkeypatch, usable, words):
+    """A run under taskset names the cores it had, not only the host's."""
+    monkeypatch.setattr(runinfo.os, "cpu_count", lambda: 8)
+    monkeypatch.setattr(runinfo.os, "sched_getaffinity", lambda pid: usable)
+    assert runinfo.cores() == words
+
+
+@pytest.mark.check("report run lines")
 def test_run_line_names_commit_command_jobs(repo):
     line = runinfo.run_line("python3 -m uvt.flow --jobs 7", 7, root=repo)
     sha = _git(repo, "rev-parse", "--short", "HEAD")
     assert line.startswith("Run: `python3 -m uvt.flow --jobs 7` on ")
     assert f"commit {sha}," in line, line
-    assert f"7 jobs on a host of {os.cpu_count()} cores" in line, line
+    assert f"7 jobs on {runinfo.cores()}," in line, line
     assert "uncommitted" not in line, line
     assert RUN.match(line), line
 

@@ -6,6 +6,7 @@ not a checkout the line says so instead of stopping the report.
 
     Run: `python3 -m uvt.flow --jobs 7` on commit 52010d7 (with uncommitted changes), 7 jobs on
     a host of 8 cores, 2026-12-17.
+    Run: `python3 -m uvt.flow --jobs 6` on commit 51e03cf, 6 jobs on 6 of the host's 8 cores, ...
 """
 import datetime
 import os
@@ -49,6 +50,15 @@ def command(module, argv=None):
 def run_line(command, jobs, unit="jobs", root=ROOT, prefix="Run:"):
     """One line naming the run: `command` on the commit, jobs (or threads) on the host's cores,
     today's date."""
-    cores = os.cpu_count()
-    return (f"{prefix} `{command}` on {commit(root)}, {jobs} {unit} on a host of "
-            f"{cores or 'unknown'} cores, {datetime.date.today().isoformat()}.")
+    return (f"{prefix} `{command}` on {commit(root)}, {jobs} {unit} on {cores()}, "
+            f"{datetime.date.today().isoformat()}.")
+
+
+def cores():
+    """'a host of 8 cores', or '6 of the host's 8 cores' when the process may use only some
+    (taskset): the cores the run had, not only the ones the machine has."""
+    host = os.cpu_count()
+    usable = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else host
+    if host and usable and usable < host:
+        return f"{usable} of the host's {host} cores"
+    return f"a host of {host or 'unknown'} cores"
