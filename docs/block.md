@@ -99,8 +99,9 @@ does; the interface order lives in the Verilog model, the schematic and the Libe
 ## Measured
 
 On this machine (8 cores, shared, 3 OpenROAD threads), with all 14 cells and 32 input flops:
-`make block` 182 s, OpenROAD 140 s (reports/block.md: `make block` on commit 5e41773, 3
-threads); detailed-route iterations: 285, 143, 164, 130, 66, 8, 0 violations with 2 threads (run
+`make block` 182 s, OpenROAD 140 s (`make block` on commit 5e41773, 3 threads); 465 s,
+OpenROAD 204 s in reports/block.md (`taskset -c 2-7 make block JOBS=3` on commit b09c4dc, 3
+threads on 6 of the 8 cores while a 2-core gate ran on the other two); detailed-route iterations: 285, 143, 164, 130, 66, 8, 0 violations with 2 threads (run
 not recorded beyond commit 5e41773); the routed-block test 391 s in the 6-core gate
 (`taskset -c 2-7 make test JOBS=6` on a clean clone of commit 9afb3a2, 6 workers on 6 of the 8
 cores, 2026-12-16).
