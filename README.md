@@ -17,9 +17,8 @@ With the tools below on PATH and the kit installed:
 per core), then a table of cell x check (pass/fail and test seconds: DRC+LVS, site grid, LEF pins,
 kit XOR, simulation + Liberty per corner, robustness per corner), every damaged copy with the check
 that caught it, the library-wide checks, the unmet figures (below), and `N passed, M failed` as
-its last line; it exits non-zero when anything failed. A test fails on any skip, and the gate
-counts a skip as a failure. No pass/fail depends on seconds: tool timeouts only guard against a
-hung tool and sit above CI's 120 minutes. Tests name their cell, check and damage class through
+its last line; it exits non-zero when anything failed. A skip counts as a failure. No pass/fail
+depends on seconds: tool timeouts only guard against a hung tool and sit above CI's 120 minutes. Tests name their cell, check and damage class through
 pytest markers (`check`, `damage`) recorded as junit properties (`tests/conftest.py`). A new cell
 in `library.yaml` joins every per-cell check by itself.
 
@@ -183,12 +182,13 @@ from reports/cells.md, which names its run):
 
 ## Measured
 
-On this machine (8 vCPUs, shared with other work; timings vary up to 5x with the host's load):
-`make library` for both libraries (23 cells) 726 s wall with 7 jobs (sign-off 9 to 94 s per
-cell; characterization 4 to 405 s per cell and corner, PENC8 and MCC4 the longest).
-`make test` from a clean clone with an empty HOME, 8 workers (2026-12-17): 377 tests, 1289 s
-wall (7042 s of test time), 377 passed, unmet: 90; on 2 cores (`taskset -c 0,1 bash .ci/run`)
-2332 s wall (39 min). `make block` with all 14 cells and 32 input flops: 182 s.
+On this machine (8 vCPUs, shared with other work; timings vary up to 5x with the host's load).
+`make test` from clean clones with an empty HOME: commit 0688977, 8 workers: 467 passed, 2416 s
+wall (13428 s of test time); commit 51e03cf, 2 cores (`taskset -c 0,1 bash .ci/run`) while
+`make library` and `make block` ran on the other six: 467 passed, unmet: 94, 3814 s wall. The
+same dfd_or8 tt characterization took 189 s alone and 393 s inside the 8-worker gate.
+`make library` (23 cells): 1587 s wall (`taskset -c 2-7 make library JOBS=6`, commit 51e03cf).
+`make block` (14 cells, 32 input flops): 465 s (reports/block.md, commit b09c4dc).
 
 ## Design notes
 
