@@ -301,3 +301,31 @@ def remove_routed_wire(gds, top, layer, out):
     cell.shapes(idx).erase(victim)
     layout.write(str(out))
     return Path(out), box
+
+
+def change_finger_w(gds, name, tech, spec, finger, dw, out):
+    """Deliberate test bug: the W of one finger of a folded device (finger named as
+    uvt.layout.fold.finger_name gives it, located from the plan) changed by dw um. The finger's
+    diffusion edge away from the gate row moves by dw across its gate and half-way to each
+    neighbouring contact (short of the contacts), so the channel, and the edges Magic measures
+    W along, change by dw for this finger only; its neighbours keep their W."""
+    from uvt.layout.plan import make_plan
+    from uvt.layout.generator import Geometry
+    plan = make_plan(spec, tech)
+    col, dev = next((c, d) for c, devs in plan.gate_devices.items()
+                    for d in devs.values() if d.name == finger)
+    g = Geometry(tech)
+    y0, y1 = g.diff_span(dev.kind, dev.w)
+    edge = y0 if dev.kind == "n" else y1           # the edge on the rail side
+    x, half = plan.x(col), plan.gate_len[col] / 2 + (plan.x(col + 1) - plan.x(col)) / 4
+    layout, cell = _load(gds, name)
+    diff = cell.shapes(_layer(layout, tech, "diff"))
+    region = db.Region(diff)
+    outward = -1 if dev.kind == "n" else 1
+    box = db.Box(db.Point(dbu(x - half), dbu(edge)),
+                 db.Point(dbu(x + half), dbu(edge + outward * dw)))   # dw < 0: a notch inside
+    region = region + db.Region(box) if dw > 0 else region - db.Region(box)
+    diff.clear()
+    diff.insert(region.merged())
+    layout.write(str(out))
+    return out

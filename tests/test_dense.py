@@ -1,6 +1,6 @@
 """The uvt238 dense row cells on the 2.38 um template: every cell clean in both DRC decks on our
-tap row and on the 3-row dense array, LVS against its hand-written schematic, inv_1's model check
-on its extracted netlist at tt and ss, the tap interval at its limit, and damaged copies caught
+tap row and on the 3-row dense array, LVS against its hand-written schematic, every logic cell's
+model check on its extracted netlist at tt and ss, the tap interval at its limit, and damaged copies caught
 (a cell moved one grid step in the array, the tap's licons removed, a tie output shorted to its
 rail)."""
 import dataclasses
@@ -15,6 +15,7 @@ import damage
 
 CORNERS = list(load_corners())
 GRID = 0.005
+LOGIC = sorted(n for n, s in DENSE.items() if s.role == "logic")
 
 
 @pytest.mark.check("DRC+LVS")
@@ -60,7 +61,7 @@ def test_dense_array_holds_every_cell_beside_the_cell(dense_rows, generated, tmp
 
 @pytest.mark.check("model {corner}")
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("name", ["uvt238__inv_1"])
+@pytest.mark.parametrize("name", LOGIC)
 def test_dense_logic_on_extracted_netlist(name, corner, extracted, tmp_path):
     from uvt.characterize import logic
     spec = DENSE[name]
@@ -198,16 +199,23 @@ def test_dense_liberty_equals_fresh_measurement(name, corner, generated, extract
 @pytest.mark.check("OpenSTA {corner}")
 @pytest.mark.parametrize("corner", CORNERS)
 def test_dense_committed_liberty_read_and_timed_by_opensta(corner, tmp_path):
-    """The committed dense Liberty: OpenSTA reads it without a warning and times a path from a
-    tie through inv_1."""
+    """The committed dense Liberty: OpenSTA reads it without a warning and times a path through
+    every logic cell in a chain (a tie's output through inv_1 is read, and starts no path)."""
     from uvt.verify import opensta
     from test_views import sta_script
     v = tmp_path / "d.v"
+    chain, net = [], "a"
+    for k, name in enumerate(LOGIC):
+        out = list(DENSE[name].outputs)[0]
+        nxt = "y" if k == len(LOGIC) - 1 else f"n{k}"
+        chain.append(f"  {name} c{k} (.A({net}), .{out}({nxt}));")
+        net = nxt
+    wires = ", ".join(f"n{k}" for k in range(len(LOGIC) - 1))
     v.write_text(f"""module chain (a, y, z);
-  input a; output y, z; wire hi, lo;
+  input a; output y, z; wire hi, lo, {wires};
   {DENSE_LIB}__tiehi t1 (.HI(hi));
   {DENSE_LIB}__tielo t0 (.LO(lo));
-  {DENSE_LIB}__inv_1 u1 (.A(a), .Y(y));
+""" + "\n".join(chain) + f"""
   {DENSE_LIB}__inv_1 u2 (.A(hi), .Y(z));
 endmodule
 """)
@@ -215,8 +223,8 @@ endmodule
     tcl.write_text(sta_script(dense_liberty(corner), v))
     text = opensta.run(tcl)
     assert "Warning" not in text and "Error" not in text, text
-    assert "u1/Y" in {pin for path in opensta.paths(text, tmp_path / "sta.log")
-                      for pin in path.pins()}, text
+    pins = {pin for path in opensta.paths(text, tmp_path / "sta.log") for pin in path.pins()}
+    assert {f"c{k}/A" for k in range(len(LOGIC))} <= pins, text
 
 
 @pytest.mark.check("site grid")

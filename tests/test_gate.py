@@ -10,7 +10,7 @@ import sys
 
 import pytest
 
-from conftest import CASES, CELLS, ROOT
+from conftest import CASES, CELLS, DENSE, ROOT
 from uvt import gate, unmet
 
 THIS = "test_gate.py"
@@ -112,12 +112,13 @@ def test_release_refused_while_rows_remain(capsys):
     assert recipe.index("uvt.unmet --release") < recipe.index("git tag")
 
 
-def ratio_text(ratio):
-    """A ratio above 1 as the unmet list quotes it: two decimals, more where two would round it
-    to 1.00 (oai21_1's 1.0012 reads 1.001)."""
-    for digits in range(2, 10):
+def ratio_text(ratio, aim=1.0):
+    """A ratio above its aim as the unmet list quotes it: two decimals (at least as many as the
+    aim has), more where fewer would round it to the aim (oai21_1's 1.0012 reads 1.001)."""
+    places = len(repr(float(aim)).partition(".")[2])
+    for digits in range(max(2, places), 10):
         text = f"{ratio:.{digits}f}"
-        if float(text) > 1.0:
+        if float(text) > aim:
             return text
     return repr(ratio)
 
@@ -128,25 +129,33 @@ def area_ratio(area, kit_area):
     return round(area * 1e6) / round(kit_area * 1e6)
 
 
-def off_target(rows):
-    """{(cell, figure): [tokens]} of every ratio against the kit above 1, unrounded, from
-    comparison rows (uvt.characterize.compare): area as 'r', delay and energy as 'corner r'."""
+SOURCE_AIM = {"area": 1.0, "delay": 1.0, "energy": 1.0}
+
+
+def off_target(rows, aim=SOURCE_AIM):
+    """{(cell, figure): [tokens]} of every ratio against the kit above its aim ({figure: largest
+    ratio}), unrounded, from comparison rows (uvt.characterize.compare): area as 'r', delay and
+    energy as 'corner r'."""
     found = {}
     for cell, corner, _arc, area, kit_area, _d, _kd, d_ratio, _e, _ke, e_ratio in rows:
         ratio = area_ratio(area, kit_area)
-        if ratio > 1.0:
-            found.setdefault((cell, "area"), set()).add(ratio_text(ratio))
+        if ratio > aim["area"]:
+            found.setdefault((cell, "area"), set()).add(ratio_text(ratio, aim["area"]))
         for figure, value in (("delay", d_ratio), ("energy", e_ratio)):
-            if value == value and value > 1.0:      # NaN only on an area-only row
-                found.setdefault((cell, figure), set()).add(f"{corner} {ratio_text(value)}")
+            if value == value and value > aim[figure]:      # NaN only on an area-only row
+                found.setdefault((cell, figure), set()).add(
+                    f"{corner} {ratio_text(value, aim[figure])}")
     return {k: sorted(v) for k, v in found.items()}
 
 
-def vs_kit_problems(rows, comparison):
-    """Unmet rows missing for, or not quoting, a ratio above 1 in the comparison rows; rows for
-    a figure that the comparison shows met."""
-    want = off_target(comparison)
-    have = {(r["cell"], r["vs_kit"]): r for r in rows if "vs_kit" in r}
+def vs_kit_problems(rows, comparison, aim=SOURCE_AIM, library="uvt272"):
+    """Unmet rows (of `library`'s cells: a dense cell's row names it in full, uvt238__inv_2)
+    missing for, or not quoting, a ratio above its aim in the comparison rows; rows for a
+    figure that the comparison shows met."""
+    want = off_target(comparison, aim)
+    mine = (lambda c: "__" not in c) if library == "uvt272" else \
+        (lambda c: c.startswith(f"{library}__"))
+    have = {(r["cell"], r["vs_kit"]): r for r in rows if "vs_kit" in r and mine(r["cell"])}
     problems = [f"{c} {f}: {', '.join(t)} has no unmet row" for (c, f), t in want.items()
                 if (c, f) not in have]
     problems += [f"{k[0]} {k[1]}: row {r['id']} does not quote {t}" for k, r in have.items()
@@ -170,6 +179,52 @@ def comparison():
 def test_figures_against_the_kit_are_in_the_unmet_list(comparison):
     assert len(comparison) == 2 * len(CELLS), "a comparison row per cell and corner"
     assert vs_kit_problems(unmet.load(), comparison) == []
+
+
+DENSE_LOGIC = [s for s in DENSE.values() if s.role == "logic"]
+
+
+@pytest.fixture(scope="module")
+def dense_comparison():
+    """The dense logic cells' comparison rows from the committed uvt238 Liberty and the kit's,
+    each row's cell named in full (uvt238__inv_2), as the unmet list names it."""
+    from uvt.characterize.compare import committed_rows
+    from uvt.flow import kit_sizes
+    from uvt.tech import load_corners
+    kit_area = {k: w * h for k, (w, h) in kit_sizes().items()}
+    rows = committed_rows(DENSE_LOGIC, load_corners(), ROOT / "library" / "uvt238" / "lib", kit_area)
+    return [(f"uvt238__{r[0]}",) + tuple(r[1:]) for r in rows]
+
+
+def test_dense_figures_against_their_aim_are_in_the_unmet_list(dense_comparison):
+    """The dense aim (library_238.yaml: area <= 0.875x the kit cell's, delay <= 1.1x, energy
+    <= 1x): each figure past it is an unmet row quoting it, and no row stands for one met."""
+    from uvt.cells import DENSE_FILE, load_aim
+    assert len(dense_comparison) == 2 * len(DENSE_LOGIC), "a comparison row per cell and corner"
+    assert vs_kit_problems(unmet.load(), dense_comparison, load_aim(DENSE_FILE), "uvt238") == []
+
+
+@pytest.mark.damage("a dense ratio one step past its aim (area 0.875001, delay 1.1012) left out, "
+                    "or a row kept for one at its aim", caught_by="unmet list against the dense aim")
+def test_dense_aim_just_past_needs_a_row_and_at_the_aim_does_not():
+    """Just past the dense aim (area 0.875 + 1e-6 um2 in 1 um2, delay 1.1012 at one corner of
+    two) needs a row quoting it; at the aim (area 0.875 exactly, delay 1.1, 1.0988) none."""
+    aim = {"area": 0.875, "delay": 1.1, "energy": 1.0}
+    past = [_row("uvt238__c", "tt", 0.875001, 1.0, 1.0988, 1.0),
+            _row("uvt238__c", "ss", 0.875001, 1.0, 1.1012, 1.0)]
+    assert off_target(past, aim) == {("uvt238__c", "area"): ["0.875001"],
+                                     ("uvt238__c", "delay"): ["ss 1.101"]}
+    rows = [{"id": "a", "cell": "uvt238__c", "vs_kit": "area", "measured": "0.875001"},
+            {"id": "d", "cell": "uvt238__c", "vs_kit": "delay", "measured": "ss 1.101"}]
+    assert vs_kit_problems(rows, past, aim, "uvt238") == []
+    assert vs_kit_problems(rows[:1], past, aim, "uvt238") == \
+        ["uvt238__c delay: ss 1.101 has no unmet row"]
+    inside = [_row("uvt238__c", "tt", 1.38 * 2.38, 1.38 * 2.72, 1.1, 1.0),
+              _row("uvt238__c", "ss", 1.38 * 2.38, 1.38 * 2.72, 1.0988, 1.0)]
+    assert off_target(inside, aim) == {}
+    assert len(vs_kit_problems(rows, inside, aim, "uvt238")) == 2     # both rows stand for met figures
+    # the source library's check leaves dense rows to this one, and the other way round
+    assert vs_kit_problems(rows, [], SOURCE_AIM, "uvt272") == []
 
 
 def test_area_only_rows_have_their_comparison_in_the_unmet_list(comparison):

@@ -18,7 +18,7 @@ from pathlib import Path
 
 from dataclasses import dataclass
 
-from .cells import load_library, LIBRARY_FILES
+from .cells import load_library, load_aim, LIBRARY_FILES, DENSE_FILE
 from .tech import tech_for, load_corners
 from .layout.generator import generate
 from .verify import PDK, exit_without_kit
@@ -27,7 +27,7 @@ from .verify.signoff import signoff
 from .verify.rows import DenseRows
 from .characterize import logic, nldm, domino_check, domino_nldm, rowcells
 from .characterize.compare import (compare_rows, compare_domino_rows, write_comparison, width_rows,
-                                   clock_rows)
+                                   clock_rows, source_ratios)
 from . import runinfo, views
 from .views.lef import write_lef
 from .views.liberty import write_liberty
@@ -408,9 +408,9 @@ def main(argv=None):
     write_cells_report(libraries, results, logic_results, datas, list(corners),
                        Path(args.reports) / "cells.md", run)
     source = next((s for s in libraries if s[0].library == "uvt272"), None)
+    dense = next((s for s in libraries if s[0].library != "uvt272"), None)
     if source:
-        write_source_comparison(source, results, datas, corners, libs["uvt272"], args.reports,
-                                run)
+        write_source_comparison(source, results, datas, corners, libs, args.reports, run, dense)
     wall = time.monotonic() - start
     print(f"\n{'cell':<18} {'sites':>5} {'DRC':<6} {'LVS':<6} " +
           " ".join(f"{'check ' + c:<9} {'Liberty ' + c:<11}" for c in corners))
@@ -434,9 +434,12 @@ def main(argv=None):
     return 1 if failed else 0
 
 
-def write_source_comparison(specs, results, datas, corners, libs, reports, run):
+def write_source_comparison(specs, results, datas, corners, all_libs, reports, run, dense=None):
     """reports/comparison.md: uvt272 static cells against their kit cell, domino cells against
-    their kit chain, datapath widths and clock arcs; `run` is the run line (uvt.runinfo)."""
+    their kit chain, datapath widths and clock arcs, then the dense logic cells (`dense`, the
+    uvt238 specs) against their kit cell and our uvt272 cell; `run` is the run line
+    (uvt.runinfo)."""
+    libs = all_libs.get("uvt272", {})
     rows = []
     kit_area = {k: w * h for k, (w, h) in kit_sizes().items()}
     for name, corner in corners.items():
@@ -455,7 +458,30 @@ def write_source_comparison(specs, results, datas, corners, libs, reports, run):
         if name in libs:
             clocks += clock_rows([s for s in datapath if (s.full_name, name) in datas], corner,
                                  libs[name])
-    write_comparison(rows, Path(reports) / "comparison.md", run, widths, clocks)
+    dense_rows = []
+    if dense and dense[0].library in all_libs:
+        dense_rows = dense_comparison(dense, specs, results, datas, corners,
+                                      all_libs[dense[0].library], libs)
+    write_comparison(rows, Path(reports) / "comparison.md", run, widths, clocks, dense_rows,
+                     load_aim(DENSE_FILE) if dense_rows else None)
+
+
+def dense_comparison(dense, source, results, datas, corners, libs, source_libs):
+    """[(compare_rows row, source_ratios entry or None)] of the dense logic cells built at each
+    corner that has both libraries' Liberty."""
+    out = []
+    kit_area = {k: w * h for k, (w, h) in kit_sizes().items()}
+    for name, corner in corners.items():
+        have = [s for s in dense if s.role == "logic" and (s.full_name, name) in datas]
+        if not have or name not in libs or name not in source_libs:
+            continue
+        areas = {s.name: results[s.full_name]["area"] for s in have}
+        source_areas = {s.name: results[s.full_name]["area"] for s in source
+                        if (s.full_name, name) in datas}
+        ratios = source_ratios(have, corner, libs[name], source_libs[name], areas, source_areas)
+        out += [(r, ratios.get(r[0])) for r in compare_rows(have, corner, libs[name], areas,
+                                                             kit_area)]
+    return out
 
 
 if __name__ == "__main__":

@@ -190,6 +190,22 @@ def library_setting(path, data):
     return lib, template, schematics
 
 
+AIM_FIGURES = ("area", "delay", "energy")
+
+
+def load_aim(path=LIBRARY_FILE):
+    """{area, delay, energy: largest ratio to the kit cell's} of a library (its `aim_vs_kit`):
+    what the comparison with the kit holds each cell to; CellError names a missing or bad one."""
+    path = Path(path)
+    aim = read_yaml(path, CellError).get("aim_vs_kit")
+    if not isinstance(aim, dict) or set(aim) != set(AIM_FIGURES):
+        raise CellError(f"{path}: field 'aim_vs_kit' must give {', '.join(AIM_FIGURES)}")
+    for key, value in aim.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
+            raise CellError(f"{path}: aim_vs_kit.{key} must be a positive ratio")
+    return {k: float(v) for k, v in aim.items()}
+
+
 def load_library(path=LIBRARY_FILE):
     """All cells of the library, checked against their schematics."""
     path = Path(path)

@@ -7,6 +7,7 @@ from dataclasses import dataclass, field
 import math
 
 from ..pcells.mos import contact_pitch, diff_end_extension
+from .fold import FoldError, device_limits, fold_slots
 
 
 class PlanError(ValueError):
@@ -83,9 +84,12 @@ def column_step(tech, length):
 
 def make_plan(spec, tech):
     r = tech.rules
-    devs = spec.schematic.devices
+    try:
+        slots, devs = fold_slots(spec, tech)
+    except FoldError as e:
+        raise PlanError(f"{spec.name}: {e}") from None
     step = column_step(tech, r["poly.1a"])
-    check_device_sizes(spec, tech)
+    check_device_sizes(spec, tech, devs)
     if spec.slots == ["tap"]:
         return tap_cell_plan(tech, step)
     x0 = tech.template.num("columns.edge_clearance") + diff_end_extension(tech)
@@ -100,7 +104,7 @@ def make_plan(spec, tech):
             runs[row] = []
 
     pos = 0
-    for k, slot in enumerate(spec.slots):
+    for k, slot in enumerate(slots):
         if slot in ("break", "tap"):
             close("n"); close("p")
             steps = 3 if slot == "break" else int(tech.template.num("tap.steps"))
@@ -148,23 +152,17 @@ def make_plan(spec, tech):
     return plan
 
 
-def device_limits(tech):
-    """{'n': largest nfet, 'p': largest pfet} that fit the template without folding (um)."""
-    t = tech.template
-    return {"n": round(t.num("devices.ndiff_max_top") - t.num("devices.ndiff_bottom"), 4),
-            "p": round(t.num("devices.pdiff_top") - t.num("devices.pdiff_min_bottom"), 4)}
-
-
-def check_device_sizes(spec, tech):
-    """Every device fits the template's diffusion anchors; an nfet narrower than the model's
-    smallest nfet_01v8 bin is the narrow device Magic extracts (and no narrower than the
-    template allows): a PlanError names the device, its W and the limit."""
+def check_device_sizes(spec, tech, devices=None):
+    """Every device (default the schematic's; make_plan passes them folded) fits the template's
+    diffusion anchors; an nfet narrower than the model's smallest nfet_01v8 bin is the narrow
+    device Magic extracts (and no narrower than the template allows): a PlanError names the
+    device, its W and the limit."""
     t = tech.template
     limits = device_limits(tech)
     narrow_below = t.num("devices.nmos_min_model_w")
     narrow = t.get("devices.nmos_narrow", kind=str)
     least = t.num("devices.nmos_min_w") if "nmos_min_w" in t.get("devices") else narrow_below
-    for d in spec.schematic.devices.values():
+    for d in (devices or spec.schematic.devices).values():
         if d.w > limits[d.kind] + 1e-9:
             raise PlanError(f"{spec.name}: {d.name} W {d.w:g} um is wider than the largest "
                             f"{d.kind}fet of {t.path.name} ({limits[d.kind]:g} um): fold it")

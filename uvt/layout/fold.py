@@ -1,0 +1,107 @@
+"""Folding: a device wider than the template's largest nfet or pfet becomes parallel fingers.
+
+fold(w, kind, tech): n is the least finger count whose finger width, W / n rounded to the
+manufacturing grid (ties up), fits the template's largest device of that kind (plan.device_limits);
+fingers are drawn on the grid because an off-grid finger is snapped by the layout and its W no
+longer matches the schematic's in LVS. Rounding to the nearest grid step keeps the fingers' total
+within n * grid / 2 of W; with every finger at least the template's narrowest nfet (0.36 um on
+2.38 um) that is under netgen's 1 % W tolerance, so LVS compares a folded layout with the
+unfolded schematic (netgen adds parallel fingers' W). An nfet finger narrower than the narrowest
+nfet the template allows is a FoldError; one under the smallest nfet_01v8 model bin is the narrow
+device Magic extracts (Fold.model says which).
+
+fold_slots(spec, tech): the placement intent with every folded device's slot repeated once per
+finger, so the fingers sit in adjacent columns and share diffusion (plan.make_plan).
+"""
+from dataclasses import dataclass, replace
+
+
+class FoldError(ValueError):
+    """A device that cannot be folded on this template (names the width and the limit)."""
+
+
+@dataclass(frozen=True)
+class Fold:
+    count: int        # fingers
+    w: float          # finger width (um, on the grid)
+    model: str        # the model Magic extracts at that width on this template
+
+    @property
+    def total(self):
+        return round(self.count * self.w, 4)
+
+
+def _units(value, grid):
+    return int(round(value / grid))
+
+
+def device_limits(tech):
+    """{'n': largest nfet, 'p': largest pfet} that fit the template without folding (um)."""
+    t = tech.template
+    return {"n": round(t.num("devices.ndiff_max_top") - t.num("devices.ndiff_bottom"), 4),
+            "p": round(t.num("devices.pdiff_top") - t.num("devices.pdiff_min_bottom"), 4)}
+
+
+def fold(w, kind, tech, model=None):
+    """Fold a device of width `w` (um) and `kind` ('n' or 'p') for tech's template."""
+    t, grid = tech.template, tech.rules["grid"]
+    limit = _units(device_limits(tech)[kind], grid)
+    wu = _units(w, grid)
+    if wu <= 0:
+        raise FoldError(f"W {w:g} um: nothing to fold")
+    count = next(n for n in range(1, wu + 1) if (wu + n // 2) // n <= limit)
+    finger = (wu + count // 2) // count * grid
+    finger = round(finger, 4)
+    if kind == "p":
+        return Fold(count, finger, model or t.get("devices.pmos", kind=str))
+    least = t.num("devices.nmos_min_w") if "nmos_min_w" in t.get("devices") else \
+        t.num("devices.nmos_min_model_w")
+    if finger < least - 1e-9:
+        raise FoldError(f"nfet W {w:g} um in {count} fingers of {finger:g} um: below the "
+                        f"narrowest nfet of {t.path.name} ({least:g} um)")
+    narrow = finger < t.num("devices.nmos_min_model_w") - 1e-9
+    return Fold(count, finger, t.get("devices.nmos_narrow" if narrow else "devices.nmos", kind=str))
+
+
+def finger_name(device, k):
+    """The k-th finger (0-based) of a folded schematic device."""
+    return f"{device}.f{k}"
+
+
+def fold_devices(spec, tech):
+    """{device: [finger Devices]} for every schematic device that does not fit the template;
+    FoldError if its fingers would not be the device's own model (the schematic would then
+    disagree with what Magic extracts: write the fingers into the schematic)."""
+    from .plan import device_limits
+    limits = device_limits(tech)
+    folded = {}
+    for name, d in spec.schematic.devices.items():
+        if d.w <= limits[d.kind] + 1e-9:
+            continue
+        f = fold(d.w, d.kind, tech, d.model if d.kind == "p" else None)
+        if f.model.lower() != d.model.lower():
+            raise FoldError(f"{spec.name}: {name} W {d.w:g} um folds into {f.count} fingers of "
+                            f"{f.w:g} um, which Magic extracts as {f.model}, not {d.model}: "
+                            f"write the fingers into the schematic")
+        folded[name] = [replace(d, name=finger_name(name, k), w=f.w) for k in range(f.count)]
+    return folded
+
+
+def fold_slots(spec, tech):
+    """(slots, devices): spec.slots with a slot holding a folded device repeated once per
+    finger (the row with fewer fingers gets '-' in the extra columns), and the schematic's
+    devices with each folded device replaced by its fingers."""
+    folded = fold_devices(spec, tech)
+    devices = {n: d for n, d in spec.schematic.devices.items() if n not in folded}
+    for fingers in folded.values():
+        devices.update((f.name, f) for f in fingers)
+    slots = []
+    for slot in spec.slots:
+        if slot in ("break", "tap") or not any(n in folded for n in slot):
+            slots.append(slot)
+            continue
+        names = [[finger_name(n, k) for k in range(len(folded[n]))] if n in folded else [n]
+                 for n in slot]
+        for k in range(max(len(ns) for ns in names)):
+            slots.append([ns[k] if k < len(ns) else "-" for ns in names])
+    return slots, devices
