@@ -204,6 +204,21 @@ def test_dense_figures_against_their_aim_are_in_the_unmet_list(dense_comparison)
     assert vs_kit_problems(unmet.load(), dense_comparison, load_aim(DENSE_FILE), "uvt238") == []
 
 
+@pytest.mark.parametrize("how, text", [("removed", ""), ("a figure missing", "{area: 0.875, delay: 1.1}"),
+                                       ("not a number", "{area: 0.875, delay: fast, energy: 1.0}"),
+                                       ("zero", "{area: 0.875, delay: 0, energy: 1.0}")])
+@pytest.mark.damage("library_238.yaml aim_vs_kit {how}", caught_by="library file reader")
+def test_library_aim_removed_or_garbled_fails(how, text, tmp_path):
+    from uvt.cells import CellError, DENSE_FILE, load_aim
+    lines = [line for line in DENSE_FILE.read_text().splitlines() if not line.startswith("aim_vs_kit:")]
+    if text:
+        lines.insert(1, f"aim_vs_kit: {text}")
+    bad = tmp_path / "library_238.yaml"
+    bad.write_text("\n".join(lines) + "\n")
+    with pytest.raises(CellError, match=r"library_238.yaml: .*aim_vs_kit"):
+        load_aim(bad)
+
+
 @pytest.mark.damage("a dense ratio one step past its aim (area 0.875001, delay 1.1012) left out, "
                     "or a row kept for one at its aim", caught_by="unmet list against the dense aim")
 def test_dense_aim_just_past_needs_a_row_and_at_the_aim_does_not():

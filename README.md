@@ -18,9 +18,9 @@ per core), then a table of cell x check (pass/fail and test seconds: DRC+LVS, si
 kit XOR, simulation + Liberty per corner, robustness per corner), every damaged copy with the check
 that caught it, the library-wide checks, the unmet figures (below), and `N passed, M failed` as
 its last line; it exits non-zero when anything failed. A skip counts as a failure. No pass/fail
-depends on seconds: tool timeouts only guard against a hung tool and sit above CI's 120 minutes. Tests name their cell, check and damage class through
-pytest markers (`check`, `damage`) recorded as junit properties (`tests/conftest.py`). A new cell
-in `library.yaml` joins every per-cell check by itself.
+depends on seconds: tool timeouts only guard against a hung tool and sit above CI's 120 minutes.
+Tests name their cell, check and damage class through pytest markers (`check`, `damage`) recorded
+as junit properties (`tests/conftest.py`); a new cell in a library file joins every per-cell check.
 
 `make library` writes each library in the kit's libs.ref layout under `build/uvt272/` and
 `build/uvt238/` (`gds/<cell>.gds`, `spice/` hand-written schematics, `verilog/` behavioural
@@ -66,9 +66,8 @@ targets run first. Two environment variables place the rest:
 
 ## Unmet figures
 
-Every figure not yet met is one row of `reports/unmet.md`, generated from `uvt/unmet.yaml`. The
-gate prints that list before its last line, with a count `unmet: N`, and `make release` refuses to
-tag while the list has a row.
+Every figure not yet met is one row of `reports/unmet.md`, generated from `uvt/unmet.yaml`; the
+gate prints it with a count `unmet: N`; `make release` refuses to tag while it has a row.
 
 ## Layout of the code
 
@@ -82,8 +81,8 @@ tag while the list has a row.
 - `uvt/cells/` `spice/<cell>.spice` (hand-written, never extracted), `library.yaml` (pin order,
   gate slots = placement intent, function, kit equivalent), `domino.py` (domino sizes); `library_238.yaml`
   and `spice/uvt238/` the dense library (its template and schematic folder named in the file).
-- `uvt/layout/` column planning (`plan.py`), the li1/met1 grid router (`router.py`; met2 for
-  cells that ask for it), negotiated congestion for dense cells (`negotiate.py`), `generator.py`.
+- `uvt/layout/` column planning (`plan.py`), folding (`fold.py`), the li1/met1 grid router
+  (`router.py`; met2 for cells that ask), negotiated congestion (`negotiate.py`), `generator.py`.
 - `uvt/verify/` Magic, the kit KLayout deck, netgen, the tap row and abutment array builders,
   `signoff.py` (called by the main job and the tests).
 - `uvt/characterize/` ngspice benches on Magic-extracted netlists: model check, NLDM, domino
@@ -133,9 +132,9 @@ copy, and each must fail; the gate's damage table lists every case with the chec
 
     python3 -m uvt.retarget read CELL.gds SCHEMATIC.spice [--cell NAME] [-o intent.yaml]
 
-writes the placement intent of a 2.72 um cell, ours or drawn by hand, in `library.yaml`'s form
-(pins in the schematic's order, slots, breaks, taps, matched mirrors, each device's model, W, L and position). Bad input stops
-with the file and the device or net named, and nothing written. Every cell of both libraries
+writes the placement intent of a 2.72 um cell, ours or drawn by hand, in `library.yaml`'s form (pins
+in the schematic's order, slots, breaks, taps, matched mirrors, each device's model, W, L and
+position). Bad input stops with the file and the device or net named, and nothing written. Every cell of both libraries
 reads back to its entry, with W and L equal to Magic's ([docs/retarget.md](docs/retarget.md)).
 
 ## Simulation and views
@@ -169,8 +168,8 @@ Widths in 0.46 um sites (`reports/cells.md`); kit = the sky130_fd_sc_hd cells ea
 | mcc4 | 59 | 4-bit Manchester carry chain (own tap column) | 4 a21o_1 |
 | penc8 | 80 | 8-input priority encoder (two tap columns) | 12 static cells |
 
-uvt238, on 2.38 um rows (area 0.875x the kit cell's of the same width in sites; measured figures
-from reports/cells.md, which names its run):
+uvt238, on 2.38 um rows (devices wider than the template's largest are folded, docs/dense.md;
+figures from reports/cells.md and reports/comparison.md, which name their run):
 
 | cell | sites | what | kit |
 |---|---|---|---|
@@ -179,6 +178,8 @@ from reports/cells.md, which names its run):
 | fill_1, fill_2, fill_4 | 1, 2, 4 | rails, wells, implants | fill_1, fill_2, fill_4 |
 | decap_3, decap_4 | 3, 4 | long nfet between the rails: 3.16, 3.84 fF/um at tt | decap_3, decap_4 |
 | inv_1 | 3 | Y = !A (nfet 0.65, pfet 0.665 um) | inv_1 |
+| inv_2, inv_4 | 5, 8 | Y = !A at the kit cell's drive (folded) | inv_2, inv_4 |
+| buf_2, buf_4 | 8, 12 | X = A at the kit cell's drive (folded) | buf_2, buf_4 |
 
 ## Measured
 

@@ -29,7 +29,9 @@ from `libs.tech/combined/sky130.lib.spice`.
   no equal cell (the test also shows it finds a kit cell compared with itself).
 - Comparison with the kit (`compare.py`, `reports/comparison.md`): delay and energy against the
   kit's Liberty; domino cells against their kit static chain, e.g. two nor4_1 and a nand2_1 for
-  OR8.
+  OR8; the dense logic cells against the kit cell of the same drive and our uvt272 cell of the
+  same name, each figure held to its library's `aim_vs_kit` (tests/test_gate.py requires an
+  unmet row for each figure past it, quoting it, and none for a figure met).
 
 Domino cells have their own model check and Liberty: [domino.md](domino.md),
 [datapath.md](datapath.md).

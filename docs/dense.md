@@ -8,7 +8,7 @@ SYMMETRY Y: rows are flipped alternately to share rails), met1 rails 0.48 um as 
 file writes out the arithmetic of every edge (diffusion anchors from poly.2 and poly.8, the gate
 contact row from licon.14 and licon.9 + nsd.5a, nwell from difftap.8, implant bands and the tap
 windows from nsd.1/psd.1). The largest devices without folding are an nfet of 0.65 um (the kit's
-and uvt272's) and a pfet of 0.665 um; the generator refuses a wider device and names it, and an
+and uvt272's) and a pfet of 0.665 um; the generator folds a wider device (below), and an
 nfet below 0.42 um must be `sky130_fd_pr__special_nfet_01v8` (down to 0.36 um), the name Magic
 extracts. Five li1 rows fit inside a cell (six on 2.72 um). `uvt/tech/edges.py` recomputes
 each edge from the rule table (both templates pass; `tests/test_tech.py` moves each tight edge of
@@ -27,7 +27,11 @@ names its template and schematic folder in the library file; `role` says what a 
 | tielo | 3 | LO from a 0.65 um nfet, gate held high by a diode-connected pfet |
 | fill_1, fill_2, fill_4 | 1, 2, 4 | rails, wells and implant bands, no devices |
 | decap_3, decap_4 | 3, 4 | one nfet, gate on VPWR over VGND, L 0.58 / 1.04 um filling the width |
-| inv_1 | 3 | nfet 0.65 / pfet 0.665 um, the proof that the template carries logic |
+| inv_1 | 3 | nfet 0.65 / pfet 0.665 um, the template's largest devices without folding |
+| inv_2 | 5 | nfet 1.3 um in 2 fingers of 0.65, pfet 2.0 um in 3 fingers of 0.665 (kit inv_2's drive) |
+| inv_4 | 8 | nfet 2.6 um in 4 fingers of 0.65, pfet 4.0 um in 6 fingers of 0.665 (kit inv_4's drive) |
+| buf_2 | 8 | input 0.42 / 0.64 um, break, output as inv_2 (kit buf_2's drive) |
+| buf_4 | 12 | input 0.65 / 1.0 um (2 pfet fingers of 0.5), break, output as inv_4 (kit buf_4's drive) |
 
 - Tap interval: at most 64 sites (29.44 um) of cells between two taps of a row. The point farthest
   from both taps' diffusion is then 14.855 um from it, inside Magic's LU.2/LU.3 15 um; an inv_1 in
@@ -41,6 +45,31 @@ names its template and schematic folder in the library file; `role` says what a 
   need their own gate contact column, leaving L 0.15 um each and less capacitance than one long nfet.
 - Leakage of tap and fill is 0 (no devices); of tie and decap cells below the bench's resolution
   (VDD x 1 pA; reports/cells.md): no channel joins the rails and the models have no gate leakage.
+
+## Folding
+
+`uvt/layout/fold.py`: a schematic device wider than the template's largest nfet or pfet becomes n
+fingers of W / n rounded to the 0.005 um grid (ties up), n the least count whose finger fits; the
+fingers' total is within n x 0.0025 um of W. An nfet finger is never below the template's
+narrowest nfet (0.36 um): an nfet of 0.655 .. 0.71 um cannot be folded and is refused; a finger
+below 0.42 um is `special_nfet_01v8`, and if that is not the schematic's model the generator
+refuses and asks for the fingers in the schematic. The placement intent repeats a folded slot
+once per finger ([XMN, XMP] of inv_4 becomes 6 columns, the nfet in the first 4): the fingers sit
+in adjacent gate columns and share one diffusion island. The hand-written schematics keep each
+device whole (inv_4: one pfet of 4.0 um); LVS compares the folded layout with them because netgen
+adds parallel devices' W (the kit setup's `parallel {w add}`), and fold's rounding, at most
+0.0025 / 0.36 = 0.7 % of a finger, stays inside netgen's 1 %. The uvt272 library folds nothing
+(every device fits its template). `tests/test_fold.py`: widths at, one grid step under and over
+each fold boundary of both kinds; every width on the grid up to 6 um; one pfet finger of inv_4
+widened or narrowed in the GDS by one grid step past netgen's W tolerance (of the 4.0 um total)
+fails LVS with a property error, one grid step inside passes.
+
+Drive cells are sized as the kit's (stated in each schematic) and held to `aim_vs_kit` in
+`library_238.yaml`: area at most 0.875x the kit cell's (the row height ratio), delay at most
+1.1x, energy at most 1x, at the comparison point (reports/comparison.md, dense table). Equal
+drive with 0.665 um pfets takes 1.5x the kit's pfet fingers, each with its own gate contact at
+the 0.5 um gate pitch, so every drive cell is larger than the kit's; the misses are rows of
+reports/unmet.md.
 
 ## Sign-off on dense rows
 
