@@ -22,6 +22,7 @@ from uvt.retarget.__main__ import main
 from uvt.retarget.reader import read_cell, cross_check_magic, intent_spec
 from uvt.retarget.recognize import device_table
 from uvt.tech import tech_for
+from uvt.layout.fold import fold, fold_devices, fold_slots
 from uvt.verify.magic import extract_lvs
 
 ALL = sorted(CELLS) + sorted(DENSE)
@@ -42,9 +43,16 @@ def test_intent_read_back_equals_library_entry(name, generated):
     assert intent.entry() == library_entry(spec)
     assert intent.unmatched == []
     assert sorted(intent.devices) == sorted(spec.schematic.devices)
+    tech = tech_for(spec)
     for dev, got in intent.devices.items():
         want = spec.schematic.devices[dev]
+        if "fingers" in got:       # folded: its fingers' total, within fold's grid rounding
+            f = fold(want.w, want.kind, tech, want.model)
+            assert (got["fingers"], got["finger_w"]) == (f.count, f.w), dev
+            assert (got["model"], got["w"], got["l"]) == (want.model, f.total, want.l), dev
+            continue
         assert (got["model"], got["w"], got["l"]) == (want.model, want.w, want.l), dev
+    assert {d for d, g in intent.devices.items() if "fingers" in g} == set(fold_devices(spec, tech))
 
 
 @pytest.mark.check("reader W/L = Magic")
@@ -52,7 +60,8 @@ def test_intent_read_back_equals_library_entry(name, generated):
 def test_recognized_sizes_equal_magic_extraction(name, generated, tmp_path):
     spec, _, gds = generated(name)
     magic = extract_lvs(gds, spec.full_name, tmp_path)
-    assert cross_check_magic(gds, spec.full_name, magic, tech_for(spec)) == len(spec.schematic.devices)
+    placed = fold_slots(spec, tech_for(spec))[1]          # a folded device: one per finger
+    assert cross_check_magic(gds, spec.full_name, magic, tech_for(spec)) == len(placed)
 
 
 def variant(spec, tmp_path, slots=None, text=None):

@@ -72,19 +72,40 @@ def fold_devices(spec, tech):
     """{device: [finger Devices]} for every schematic device that does not fit the template;
     FoldError if its fingers would not be the device's own model (the schematic would then
     disagree with what Magic extracts: write the fingers into the schematic)."""
-    from .plan import device_limits
+    return _fold_map(spec.schematic, tech, spec.name)
+
+
+def _fold_map(schematic, tech, name):
     limits = device_limits(tech)
     folded = {}
-    for name, d in spec.schematic.devices.items():
+    for dev, d in schematic.devices.items():
         if d.w <= limits[d.kind] + 1e-9:
             continue
         f = fold(d.w, d.kind, tech, d.model if d.kind == "p" else None)
         if f.model.lower() != d.model.lower():
-            raise FoldError(f"{spec.name}: {name} W {d.w:g} um folds into {f.count} fingers of "
+            raise FoldError(f"{name}: {dev} W {d.w:g} um folds into {f.count} fingers of "
                             f"{f.w:g} um, which Magic extracts as {f.model}, not {d.model}: "
                             f"write the fingers into the schematic")
-        folded[name] = [replace(d, name=finger_name(name, k), w=f.w) for k in range(f.count)]
+        folded[dev] = [replace(d, name=finger_name(dev, k), w=f.w) for k in range(f.count)]
     return folded
+
+
+def fold_schematic(schematic, tech):
+    """(schematic as placed, {device: [finger names]}): each device that does not fit the
+    template replaced by its fingers, in the schematic's order (FoldError as fold_devices)."""
+    folded = _fold_map(schematic, tech, schematic.name)
+    devices = {}
+    for dev, d in schematic.devices.items():
+        devices.update({f.name: f for f in folded[dev]} if dev in folded else {dev: d})
+    return replace(schematic, devices=devices), {d: [f.name for f in fs] for d, fs in folded.items()}
+
+
+def _expand(slot, fingers):
+    """The slots one slot becomes: once per finger of its folded devices ({device: [finger
+    names]}), '-' where a row has no finger left."""
+    names = [fingers.get(n, [n]) for n in slot]
+    return [[ns[k] if k < len(ns) else "-" for ns in names]
+            for k in range(max(len(ns) for ns in names))]
 
 
 def fold_slots(spec, tech):
@@ -95,13 +116,31 @@ def fold_slots(spec, tech):
     devices = {n: d for n, d in spec.schematic.devices.items() if n not in folded}
     for fingers in folded.values():
         devices.update((f.name, f) for f in fingers)
+    names = {d: [f.name for f in fs] for d, fs in folded.items()}
     slots = []
     for slot in spec.slots:
         if slot in ("break", "tap") or not any(n in folded for n in slot):
             slots.append(slot)
-            continue
-        names = [[finger_name(n, k) for k in range(len(folded[n]))] if n in folded else [n]
-                 for n in slot]
-        for k in range(max(len(ns) for ns in names)):
-            slots.append([ns[k] if k < len(ns) else "-" for ns in names])
+        else:
+            slots += _expand(slot, names)
     return slots, devices
+
+
+def unfold_slots(slots, fingers):
+    """The inverse of fold_slots' repetition: each run of slots that is exactly the expansion
+    of one slot of whole devices ({device: [finger names]}) becomes that slot; anything else
+    is kept as it is."""
+    owner = {f: d for d, fs in fingers.items() for f in fs}
+    out, k = [], 0
+    while k < len(slots):
+        slot = slots[k]
+        whole = [owner.get(n, n) for n in slot] if isinstance(slot, list) else None
+        if whole and any(n in fingers for n in whole):
+            run = _expand(whole, fingers)
+            if slots[k:k + len(run)] == run:
+                out.append(whole)
+                k += len(run)
+                continue
+        out.append(slot)
+        k += 1
+    return out

@@ -11,6 +11,7 @@ from pathlib import Path
 import yaml
 
 from ..cells import CellError, CellSpec, check_slots, read_schematic
+from ..layout.fold import FoldError, fold_schematic, unfold_slots
 from ..layout.plan import PlanError, make_plan
 from ..tech import Tech
 from . import RetargetError
@@ -31,16 +32,33 @@ def schematic_of(spice, cell, text=None):
         raise RetargetError(str(e)) from None
 
 
-def named(gds, cell, schematic, source, tech):
-    """(Recognized, {layout index: device name}) of `cell` mapped onto `schematic` (read from
-    the file `source`), every model and size checked; device nets renamed to the schematic's."""
+def as_placed(read, schematic, tech):
+    """(schematic, {device: [finger names]}): the schematic folded for tech's template
+    (layout/fold.py) when the layout holds the folded device count and the schematic does not;
+    else the schematic as written and no fingers."""
+    if len(read.devices) == len(schematic.devices):
+        return schematic, {}
+    try:
+        folded, fingers = fold_schematic(schematic, tech)
+    except FoldError:
+        return schematic, {}
+    return (folded, fingers) if len(read.devices) == len(folded.devices) else (schematic, {})
+
+
+def named(gds, cell, schematic, source, tech, fold=False):
+    """(Recognized, {layout index: device name}, schematic used) of `cell` mapped onto
+    `schematic` (read from the file `source`; with `fold`, onto its fingers where the layout
+    is folded: as_placed), every model and size checked; device nets renamed to the
+    schematic's."""
     read = recognize(gds, cell, tech.layers)
+    if fold:
+        schematic, _ = as_placed(read, schematic, tech)
     tolerance = device_table()[2]
     names, nets = devmap.compare(read, schematic, source, tolerance)
     devmap.check_sizes(read, schematic, names, tolerance, source)
     for d in read.devices:
         d.nets = {t: nets.get(n, n) for t, n in d.nets.items()}
-    return read, names
+    return read, names, schematic
 
 
 def read_cell(gds, spice, cell, tech=None, text=None):
@@ -49,9 +67,24 @@ def read_cell(gds, spice, cell, tech=None, text=None):
     to be a valid library entry (intent_spec)."""
     tech = tech or Tech()
     schematic = schematic_of(spice, cell, text)
-    read, names = named(gds, cell, schematic, spice, tech)
-    intent = read_intent(read, names, schematic, tech, short_name(cell))
+    read, names, placed = named(gds, cell, schematic, spice, tech, fold=True)
+    intent = read_intent(read, names, placed, tech, short_name(cell))
+    if placed is not schematic:
+        intent = unfolded(intent, as_placed(read, schematic, tech)[1])
     intent_spec(intent, schematic, spice, tech, text or "")
+    return intent
+
+
+def unfolded(intent, fingers):
+    """The intent of a folded layout in the schematic's devices: each run of finger slots back
+    to its slot (fold.unfold_slots); a folded device reads as its fingers' total W, with
+    `fingers` and `finger_w`, at its first finger's position."""
+    intent.slots = unfold_slots(intent.slots, fingers)
+    for dev, names in fingers.items():
+        parts = [intent.devices.pop(n) for n in names]
+        intent.devices[dev] = dict(parts[0], w=round(sum(p["w"] for p in parts), 4),
+                                   fingers=len(parts), finger_w=parts[0]["w"])
+    intent.devices = dict(sorted(intent.devices.items(), key=lambda kv: (kv[1]["x"], kv[1]["y"])))
     return intent
 
 
@@ -60,7 +93,7 @@ def cross_check_magic(gds, cell, magic_spice, tech=None):
     (ext2spice of the same cell); RetargetError names each device that differs. Returns the
     number of devices compared."""
     tech = tech or Tech()
-    _, names = named(gds, cell, schematic_of(magic_spice, cell), magic_spice, tech)
+    _, names, _ = named(gds, cell, schematic_of(magic_spice, cell), magic_spice, tech)
     return len(names)
 
 

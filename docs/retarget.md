@@ -24,6 +24,10 @@ CELL.gds SCHEMATIC.spice [--cell NAME] [-o intent.yaml]` does the reading half.
   with equal L and finger width, the same gate orientation, in consecutive slots; a mirror drawn
   otherwise is listed under `unmatched` with the reason. Per device: model, W, L, gate position
   and the side of its source.
+- A folded layout (a dense drive cell: more devices than its schematic, as many as the
+  schematic folded for the template, `uvt/layout/fold.py`) is matched finger by finger against
+  the folded schematic; its slots read back as the schematic's (each run of finger slots is one
+  slot again), and a folded device reads as its fingers' total W with `fingers` and `finger_w`.
 - The intent must pass the library's own checks (`check_slots`, the generator's `make_plan`)
   before it is written; the file is written only when everything succeeded.
 
