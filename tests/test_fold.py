@@ -2,12 +2,14 @@
 fold boundary of both kinds; every width on the grid up to 6 um folds into the least finger count
 that fits, with fingers on the grid and their total within one grid step per finger of W (and
 so within netgen's 1 % tolerance); nfets never below 0.36 um; the placement intent repeats a
-folded slot once per finger, the fingers sharing one diffusion island in adjacent columns; the
-2.72 um library folds nothing. And LVS alone catches one finger of inv_4 changed by one grid
+folded slot once per finger, the fingers sharing one diffusion island in adjacent columns, their
+gates joined by a poly strap under one gate contact at the contacted pitch; the 2.72 um library
+folds nothing and keeps its pitch. And LVS alone catches one finger of inv_4 changed by one grid
 step past netgen's W tolerance on either side, while one grid step inside passes."""
 from dataclasses import replace
 from decimal import Decimal, ROUND_HALF_UP
 
+import klayout.db as db
 import pytest
 
 import damage
@@ -90,9 +92,10 @@ def test_a_finger_of_another_model_than_the_schematic_says_is_refused():
 
 def test_folded_slot_repeats_once_per_finger():
     spec = DENSE["uvt238__buf_4"]
-    slots, devices = fold_slots(spec, DENSE_TECH)
+    slots, devices, joined = fold_slots(spec, DENSE_TECH)
     assert slots == [["XMN1", "XMP1.f0"], ["-", "XMP1.f1"], "break"] + \
         [[f"XMN2.f{k}" if k < 4 else "-", f"XMP2.f{k}"] for k in range(6)]
+    assert joined == {1, 4, 5, 6, 7, 8}        # each finger slot after a group's first
     assert {n: (d.w, d.model) for n, d in devices.items() if n.startswith("XMP1")} == \
         {"XMP1.f0": (0.5, PFET), "XMP1.f1": (0.5, PFET)}
 
@@ -108,9 +111,37 @@ def test_fingers_share_one_island_in_adjacent_columns(name, row, fingers):
 
 
 def test_source_library_folds_nothing():
-    """Every uvt272 device fits its template: its layouts are the same as before folding."""
+    """Every uvt272 device fits its template: its layouts are the same as before folding (no
+    strap, a gate contact on every gate, the 0.5 um gate pitch)."""
     for spec in CELLS.values():
         assert fold_devices(spec, tech_for(spec)) == {}, spec.name
+        plan = make_plan(spec, tech_for(spec))
+        assert plan.straps == [] and plan.no_pad == set(), spec.name
+
+
+@pytest.mark.parametrize("name, straps, contacts", [("uvt238__inv_1", 0, 1), ("uvt238__inv_2", 1, 1),
+                                                    ("uvt238__inv_4", 1, 1), ("uvt238__buf_4", 2, 2)])
+def test_strapped_fingers_at_the_contacted_pitch_with_one_gate_contact(name, straps, contacts,
+                                                                      generated):
+    """A folded device's fingers are joined by poly along the gate row: one gate contact for
+    the group (on its first gate), the gates 0.43 um apart (licon.11 both sides of each gate,
+    no pad beside each); the layout has one poly licon per strap or unstrapped gate."""
+    from uvt.layout.generator import Geometry
+    from uvt.pcells.mos import contact_pitch
+    spec, _, gds = generated(name)
+    plan = make_plan(spec, DENSE_TECH)
+    assert len(plan.straps) == straps
+    pitch = contact_pitch(DENSE_TECH, 0.15)
+    for group in plan.straps:
+        assert set(group[1:]) <= plan.no_pad and group[0] not in plan.no_pad
+        assert all(abs(plan.x(b) - plan.x(a) - pitch) < 1e-6 for a, b in zip(group, group[1:]))
+    layout = db.Layout()
+    layout.read(str(gds))
+    licon = layout.layer(*DENSE_TECH.layers["licon1"])
+    gate_y = round(Geometry(DENSE_TECH).gate_y * 1000)
+    on_gate_row = [s for s in layout.cell(spec.full_name).shapes(licon).each()
+                   if s.bbox().center().y == gate_y]
+    assert len(on_gate_row) == contacts
 
 
 FINGER = "XMP.f2"      # a middle pfet finger of inv_4 (6 fingers of 0.665 um: 3.99 um drawn, 4.0 um in the schematic)

@@ -11,7 +11,10 @@ nfet the template allows is a FoldError; one under the smallest nfet_01v8 model 
 device Magic extracts (Fold.model says which).
 
 fold_slots(spec, tech): the placement intent with every folded device's slot repeated once per
-finger, so the fingers sit in adjacent columns and share diffusion (plan.make_plan).
+finger, so the fingers sit in adjacent columns and share diffusion (plan.make_plan). The
+fingers' gates are joined by a poly strap along the gate contact row with one contact for the
+group, so they sit at the contacted gate pitch (licon.11 on both sides of each gate) rather
+than at the pitch of a gate pad per column.
 """
 from dataclasses import dataclass, replace
 
@@ -109,21 +112,24 @@ def _expand(slot, fingers):
 
 
 def fold_slots(spec, tech):
-    """(slots, devices): spec.slots with a slot holding a folded device repeated once per
-    finger (the row with fewer fingers gets '-' in the extra columns), and the schematic's
-    devices with each folded device replaced by its fingers."""
+    """(slots, devices, joined): spec.slots with a slot holding a folded device repeated once
+    per finger (the row with fewer fingers gets '-' in the extra columns), the schematic's
+    devices with each folded device replaced by its fingers, and the indices of the slots that
+    continue the previous slot's fingers (the generator joins their gates by a poly strap)."""
     folded = fold_devices(spec, tech)
     devices = {n: d for n, d in spec.schematic.devices.items() if n not in folded}
     for fingers in folded.values():
         devices.update((f.name, f) for f in fingers)
     names = {d: [f.name for f in fs] for d, fs in folded.items()}
-    slots = []
+    slots, joined = [], set()
     for slot in spec.slots:
         if slot in ("break", "tap") or not any(n in folded for n in slot):
             slots.append(slot)
         else:
-            slots += _expand(slot, names)
-    return slots, devices
+            run = _expand(slot, names)
+            joined.update(range(len(slots) + 1, len(slots) + len(run)))
+            slots += run
+    return slots, devices, joined
 
 
 def unfold_slots(slots, fingers):

@@ -11,7 +11,7 @@ import klayout.db as db
 
 from ..cells import POWER_PORTS
 from ..pcells import ShapeSet, dbu
-from ..pcells.contacts import poly_contact, mcon_via, via1
+from ..pcells.contacts import poly_contact, poly_pad_height, mcon_via, via1
 from ..pcells.mos import island as diff_island, gate_line, licon_rows
 from ..pcells.contacts import licon_column
 from .plan import make_plan, cell_width
@@ -151,14 +151,20 @@ def _generate(spec, tech, plan, width, contacts_mode="all", attempt=0, first=(),
         uses[net] = uses.get(net, 0) + 1
     ports = set(spec.schematic.ports)
 
-    # gate pads, all on the gate row (column_step keeps them apart)
+    # gate pads, all on the gate row (column_step keeps them apart); a strapped finger's gate
+    # is reached through its group's pad
     for col, net in plan.gate_cols.items():
+        if col in plan.no_pad:
+            continue
         box = licon_box(tech, plan.x(col), g.gate_y, horizontal=True)
         grid.claim((LI, col, gate_j), net, box)
         groups.setdefault(net, []).append([(LI, col, gate_j)])
 
-    # diffusion contacts
+    # diffusion contacts: li1 covers left and right of the licon; beside strapped gates, whose
+    # contacts are closer than two column steps, a rail's contacts are covered above and below
+    # (beside a signal's wide cover li.3 then holds; the cover may meet its own rail)
     contacts = []
+    strapped = {c for group in plan.straps for c in group}
     for isl in plan.islands:
         y0, y1 = g.diff_span(isl.row, isl.w)
         for k, (col, net) in enumerate(zip(isl.cols, isl.nets)):
@@ -171,7 +177,9 @@ def _generate(spec, tech, plan, width, contacts_mode="all", attempt=0, first=(),
             rows = contact_rows(rows, g, net, rail_rows, contacts_mode)
             group = []
             for j in rows:
-                node, box = (LI, col, j), licon_box(tech, plan.x(col), g.rows[j], horizontal=True)
+                wide = net not in rail_rows.values() or (col - 1 not in strapped
+                                                          and col + 1 not in strapped)
+                node, box = (LI, col, j), licon_box(tech, plan.x(col), g.rows[j], horizontal=wide)
                 if grid.usable(node, net, box):
                     grid.claim(node, net, box)
                     group.append(node)
@@ -289,7 +297,12 @@ def draw(spec, tech, plan, g, grid, width, contacts):
             y0, y1 = g.diff_span(row, dev.w)
             ys += [y0 - r["poly.8"], y1 + r["poly.8"]]
         s.extend(gate_line(tech, plan.x(col), plan.gate_len[col], min(ys), max(ys)))
-        s.extend(poly_contact(tech, plan.x(col), g.gate_y))
+        if col not in plan.no_pad:
+            s.extend(poly_contact(tech, plan.x(col), g.gate_y))
+    for group in plan.straps:       # poly along the gate row, as tall as a gate contact's pad
+        half_l = plan.gate_len[group[0]] / 2
+        s.add("poly", plan.x(group[0]) - half_l, g.gate_y - poly_pad_height(tech) / 2,
+              plan.x(group[-1]) + half_l, g.gate_y + poly_pad_height(tech) / 2)
     for x, y in contacts:
         s.add_centered("licon1", x, y, r["licon.1"], r["licon.1"])
     # routing, one region per net and layer, closed so that no same-net notch is left

@@ -33,6 +33,8 @@ class Plan:
     gate_devices: dict = field(default_factory=dict)  # column -> {'n': dev, 'p': dev}
     xs: dict = field(default_factory=dict)          # column -> x (gate slots widen with L)
     taps: list = field(default_factory=list)        # columns of 'tap' slots
+    straps: list = field(default_factory=list)      # gate columns joined by a poly strap, per group
+    no_pad: set = field(default_factory=set)        # gate columns reached through a strap, no contact
     last_col: int = 0
 
     def x(self, col):
@@ -82,10 +84,35 @@ def column_step(tech, length):
     return math.ceil(pitch / 2 / r["grid"] - 1e-9) * r["grid"]
 
 
+def strap_step(tech, length):
+    """Half the gate pitch of fingers whose gates a poly strap joins (one gate contact for the
+    group, so no pad beside each gate): the contacted pitch, licon.11 on both sides."""
+    r = tech.rules
+    return math.ceil(contact_pitch(tech, length) / 2 / r["grid"] - 1e-9) * r["grid"]
+
+
+def half_step(tech, length, slots, pads, k, side):
+    """Gate k's distance to its contact column on `side` (-1 left, 1 right): the contacted
+    pitch's half (strap_step) where the gate beyond that contact, if any, or gate k has no gate
+    contact of its own, else column_step, which keeps two gate contacts side by side apart.
+    Only strapped fingers lack a gate contact, so cells without folding keep column_step."""
+    beyond = k + side
+    other = beyond if 0 <= beyond < len(slots) and isinstance(slots[beyond], list) else None
+    if k in pads and (other is None and not _strapped(slots, pads, k) or other in pads):
+        return column_step(tech, length)
+    return strap_step(tech, length)
+
+
+def _strapped(slots, pads, k):
+    """Is slot k a gate of a strap (its own or a neighbour's gate without a contact)?"""
+    near = [j for j in (k - 1, k + 1) if 0 <= j < len(slots) and isinstance(slots[j], list)]
+    return k not in pads or any(j not in pads for j in near)
+
+
 def make_plan(spec, tech):
     r = tech.rules
     try:
-        slots, devs = fold_slots(spec, tech)
+        slots, devs, joined = fold_slots(spec, tech)
     except FoldError as e:
         raise PlanError(f"{spec.name}: {e}") from None
     step = column_step(tech, r["poly.1a"])
@@ -104,6 +131,8 @@ def make_plan(spec, tech):
             runs[row] = []
 
     pos = 0
+    # a gate contact on every gate but a strapped finger's: a strap has one, on its first gate
+    pads = {k for k, slot in enumerate(slots) if isinstance(slot, list) and k not in joined}
     for k, slot in enumerate(slots):
         if slot in ("break", "tap"):
             close("n"); close("p")
@@ -121,9 +150,16 @@ def make_plan(spec, tech):
         if len(lengths) != 1:
             raise PlanError(f"{spec.name}.slots[{k}]: n and p gates must share one L, got {lengths}")
         plan.gate_len[gcol] = lengths.pop()
-        half = column_step(tech, plan.gate_len[gcol])
-        plan.xs[gcol] = round(plan.xs[pos] + half, 4)
-        plan.xs[gcol + 1] = round(plan.xs[pos] + 2 * half, 4)
+        left, right = (half_step(tech, plan.gate_len[gcol], slots, pads, k, side)
+                       for side in (-1, 1))
+        plan.xs[gcol] = round(plan.xs[pos] + left, 4)
+        plan.xs[gcol + 1] = round(plan.xs[pos] + left + right, 4)
+        if k in joined:
+            plan.straps[-1].append(gcol)
+        elif k + 1 in joined:
+            plan.straps.append([gcol])
+        if k not in pads:
+            plan.no_pad.add(gcol)
         for row, name in zip("np", slot):
             if name == "-":
                 close(row)

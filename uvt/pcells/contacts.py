@@ -24,6 +24,12 @@ def poly_contact(tech, x, y):
     return s
 
 
+def poly_pad_height(tech):
+    """Height of the poly pad of a gate contact (y direction, licon.8a above and below)."""
+    r = tech.rules
+    return r["licon.1"] + 2 * r["licon.8a"]
+
+
 def poly_contact_pad_width(tech):
     """Width of the poly pad of a gate contact (x direction)."""
     r = tech.rules

@@ -1,7 +1,8 @@
 """Placement intent read from a layout: library.yaml's slots, breaks, taps and matched sets.
 
 - slot: the devices on one poly column, left to right: [nmos, pmos] by schematic name ('-' for
-  none); an nmos and a pmos form one slot only when one poly shape is the gate of both;
+  none); an nmos and a pmos form one slot only when one poly shape is the gate of both, above
+  one another (a poly strap joins fingers side by side into one shape: each is its own slot);
 - break: between two slots, a strip across the whole cell height with no diffusion in either
   row (and no tap). The generator draws a break three column steps wide (plan.py), so a wider
   strip counts as that many breaks (mcc4's double break); a narrower one drawn by hand is one;
@@ -44,8 +45,8 @@ class Intent:
 
 
 def columns(read, names):
-    """Slots as (x0, x1, {'n': name, 'p': name}) left to right: gates on one poly shape
-    share a slot."""
+    """Slots as (x0, x1, {'n': name, 'p': name}) left to right: gates on one poly shape whose
+    x ranges overlap share a slot (fingers joined by a poly strap are one shape, side by side)."""
     polys = list(read.regions["poly"].each())
     by_poly = {}
     for i, d in enumerate(read.devices):
@@ -57,19 +58,33 @@ def columns(read, names):
         by_poly.setdefault(owner, []).append(i)
     cols = []
     for members in by_poly.values():
-        rows = {}
-        for i in members:
-            d = read.devices[i]
-            if d.kind in rows:
-                others = sorted(names[j] for j in members if read.devices[j].kind == d.kind)
-                raise RetargetError(f"{read.gds}: {read.cell}: {', '.join(others)} share one "
-                                    f"poly shape in the {d.kind} row; a slot has one device per row")
-            rows[d.kind] = names[i]
-        x0 = min(read.devices[i].gate[0] for i in members)
-        x1 = max(read.devices[i].gate[2] for i in members)
-        cols.append((x0, x1, rows))
+        for column in _side_by_side(read, members):
+            rows = {}
+            for i in column:
+                d = read.devices[i]
+                if d.kind in rows:
+                    others = sorted(names[j] for j in column if read.devices[j].kind == d.kind)
+                    raise RetargetError(f"{read.gds}: {read.cell}: {', '.join(others)} share one "
+                                        f"poly column in the {d.kind} row; a slot has one device per row")
+                rows[d.kind] = names[i]
+            x0 = min(read.devices[i].gate[0] for i in column)
+            x1 = max(read.devices[i].gate[2] for i in column)
+            cols.append((x0, x1, rows))
     cols.sort(key=lambda c: (c[0], "n" not in c[2]))
     return cols
+
+
+def _side_by_side(read, members):
+    """The devices of one poly shape grouped by overlapping gate x ranges, left to right."""
+    groups = []
+    for i in sorted(members, key=lambda i: read.devices[i].gate[0]):
+        g = read.devices[i].gate
+        if groups and g[0] < groups[-1][1] - 1e-9:
+            groups[-1][0].append(i)
+            groups[-1][1] = max(groups[-1][1], g[2])
+        else:
+            groups.append([[i], g[2]])
+    return [members for members, _ in groups]
 
 
 def _spans(region, dbu):
