@@ -178,8 +178,8 @@ figures from reports/cells.md and reports/comparison.md, which name their run):
 | fill_1, fill_2, fill_4 | 1, 2, 4 | rails, wells, implants | fill_1, fill_2, fill_4 |
 | decap_3, decap_4 | 3, 4 | long nfet between the rails: 3.16, 3.84 fF/um at tt | decap_3, decap_4 |
 | inv_1 | 3 | Y = !A (nfet 0.65, pfet 0.665 um) | inv_1 |
-| inv_2, inv_4 | 5, 8 | Y = !A at the kit cell's drive (folded) | inv_2, inv_4 |
-| buf_2, buf_4 | 8, 12 | X = A at the kit cell's drive (folded) | buf_2, buf_4 |
+| inv_2, inv_4 | 4, 7 | Y = !A at the kit cell's drive (folded, strapped) | inv_2, inv_4 |
+| buf_2, buf_4 | 7, 11 | X = A at the kit cell's drive (folded, strapped) | buf_2, buf_4 |
 
 ## Measured
 

@@ -28,10 +28,10 @@ names its template and schematic folder in the library file; `role` says what a 
 | fill_1, fill_2, fill_4 | 1, 2, 4 | rails, wells and implant bands, no devices |
 | decap_3, decap_4 | 3, 4 | one nfet, gate on VPWR over VGND, L 0.58 / 1.04 um filling the width |
 | inv_1 | 3 | nfet 0.65 / pfet 0.665 um, the template's largest devices without folding |
-| inv_2 | 5 | nfet 1.3 um in 2 fingers of 0.65, pfet 2.0 um in 3 fingers of 0.665 (kit inv_2's drive) |
-| inv_4 | 8 | nfet 2.6 um in 4 fingers of 0.65, pfet 4.0 um in 6 fingers of 0.665 (kit inv_4's drive) |
-| buf_2 | 8 | input 0.42 / 0.64 um, break, output as inv_2 (kit buf_2's drive) |
-| buf_4 | 12 | input 0.65 / 1.0 um (2 pfet fingers of 0.5), break, output as inv_4 (kit buf_4's drive) |
+| inv_2 | 4 | nfet 1.3 um in 2 fingers of 0.65, pfet 2.0 um in 3 fingers of 0.665 (kit inv_2's drive) |
+| inv_4 | 7 | nfet 2.6 um in 4 fingers of 0.65, pfet 4.0 um in 6 fingers of 0.665 (kit inv_4's drive) |
+| buf_2 | 7 | input 0.42 / 0.64 um, break, output as inv_2 (kit buf_2's drive) |
+| buf_4 | 11 | input 0.65 / 1.0 um (2 pfet fingers of 0.5), break, output as inv_4 (kit buf_4's drive) |
 
 - Tap interval: at most 64 sites (29.44 um) of cells between two taps of a row. The point farthest
   from both taps' diffusion is then 14.855 um from it, inside Magic's LU.2/LU.3 15 um; an inv_1 in
@@ -55,21 +55,27 @@ narrowest nfet (0.36 um): an nfet of 0.655 .. 0.71 um cannot be folded and is re
 below 0.42 um is `special_nfet_01v8`, and if that is not the schematic's model the generator
 refuses and asks for the fingers in the schematic. The placement intent repeats a folded slot
 once per finger ([XMN, XMP] of inv_4 becomes 6 columns, the nfet in the first 4): the fingers sit
-in adjacent gate columns and share one diffusion island. The hand-written schematics keep each
+in adjacent gate columns and share one diffusion island. Their gates are joined by a poly strap
+along the gate contact row (as tall as a gate contact's pad) with one gate contact, on the first
+finger, so the fingers stand at the contacted pitch, 0.43 um (licon.11 on both sides of each
+gate), not at the 0.5 um of a gate pad beside each gate (li.3 between pads); a rail's diffusion
+contacts between them are covered by li1 above and below the licon so that a signal's cover
+beside them keeps li.3. Cells with no folded device keep the 0.5 um pitch. The hand-written schematics keep each
 device whole (inv_4: one pfet of 4.0 um); LVS compares the folded layout with them because netgen
 adds parallel devices' W (the kit setup's `parallel {w add}`), and fold's rounding, at most
 0.0025 / 0.36 = 0.7 % of a finger, stays inside netgen's 1 %. The uvt272 library folds nothing
 (every device fits its template). `tests/test_fold.py`: widths at, one grid step under and over
 each fold boundary of both kinds; every width on the grid up to 6 um; one pfet finger of inv_4
 widened or narrowed in the GDS by one grid step past netgen's W tolerance (of the 4.0 um total)
-fails LVS with a property error, one grid step inside passes.
+fails LVS with a property error, one grid step inside passes; a strap has one gate contact and
+its gates stand 0.43 um apart. The reader (`uvt/retarget`) reads a folded cell back to its
+library entry (docs/retarget.md).
 
 Drive cells are sized as the kit's (stated in each schematic) and held to `aim_vs_kit` in
 `library_238.yaml`: area at most 0.875x the kit cell's (the row height ratio), delay at most
 1.1x, energy at most 1x, at the comparison point (reports/comparison.md, dense table). Equal
-drive with 0.665 um pfets takes 1.5x the kit's pfet fingers, each with its own gate contact at
-the 0.5 um gate pitch, so every drive cell is larger than the kit's; the misses are rows of
-reports/unmet.md.
+drive with 0.665 um pfets takes 1.5x the kit's pfet fingers, so every drive cell is wider than
+the kit's even at the contacted pitch; the misses are rows of reports/unmet.md.
 
 ## Sign-off on dense rows
 

@@ -67,18 +67,18 @@ Generated from uvt/unmet.yaml by `make unmet` (`python3 -m uvt.unmet --write`); 
 | dense-tiehi-area-vs-kit | 2 | figure | uvt238 tiehi area against the kit's conb_1 (reports/cells.md dense table) | at most the row height ratio, 0.875x the kit cell's area | 1.458x (5 sites, 5.474 um2 against 3.754 um2; conb_1 gives HI and LO in 3 sites) | none yet | holding HI within 50 mV of VPWR while sourcing 10 uA at ss takes three fingers of the template's largest pfet (0.665 um; two fingers leave it 51.0 mV below); conb_1 ties through poly, not a driven device; no issue filed yet |
 | dense-inv-1-delay-vs-kit | 2 | figure | uvt238 inv_1 delay against the kit's inv_1 (reports/comparison.md, dense table) | at most 1.1x the kit cell's delay at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.30, tt 1.41 | none yet | not diagnosed; its pfet is the template's largest (0.665 um, the kit inv_1's 1.0 um), and the kit's Liberty is its own characterization, not our extraction and bench (uvt272 inv_1, with the kit's sizes, is 1.20x at tt; issue 40 measures the kit cells the same way) |
 | dense-inv-1-energy-vs-kit | 2 | figure | uvt238 inv_1 energy per output transition against the kit's inv_1 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit tt 1.10 | none yet | not diagnosed; no issue filed yet |
-| dense-inv-2-area-vs-kit | 2 | figure | uvt238 inv_2 area against the kit's inv_2 (reports/comparison.md, dense table) | at most 0.875x the kit cell's area (library_238.yaml aim_vs_kit, the row height ratio) | ours / kit 1.458 (5 sites against the kit's 3) | none yet | at the kit cell's drive the template's largest pfet (0.665 um) takes 3 fingers for the kit's 2 of 1.0 um, each finger with its own gate contact at the 0.5 um gate pitch (li1 gate pads side by side keep li.3); a poly strap joining a folded device's fingers under one contact (0.43 um contacted pitch) is not built; no issue filed yet |
-| dense-inv-2-delay-vs-kit | 2 | figure | uvt238 inv_2 delay against the kit's inv_2 (reports/comparison.md, dense table) | at most 1.1x the kit cell's delay at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.14, tt 1.27 | none yet | not diagnosed; the kit's Liberty is its own characterization, not our extraction and bench (issue 40 measures the kit cells the same way) |
-| dense-inv-2-energy-vs-kit | 2 | figure | uvt238 inv_2 energy per output transition against the kit's inv_2 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.75, tt 1.90 | none yet | not diagnosed (the folded cell has more output diffusion and wiring than the kit's; not measured apart); no issue filed yet |
-| dense-inv-4-area-vs-kit | 2 | figure | uvt238 inv_4 area against the kit's inv_4 (reports/comparison.md, dense table) | at most 0.875x the kit cell's area (library_238.yaml aim_vs_kit, the row height ratio) | ours / kit 1.400 (8 sites against the kit's 5) | none yet | 6 pfet fingers of 0.665 um for the kit's 4 of 1.0 um, each with its own gate contact at the 0.5 um gate pitch (as inv_2); a poly strap over a folded device's fingers is not built; no issue filed yet |
+| dense-inv-2-area-vs-kit | 2 | figure | uvt238 inv_2 area against the kit's inv_2 (reports/comparison.md, dense table) | at most 0.875x the kit cell's area (library_238.yaml aim_vs_kit, the row height ratio) | ours / kit 1.167 (4 sites against the kit's 3) | none yet | at the kit cell's drive the template's largest pfet (0.665 um) takes 3 fingers for the kit's 2 of 1.0 um; strapped at the contacted pitch (0.43 um) they need 1.81 um, one site more than the kit's 1.38 um; no issue filed yet |
+| dense-inv-2-delay-vs-kit | 2 | figure | uvt238 inv_2 delay against the kit's inv_2 (reports/comparison.md, dense table) | at most 1.1x the kit cell's delay at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.13, tt 1.26 | none yet | not diagnosed; the kit's Liberty is its own characterization, not our extraction and bench (issue 40 measures the kit cells the same way) |
+| dense-inv-2-energy-vs-kit | 2 | figure | uvt238 inv_2 energy per output transition against the kit's inv_2 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.66, tt 1.81 | none yet | not diagnosed (the folded cell has more output diffusion and wiring than the kit's; not measured apart); no issue filed yet |
+| dense-inv-4-area-vs-kit | 2 | figure | uvt238 inv_4 area against the kit's inv_4 (reports/comparison.md, dense table) | at most 0.875x the kit cell's area (library_238.yaml aim_vs_kit, the row height ratio) | ours / kit 1.225 (7 sites against the kit's 5) | none yet | 6 pfet fingers of 0.665 um for the kit's 4 of 1.0 um, strapped at the 0.43 um contacted pitch (as inv_2); no issue filed yet |
 | dense-inv-4-delay-vs-kit | 2 | figure | uvt238 inv_4 delay against the kit's inv_4 (reports/comparison.md, dense table) | at most 1.1x the kit cell's delay at tt and ss (library_238.yaml aim_vs_kit) | ours / kit tt 1.20 | none yet | not diagnosed; the kit's Liberty is its own characterization, not our extraction and bench (issue 40 measures the kit cells the same way) |
-| dense-inv-4-energy-vs-kit | 2 | figure | uvt238 inv_4 energy per output transition against the kit's inv_4 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.57, tt 1.69 | none yet | not diagnosed (as inv_2); no issue filed yet |
-| dense-buf-2-area-vs-kit | 2 | figure | uvt238 buf_2 area against the kit's buf_2 (reports/comparison.md, dense table) | at most 0.875x the kit cell's area (library_238.yaml aim_vs_kit, the row height ratio) | ours / kit 1.750 (8 sites against the kit's 4) | none yet | 3 output pfet fingers of 0.665 um for the kit's 2 of 1.0 um at the 0.5 um gate pitch (as inv_2), and a diffusion break between the stages (their W differ; 3 columns); no issue filed yet |
-| dense-buf-2-delay-vs-kit | 2 | figure | uvt238 buf_2 delay against the kit's buf_2 (reports/comparison.md, dense table) | at most 1.1x the kit cell's delay at tt and ss (library_238.yaml aim_vs_kit) | ours / kit tt 1.16 | none yet | not diagnosed; the kit's Liberty is its own characterization, not our extraction and bench (issue 40 measures the kit cells the same way) |
-| dense-buf-2-energy-vs-kit | 2 | figure | uvt238 buf_2 energy per output transition against the kit's buf_2 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.21, tt 1.26 | none yet | not diagnosed (as inv_2); no issue filed yet |
-| dense-buf-4-area-vs-kit | 2 | figure | uvt238 buf_4 area against the kit's buf_4 (reports/comparison.md, dense table) | at most 0.875x the kit cell's area (library_238.yaml aim_vs_kit, the row height ratio) | ours / kit 1.750 (12 sites against the kit's 6) | none yet | 6 output and 2 input pfet fingers for the kit's 4 and 1 of 1.0 um at the 0.5 um gate pitch (as inv_2), and a diffusion break between the stages (their pfet W differ; 3 columns); no issue filed yet |
-| dense-buf-4-delay-vs-kit | 2 | figure | uvt238 buf_4 delay against the kit's buf_4 (reports/comparison.md, dense table) | at most 1.1x the kit cell's delay at tt and ss (library_238.yaml aim_vs_kit) | ours / kit tt 1.21 | none yet | not diagnosed; the kit's Liberty is its own characterization, not our extraction and bench (issue 40 measures the kit cells the same way) |
-| dense-buf-4-energy-vs-kit | 2 | figure | uvt238 buf_4 energy per output transition against the kit's buf_4 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.25, tt 1.32 | none yet | not diagnosed (as inv_2); no issue filed yet |
+| dense-inv-4-energy-vs-kit | 2 | figure | uvt238 inv_4 energy per output transition against the kit's inv_4 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.44, tt 1.55 | none yet | not diagnosed (as inv_2); no issue filed yet |
+| dense-buf-2-area-vs-kit | 2 | figure | uvt238 buf_2 area against the kit's buf_2 (reports/comparison.md, dense table) | at most 0.875x the kit cell's area (library_238.yaml aim_vs_kit, the row height ratio) | ours / kit 1.531 (7 sites against the kit's 4) | none yet | 3 output pfet fingers of 0.665 um for the kit's 2 of 1.0 um (as inv_2), and a diffusion break between the stages (their W differ; 3 column steps, 0.75 um); no issue filed yet |
+| dense-buf-2-delay-vs-kit | 2 | figure | uvt238 buf_2 delay against the kit's buf_2 (reports/comparison.md, dense table) | at most 1.1x the kit cell's delay at tt and ss (library_238.yaml aim_vs_kit) | ours / kit tt 1.15 | none yet | not diagnosed; the kit's Liberty is its own characterization, not our extraction and bench (issue 40 measures the kit cells the same way) |
+| dense-buf-2-energy-vs-kit | 2 | figure | uvt238 buf_2 energy per output transition against the kit's buf_2 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.17, tt 1.23 | none yet | not diagnosed (as inv_2); no issue filed yet |
+| dense-buf-4-area-vs-kit | 2 | figure | uvt238 buf_4 area against the kit's buf_4 (reports/comparison.md, dense table) | at most 0.875x the kit cell's area (library_238.yaml aim_vs_kit, the row height ratio) | ours / kit 1.604 (11 sites against the kit's 6) | none yet | 6 output and 2 input pfet fingers for the kit's 4 and 1 of 1.0 um (as inv_2), and a diffusion break between the stages (their pfet W differ; 3 column steps, 0.75 um); no issue filed yet |
+| dense-buf-4-delay-vs-kit | 2 | figure | uvt238 buf_4 delay against the kit's buf_4 (reports/comparison.md, dense table) | at most 1.1x the kit cell's delay at tt and ss (library_238.yaml aim_vs_kit) | ours / kit tt 1.19 | none yet | not diagnosed; the kit's Liberty is its own characterization, not our extraction and bench (issue 40 measures the kit cells the same way) |
+| dense-buf-4-energy-vs-kit | 2 | figure | uvt238 buf_4 energy per output transition against the kit's buf_4 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.18, tt 1.25 | none yet | not diagnosed (as inv_2); no issue filed yet |
 | retargeter | 2 | tool | make retarget, the retargeter writing each dense cell's schematic from the source one, and reports/retarget.md | every source cell rebuilt on 2.38 um, L kept, W within its fingers' grid rounding, every change listed | not built | #21 |  |
 | retarget-area | 2 | figure | area of every retargeted cell against its 2.72 um source cell | at most 0.875x | not built | #21 |  |
 | retarget-inv-1 | 2 | cell | inv_1 retargeted from its 2.72 um GDS | dense sign-off, model check tt and ss, Liberty, LEF | not built | #21 |  |
