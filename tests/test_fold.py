@@ -182,3 +182,18 @@ def test_one_finger_w_past_tolerance_caught_by_lvs(inv_4, dw, caught, tmp_path):
     assert result.match != caught, result.reasons
     if caught:
         assert "property errors" in result.reasons, result.reasons
+
+
+@pytest.mark.parametrize("dw", [GRID, -GRID])
+@pytest.mark.damage("inv_4 pfet finger XMP.f2 W {dw:+g} um, read back", caught_by="reader size check")
+def test_reader_names_a_finger_one_grid_step_off(inv_4, dw, tmp_path):
+    """The reader matches a folded layout finger by finger: one finger one grid step off is
+    named with both widths (the name is the last finger's: fingers on the same nets take the
+    schematic's order left to right, each first to a device of its own size)."""
+    from uvt.retarget import RetargetError
+    from uvt.retarget.reader import read_cell
+    spec, gds, _ = inv_4
+    bad = damage.change_finger_w(gds, spec.full_name, DENSE_TECH, spec, FINGER, dw,
+                                 tmp_path / "finger.gds")
+    with pytest.raises(RetargetError, match=rf"XMP\.f5 W {0.665 + dw:g} um in the layout, 0.665 um"):
+        read_cell(bad, spec.spice, spec.full_name, DENSE_TECH, spec.spice_text)
