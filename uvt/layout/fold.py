@@ -1,7 +1,7 @@
 """Folding: a device wider than the template's largest nfet or pfet becomes parallel fingers.
 
 fold(w, kind, tech): n is the least finger count whose finger width, W / n rounded to the
-manufacturing grid (ties up), fits the template's largest device of that kind (plan.device_limits);
+manufacturing grid (ties up), fits the template's largest device of that kind (device_limits);
 fingers are drawn on the grid because an off-grid finger is snapped by the layout and its W no
 longer matches the schematic's in LVS. Rounding to the nearest grid step keeps the fingers' total
 within n * grid / 2 of W; with every finger at least the template's narrowest nfet (0.36 um on
@@ -53,8 +53,7 @@ def fold(w, kind, tech, model=None):
     if wu <= 0:
         raise FoldError(f"W {w:g} um: nothing to fold")
     count = next(n for n in range(1, wu + 1) if (wu + n // 2) // n <= limit)
-    finger = (wu + count // 2) // count * grid
-    finger = round(finger, 4)
+    finger = round((wu + count // 2) // count * grid, 4)
     if kind == "p":
         return Fold(count, finger, model or t.get("devices.pmos", kind=str))
     least = t.num("devices.nmos_min_w") if "nmos_min_w" in t.get("devices") else \
@@ -116,20 +115,16 @@ def fold_slots(spec, tech):
     per finger (the row with fewer fingers gets '-' in the extra columns), the schematic's
     devices with each folded device replaced by its fingers, and the indices of the slots that
     continue the previous slot's fingers (the generator joins their gates by a poly strap)."""
-    folded = fold_devices(spec, tech)
-    devices = {n: d for n, d in spec.schematic.devices.items() if n not in folded}
-    for fingers in folded.values():
-        devices.update((f.name, f) for f in fingers)
-    names = {d: [f.name for f in fs] for d, fs in folded.items()}
+    placed, names = fold_schematic(spec.schematic, tech)
     slots, joined = [], set()
     for slot in spec.slots:
-        if slot in ("break", "tap") or not any(n in folded for n in slot):
+        if slot in ("break", "tap") or not any(n in names for n in slot):
             slots.append(slot)
         else:
             run = _expand(slot, names)
             joined.update(range(len(slots) + 1, len(slots) + len(run)))
             slots += run
-    return slots, devices, joined
+    return slots, placed.devices, joined
 
 
 def unfold_slots(slots, fingers):
