@@ -184,11 +184,10 @@ figures from reports/cells.md and reports/comparison.md, which name their run):
 ## Measured
 
 On this machine (8 vCPUs, shared with other work; timings vary up to 5x with the host's load).
-`make test` from clean clones with an empty HOME: commit 0688977, 8 workers: 467 passed, 2416 s
-wall (13428 s of test time); commit 51e03cf, 2 cores (`taskset -c 0,1 bash .ci/run`) while
-`make library` and `make block` ran on the other six: 467 passed, unmet: 94, 3814 s wall. The
-same dfd_or8 tt characterization took 189 s alone and 393 s inside the 8-worker gate.
-`make library` (23 cells): 1587 s wall (`taskset -c 2-7 make library JOBS=6`, commit 51e03cf).
+`make test` from clean clones with an empty HOME: commit d15d8da, 8 workers: 561 passed, unmet:
+102, 1182 s wall (6857 s of test time); commit f2f359e, 2 cores (`taskset -c 0,1 bash .ci/run`,
+nothing else running): 563 passed, unmet: 102, 2642 s wall.
+`make library` (27 cells): 982 s wall (`taskset -c 2-7 make library JOBS=6`, commit 8b8dbf9).
 `make block` (14 cells, 32 input flops): 465 s (reports/block.md, commit b09c4dc).
 
 ## Design notes
