@@ -91,22 +91,18 @@ def strap_step(tech, length):
     return math.ceil(contact_pitch(tech, length) / 2 / r["grid"] - 1e-9) * r["grid"]
 
 
-def half_step(tech, length, slots, pads, k, side):
-    """Gate k's distance to its contact column on `side` (-1 left, 1 right): the contacted
-    pitch's half (strap_step) where the gate beyond that contact, if any, or gate k has no gate
-    contact of its own, else column_step, which keeps two gate contacts side by side apart.
-    Only strapped fingers lack a gate contact, so cells without folding keep column_step."""
+def half_step(tech, length, slots, joined, k, side):
+    """Gate k's distance to its contact column on `side` (-1 left, 1 right). A gate has a
+    contact of its own unless it continues a strap (`joined`, fold.fold_slots). column_step,
+    which keeps two gate contacts side by side apart, where gate k and the gate beyond that
+    contact both have one, or where no gate is beyond and gate k is in no strap (so cells
+    without folding keep their pitch); else the contacted pitch's half (strap_step)."""
     beyond = k + side
-    other = beyond if 0 <= beyond < len(slots) and isinstance(slots[beyond], list) else None
-    if k in pads and (other is None and not _strapped(slots, pads, k) or other in pads):
+    has_gate_beyond = 0 <= beyond < len(slots) and isinstance(slots[beyond], list)
+    in_strap = k in joined or k + 1 in joined
+    if k not in joined and (beyond not in joined if has_gate_beyond else not in_strap):
         return column_step(tech, length)
     return strap_step(tech, length)
-
-
-def _strapped(slots, pads, k):
-    """Is slot k a gate of a strap (its own or a neighbour's gate without a contact)?"""
-    near = [j for j in (k - 1, k + 1) if 0 <= j < len(slots) and isinstance(slots[j], list)]
-    return k not in pads or any(j not in pads for j in near)
 
 
 def make_plan(spec, tech):
@@ -131,8 +127,6 @@ def make_plan(spec, tech):
             runs[row] = []
 
     pos = 0
-    # a gate contact on every gate but a strapped finger's: a strap has one, on its first gate
-    pads = {k for k, slot in enumerate(slots) if isinstance(slot, list) and k not in joined}
     for k, slot in enumerate(slots):
         if slot in ("break", "tap"):
             close("n"); close("p")
@@ -150,7 +144,7 @@ def make_plan(spec, tech):
         if len(lengths) != 1:
             raise PlanError(f"{spec.name}.slots[{k}]: n and p gates must share one L, got {lengths}")
         plan.gate_len[gcol] = lengths.pop()
-        left, right = (half_step(tech, plan.gate_len[gcol], slots, pads, k, side)
+        left, right = (half_step(tech, plan.gate_len[gcol], slots, joined, k, side)
                        for side in (-1, 1))
         plan.xs[gcol] = round(plan.xs[pos] + left, 4)
         plan.xs[gcol + 1] = round(plan.xs[pos] + left + right, 4)
@@ -158,7 +152,7 @@ def make_plan(spec, tech):
             plan.straps[-1].append(gcol)
         elif k + 1 in joined:
             plan.straps.append([gcol])
-        if k not in pads:
+        if k in joined:         # a strap has one gate contact, on its first gate
             plan.no_pad.add(gcol)
         for row, name in zip("np", slot):
             if name == "-":
@@ -188,8 +182,8 @@ def make_plan(spec, tech):
     return plan
 
 
-def check_device_sizes(spec, tech, devices=None):
-    """Every device (default the schematic's; make_plan passes them folded) fits the template's
+def check_device_sizes(spec, tech, devices):
+    """Every device (the schematic's as folded: fold.fold_slots) fits the template's
     diffusion anchors; an nfet narrower than the model's smallest nfet_01v8 bin is the narrow
     device Magic extracts (and no narrower than the template allows): a PlanError names the
     device, its W and the limit."""
@@ -198,7 +192,7 @@ def check_device_sizes(spec, tech, devices=None):
     narrow_below = t.num("devices.nmos_min_model_w")
     narrow = t.get("devices.nmos_narrow", kind=str)
     least = t.num("devices.nmos_min_w") if "nmos_min_w" in t.get("devices") else narrow_below
-    for d in (devices or spec.schematic.devices).values():
+    for d in devices.values():
         if d.w > limits[d.kind] + 1e-9:
             raise PlanError(f"{spec.name}: {d.name} W {d.w:g} um is wider than the largest "
                             f"{d.kind}fet of {t.path.name} ({limits[d.kind]:g} um): fold it")

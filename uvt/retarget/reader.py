@@ -46,19 +46,20 @@ def as_placed(read, schematic, tech):
 
 
 def named(gds, cell, schematic, source, tech, fold=False):
-    """(Recognized, {layout index: device name}, schematic used) of `cell` mapped onto
-    `schematic` (read from the file `source`; with `fold`, onto its fingers where the layout
-    is folded: as_placed), every model and size checked; device nets renamed to the
-    schematic's."""
+    """(Recognized, {layout index: device name}, schematic used, {device: [finger names]}) of
+    `cell` mapped onto `schematic` (read from the file `source`; with `fold`, onto its fingers
+    where the layout is folded: as_placed), every model and size checked; device nets renamed
+    to the schematic's."""
     read = recognize(gds, cell, tech.layers)
+    fingers = {}
     if fold:
-        schematic, _ = as_placed(read, schematic, tech)
+        schematic, fingers = as_placed(read, schematic, tech)
     tolerance = device_table()[2]
     names, nets = devmap.compare(read, schematic, source, tolerance)
     devmap.check_sizes(read, schematic, names, tolerance, source)
     for d in read.devices:
         d.nets = {t: nets.get(n, n) for t, n in d.nets.items()}
-    return read, names, schematic
+    return read, names, schematic, fingers
 
 
 def read_cell(gds, spice, cell, tech=None, text=None):
@@ -67,10 +68,10 @@ def read_cell(gds, spice, cell, tech=None, text=None):
     to be a valid library entry (intent_spec)."""
     tech = tech or Tech()
     schematic = schematic_of(spice, cell, text)
-    read, names, placed = named(gds, cell, schematic, spice, tech, fold=True)
+    read, names, placed, fingers = named(gds, cell, schematic, spice, tech, fold=True)
     intent = read_intent(read, names, placed, tech, short_name(cell))
-    if placed is not schematic:
-        intent = unfolded(intent, as_placed(read, schematic, tech)[1])
+    if fingers:
+        intent = unfolded(intent, fingers)
     intent_spec(intent, schematic, spice, tech, text or "")
     return intent
 
@@ -93,7 +94,7 @@ def cross_check_magic(gds, cell, magic_spice, tech=None):
     (ext2spice of the same cell); RetargetError names each device that differs. Returns the
     number of devices compared."""
     tech = tech or Tech()
-    _, names, _ = named(gds, cell, schematic_of(magic_spice, cell), magic_spice, tech)
+    _, names, _, _ = named(gds, cell, schematic_of(magic_spice, cell), magic_spice, tech)
     return len(names)
 
 
