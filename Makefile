@@ -2,7 +2,7 @@
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all deps library test block robust unmet release clean
+.PHONY: all deps library retarget test block robust unmet release clean
 
 # everything the reports come from: the library and the domino robustness sweeps
 all: library robust
@@ -13,6 +13,11 @@ deps:
 # build and verify the whole library (one progress line per cell, summary table, reports/cells.md)
 library: deps
 	$(PYTHON) -m uvt.flow --jobs $(JOBS)
+
+# rebuild library_238.yaml's retarget list on the 2.38 um template (library/uvt238/retarget/), then
+# build and sign off those cells (one line per cell) and write reports/retarget.md
+retarget: deps
+	$(PYTHON) -m uvt.retarget library --jobs $(JOBS)
 
 # the landing gate: the test suite in parallel, then the cell x check table, the damaged copies
 # and the checks that caught them, 'N passed, M failed' last

@@ -314,14 +314,27 @@ def change_finger_w(gds, name, tech, spec, finger, dw, out):
     plan = make_plan(spec, tech)
     col, dev = next((c, d) for c, devs in plan.gate_devices.items()
                     for d in devs.values() if d.name == finger)
-    g = Geometry(tech)
-    y0, y1 = g.diff_span(dev.kind, dev.w)
-    edge = y0 if dev.kind == "n" else y1           # the edge on the rail side
+    y0, y1 = Geometry(tech).diff_span(dev.kind, dev.w)
     x, half = plan.x(col), plan.gate_len[col] / 2 + (plan.x(col + 1) - plan.x(col)) / 4
+    return _move_rail_edge(gds, name, tech, dev.kind, x, half, y0 if dev.kind == "n" else y1, dw, out)
+
+
+def change_device_w(gds, name, tech, device, dw, out):
+    """Deliberate test bug: the W of one recognized transistor (uvt.retarget.recognize's
+    LayoutDevice, of a cell drawn by anyone) changed by dw um: its diffusion edge on the rail side
+    moves by dw across its gate and 0.06 um beyond each side of it."""
+    x0, y0, x1, y1 = device.gate
+    return _move_rail_edge(gds, name, tech, device.kind, (x0 + x1) / 2, (x1 - x0) / 2 + 0.06,
+                           y0 if device.kind == "n" else y1, dw, out)
+
+
+def _move_rail_edge(gds, name, tech, kind, x, half, edge, dw, out):
+    """Move the diffusion edge at y = `edge` (the rail side of a device of `kind`) outwards by
+    dw um (inwards when dw < 0) between x - half and x + half."""
     layout, cell = _load(gds, name)
     diff = cell.shapes(_layer(layout, tech, "diff"))
     region = db.Region(diff)
-    outward = -1 if dev.kind == "n" else 1
+    outward = -1 if kind == "n" else 1
     box = db.Box(db.Point(dbu(x - half), dbu(edge)),
                  db.Point(dbu(x + half), dbu(edge + outward * dw)))   # dw < 0: a notch inside
     region = region + db.Region(box) if dw > 0 else region - db.Region(box)

@@ -93,11 +93,11 @@ def test_a_finger_of_another_model_than_the_schematic_says_is_refused():
 def test_folded_slot_repeats_once_per_finger():
     spec = DENSE["uvt238__buf_4"]
     slots, devices, joined = fold_slots(spec, DENSE_TECH)
-    assert slots == [["XMN1", "XMP1.f0"], ["-", "XMP1.f1"], "break"] + \
-        [[f"XMN2.f{k}" if k < 4 else "-", f"XMP2.f{k}"] for k in range(6)]
+    assert slots == [["XMN1", "XMP1_f0"], ["-", "XMP1_f1"], "break"] + \
+        [[f"XMN2_f{k}" if k < 4 else "-", f"XMP2_f{k}"] for k in range(6)]
     assert joined == {1, 4, 5, 6, 7, 8}        # each finger slot after a group's first
     assert {n: (d.w, d.model) for n, d in devices.items() if n.startswith("XMP1")} == \
-        {"XMP1.f0": (0.5, PFET), "XMP1.f1": (0.5, PFET)}
+        {"XMP1_f0": (0.5, PFET), "XMP1_f1": (0.5, PFET)}
 
 
 @pytest.mark.parametrize("name, row, fingers", [("uvt238__inv_4", "n", 4), ("uvt238__inv_4", "p", 6),
@@ -119,7 +119,7 @@ def test_source_library_folds_nothing():
         assert plan.straps == [] and plan.no_pad == set(), spec.name
 
 
-@pytest.mark.parametrize("name, straps, contacts", [("uvt238__inv_1", 0, 1), ("uvt238__inv_2", 1, 1),
+@pytest.mark.parametrize("name, straps, contacts", [("uvt238__inv_1", 1, 1), ("uvt238__inv_2", 1, 1),
                                                     ("uvt238__inv_4", 1, 1), ("uvt238__buf_4", 2, 2)])
 def test_strapped_fingers_at_the_contacted_pitch_with_one_gate_contact(name, straps, contacts,
                                                                       generated):
@@ -144,7 +144,7 @@ def test_strapped_fingers_at_the_contacted_pitch_with_one_gate_contact(name, str
     assert len(on_gate_row) == contacts
 
 
-FINGER = "XMP.f2"      # a middle pfet finger of inv_4 (6 fingers of 0.665 um: 3.99 um drawn, 4.0 um in the schematic)
+FINGER = "XMP_f2"      # a middle pfet finger of inv_4 (6 fingers of 0.665 um: 3.99 um drawn, 4.0 um in the schematic)
 
 
 def _finger_steps():
@@ -167,7 +167,7 @@ def inv_4(generated, tmp_path_factory):
 
 
 @pytest.mark.parametrize("dw, caught", _finger_steps())
-@pytest.mark.damage("inv_4 pfet finger XMP.f2 W {dw:+g} um (netgen tolerance 1 % of the total)",
+@pytest.mark.damage("inv_4 pfet finger XMP_f2 W {dw:+g} um (netgen tolerance 1 % of the total)",
                     caught_by="netgen LVS property check")
 def test_one_finger_w_past_tolerance_caught_by_lvs(inv_4, dw, caught, tmp_path):
     spec, gds, schematic = inv_4
@@ -185,7 +185,7 @@ def test_one_finger_w_past_tolerance_caught_by_lvs(inv_4, dw, caught, tmp_path):
 
 
 @pytest.mark.parametrize("dw", [GRID, -GRID])
-@pytest.mark.damage("inv_4 pfet finger XMP.f2 W {dw:+g} um, read back", caught_by="reader size check")
+@pytest.mark.damage("inv_4 pfet finger XMP_f2 W {dw:+g} um, read back", caught_by="reader size check")
 def test_reader_names_a_finger_one_grid_step_off(inv_4, dw, tmp_path):
     """The reader matches a folded layout finger by finger: one finger one grid step off is
     named with both widths (the name is the last finger's: fingers on the same nets take the
@@ -195,5 +195,48 @@ def test_reader_names_a_finger_one_grid_step_off(inv_4, dw, tmp_path):
     spec, gds, _ = inv_4
     bad = damage.change_finger_w(gds, spec.full_name, DENSE_TECH, spec, FINGER, dw,
                                  tmp_path / "finger.gds")
-    with pytest.raises(RetargetError, match=rf"XMP\.f5 W {0.665 + dw:g} um in the layout, 0.665 um"):
+    with pytest.raises(RetargetError, match=rf"XMP_f5 W {0.665 + dw:g} um in the layout, 0.665 um"):
         read_cell(bad, spec.spice, spec.full_name, DENSE_TECH, spec.spice_text)
+
+
+def test_a_row_runs_on_under_equals_and_ends_at_a_dash():
+    """The retargeted aoi21_1 keeps its nfets in one island, running on under the pfet fingers
+    beside them ('='); with '-' there the nfets would be islands closer than difftap.3."""
+    spec = DENSE["uvt238__aoi21_1"]
+    islands = [i for i in make_plan(spec, DENSE_TECH).islands if i.row == "n"]
+    assert [[d.name for _, d in i.gates] for i in islands] == [["XMNA2", "XMNA1", "XMNB1"]]
+    dashed = replace(spec, slots=[["-" if x == "=" else x for x in s] for s in spec.slots])
+    with pytest.raises(PlanError, match="difftap.3"):
+        make_plan(dashed, DENSE_TECH)
+
+
+@pytest.mark.parametrize("name", ["uvt238__oai21_1", "uvt238__hand_aoi21_1", "uvt238__aoi21_1",
+                                  "uvt238__inv_4"])
+def test_gate_contacts_moved_clear_keep_their_pitch_and_poly_spacing(name):
+    """'clear' puts each gate group's contact on its own gates, the contact columns between them
+    or beside them where no other gate is beside: two column steps apart (li.3 between pads),
+    and never beside another group's gate (poly.2)."""
+    from uvt.layout.generator import gate_pads
+    from uvt.layout.plan import column_step
+    spec = DENSE[name]
+    plan = make_plan(spec, DENSE_TECH)
+    pads, at = gate_pads(plan, DENSE_TECH, "clear")
+    xs = sorted(plan.x(c) for c in pads)
+    assert all(b - a >= 2 * column_step(DENSE_TECH, 0.15) - 1e-9 for a, b in zip(xs, xs[1:]))
+    for group, col in at.items():
+        assert group[0] - 1 <= col <= group[-1] + 1
+        others = set(plan.gate_cols) - set(group)
+        assert not {col - 1, col, col + 1} & others, (group, col)
+
+
+def test_padded_straps_keep_the_gate_contact_pitch():
+    """route `straps: padded` (the retargeted oai21_1): strapped gates two column steps apart,
+    so every contact has a wide li1 cover."""
+    from uvt.layout.plan import column_step
+    spec = DENSE["uvt238__oai21_1"]
+    assert spec.route["straps"] == "padded"
+    plan = make_plan(spec, DENSE_TECH)
+    assert plan.straps
+    for group in plan.straps:
+        assert all(abs(plan.x(b) - plan.x(a) - 2 * column_step(DENSE_TECH, 0.15)) < 1e-6
+                   for a, b in zip(group, group[1:]))

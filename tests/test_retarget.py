@@ -85,7 +85,8 @@ def test_narrow_nfet_reads_as_special_model_as_magic_extracts(tmp_path):
     spec, gds, spice = variant(base, tmp_path, text=text)
     intent = read_cell(gds, spice, spec.full_name, tech_for(spec))
     assert intent.devices["XMN"]["model"] == "sky130_fd_pr__special_nfet_01v8"
-    assert cross_check_magic(gds, spec.full_name, extract_lvs(gds, spec.full_name, tmp_path / "x")) == 2
+    assert cross_check_magic(gds, spec.full_name, extract_lvs(gds, spec.full_name, tmp_path / "x")) == \
+        len(base.schematic.devices)
 
 
 @pytest.mark.damage("aoi21_1 generated in reversed slot order with a double break",

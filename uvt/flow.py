@@ -1,8 +1,8 @@
-"""The main job: for both libraries (uvt272 on 2.72 um rows, uvt238 on 2.38 um dense rows)
-generate every cell and sign it off (DRC, LVS), extract it with parasitics, check it against its
-Verilog model (a tie: its loaded level) and characterize it at every corner (a tap, fill or decap:
-leakage and capacitance), then write the library views (GDS, SPICE, Verilog, LEF, Liberty) and
-the reports. Parallel: one process per cell and step, then one per cell and corner (one ngspice
+"""The main job: for both libraries (uvt272 on 2.72 um rows, uvt238 on 2.38 um dense rows, its
+retargeted cells rebuilt first by uvt/retarget/library.py) generate every cell and sign it off
+(DRC, LVS), extract it with parasitics, check it against its Verilog model (a tie: its loaded
+level) and characterize it at every corner (a tap, fill or decap: leakage and capacitance), then
+write the library views (GDS, SPICE, Verilog, LEF, Liberty) and the reports. Parallel: one process per cell and step, then one per cell and corner (one ngspice
 session each).
 
     python3 -m uvt.flow [--jobs N] [--cells a,b] [--build DIR]
@@ -31,6 +31,8 @@ from .characterize.compare import (compare_rows, compare_domino_rows, write_comp
 from . import runinfo, views
 from .views.lef import write_lef
 from .views.liberty import write_liberty
+from .retarget.library import retarget_all
+from .retarget.report import write_report as write_retarget_report
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT_LEF = PDK / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
@@ -388,6 +390,9 @@ def main(argv=None):
     os.environ.setdefault("OMP_NUM_THREADS", "1")
     exit_without_kit()
     corners = load_corners()
+    retargeted = None
+    if not args.cells:      # the whole library: its retargeted cells are rebuilt first
+        retargeted = retarget_all(DENSE_FILE, args.jobs, Path(args.build) / "retarget")
     libraries = select([load_library(f) for f in LIBRARY_FILES],
                        set(filter(None, args.cells.split(","))))
     base = {}
@@ -411,6 +416,8 @@ def main(argv=None):
     dense = next((s for s in libraries if s[0].library != "uvt272"), None)
     if source:
         write_source_comparison(source, results, datas, corners, libs, args.reports, run, dense)
+    if retargeted is not None:
+        write_retarget_report(retargeted, Path(args.build), Path(args.reports) / "retarget.md", run)
     wall = time.monotonic() - start
     print(f"\n{'cell':<18} {'sites':>5} {'DRC':<6} {'LVS':<6} " +
           " ".join(f"{'check ' + c:<9} {'Liberty ' + c:<11}" for c in corners))

@@ -1,7 +1,8 @@
 """Cell descriptions: a hand-written SPICE schematic plus placement intent.
 
 The library (library.yaml) lists each cell's schematic subckt, its pins in order, its gate
-slots (left to right, each an (nmos, pmos) pair of schematic device names, '-' for none, or
+slots (left to right, each an (nmos, pmos) pair of schematic device names, '-' for none ('='
+for none with that row's diffusion running on under the column, layout/plan.py), or
 'break' for a diffusion break) and the kit cell it is compared with. Nothing here is geometry.
 
 The pin order (`pins`) is the cell's interface: the port order of its Verilog model and of every
@@ -207,12 +208,63 @@ def load_aim(path=LIBRARY_FILE):
 
 
 def load_library(path=LIBRARY_FILE):
-    """All cells of the library, checked against their schematics."""
+    """All cells of the library, checked against their schematics: its own entries, then the
+    cells the retargeter wrote for its `retarget` list (retargeted)."""
     path = Path(path)
     data = read_yaml(path, CellError)
     setting = library_setting(path, data)
-    return [spec_from_entry(path, setting, i, entry)
-            for i, entry in enumerate(data.get("cells") or [])]
+    own = [spec_from_entry(path, setting, i, entry) for i, entry in enumerate(data.get("cells") or [])]
+    return own + retargeted(path, data, setting, {s.name for s in own})
+
+
+RETARGET_FIELDS = ("name", "from")
+
+
+def retarget_list(path, data=None):
+    """The `retarget` entries of a library file: [{name, from, ...}] (the dense cell's name and
+    the source cell's full name; a source outside our libraries also gives drawing, schematic,
+    function and kit). CellError names a malformed one."""
+    path = Path(path)
+    data = read_yaml(path, CellError) if data is None else data
+    items = data.get("retarget") or []
+    if not isinstance(items, list):
+        raise CellError(f"{path}: field 'retarget' must be a list")
+    for k, item in enumerate(items):
+        if not isinstance(item, dict) or any(not isinstance(item.get(f), str) for f in RETARGET_FIELDS):
+            raise CellError(f"{path}: retarget[{k}] needs 'name' and 'from'")
+    return items
+
+
+def retarget_dir(library):
+    """Where the retargeter writes a library's rebuilt cells (committed, as the LEF and Liberty
+    are): library/<library>/retarget/ (cells.yaml and one schematic per cell)."""
+    return CELLS_DIR.parent.parent / "library" / library / "retarget"
+
+
+def retargeted(path, data, setting, taken=()):
+    """CellSpecs of the cells the retargeter wrote for the library's `retarget` list (its
+    cells.yaml entries and schematics). A listed cell with neither an entry nor a recorded
+    failure, an entry not listed, or a name the library already has is a CellError (run
+    `make retarget`); a recorded failure is left out (the unmet list names it)."""
+    items = retarget_list(path, data)
+    if not items:
+        return []
+    lib = setting[0]
+    folder = retarget_dir(lib)
+    written = read_yaml(folder / "cells.yaml", CellError) if (folder / "cells.yaml").exists() else {}
+    entries = {e.get("name"): e for e in written.get("cells") or []}
+    failed = {f.get("name") for f in written.get("failed") or []}
+    listed = [item["name"] for item in items]
+    missing = [n for n in listed if n not in entries and n not in failed]
+    extra = sorted((set(entries) | failed) - set(listed))
+    twice = sorted(set(listed) & set(taken))
+    if missing or extra or twice:
+        raise CellError(f"{path}: retarget list against {folder / 'cells.yaml'}: not written "
+                        f"{missing}, not listed {extra}, also a cell of the library {twice} "
+                        "(make retarget writes them)")
+    own = (lib, setting[1], folder)
+    return [spec_from_entry(folder / "cells.yaml", own, k, entries[n])
+            for k, n in enumerate(listed) if n in entries]
 
 
 def spec_from_entry(path, setting, i, entry, schematic_name=None):
@@ -293,7 +345,7 @@ def check_slots(path, spec):
         if not (isinstance(slot, list) and len(slot) == 2):
             raise CellError(f"{path}: {spec.name}.slots[{k}] must be [nmos, pmos], 'break' or 'tap'")
         for row, dev in zip("np", slot):
-            if dev == "-":
+            if dev in ("-", "="):
                 continue
             d = spec.schematic.devices.get(dev)
             if d is None:

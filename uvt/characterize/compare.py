@@ -70,6 +70,13 @@ def source_ratios(specs, corner, our_lib, source_lib, areas, source_areas):
     return out
 
 
+def point_values(lib, cell, pin, out):
+    """(delay ns, energy pJ) of `cell`'s pin->out arc in the Liberty file `lib` at the stated
+    point (mean of rise and fall); CompareError when the cell or arc is missing."""
+    found = read_cell(lib, cell)
+    return _arc_values(found, pin, out, POINT_SLEW_NS, POINT_LOAD_PF)
+
+
 def source_lib_name(lib):
     """The library name of one of our Liberty files (<library>__<corner>.lib)."""
     return Path(lib).name.split("__", 1)[0]

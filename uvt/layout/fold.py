@@ -17,6 +17,7 @@ group, so they sit at the contacted gate pitch (licon.11 on both sides of each g
 than at the pitch of a gate pad per column.
 """
 from dataclasses import dataclass, replace
+import re
 
 
 class FoldError(ValueError):
@@ -45,8 +46,10 @@ def device_limits(tech):
             "p": round(t.num("devices.pdiff_top") - t.num("devices.pdiff_min_bottom"), 4)}
 
 
-def fold(w, kind, tech, model=None):
-    """Fold a device of width `w` (um) and `kind` ('n' or 'p') for tech's template."""
+def fold(w, kind, tech, model=None, widen=False):
+    """Fold a device of width `w` (um) and `kind` ('n' or 'p') for tech's template. An nfet
+    finger narrower than the template allows is a FoldError, or with `widen` (the retargeter,
+    which writes the fingers into the schematic it makes) that narrowest width."""
     t, grid = tech.template, tech.rules["grid"]
     limit = _units(device_limits(tech)[kind], grid)
     wu = _units(w, grid)
@@ -58,7 +61,9 @@ def fold(w, kind, tech, model=None):
         return Fold(count, finger, model or t.get("devices.pmos", kind=str))
     least = t.num("devices.nmos_min_w") if "nmos_min_w" in t.get("devices") else \
         t.num("devices.nmos_min_model_w")
-    if finger < least - 1e-9:
+    if finger < least - 1e-9 and widen:
+        finger = least
+    elif finger < least - 1e-9:
         raise FoldError(f"nfet W {w:g} um in {count} fingers of {finger:g} um: below the "
                         f"narrowest nfet of {t.path.name} ({least:g} um)")
     narrow = finger < t.num("devices.nmos_min_model_w") - 1e-9
@@ -67,7 +72,13 @@ def fold(w, kind, tech, model=None):
 
 def finger_name(device, k):
     """The k-th finger (0-based) of a folded schematic device."""
-    return f"{device}.f{k}"
+    return f"{device}_f{k}"
+
+
+def finger_owner(name):
+    """(device, k) of a name finger_name gives, else None."""
+    m = re.fullmatch(r"(.+)_f(\d+)", name)
+    return (m.group(1), int(m.group(2))) if m else None
 
 
 def fold_devices(spec, tech):
@@ -124,7 +135,23 @@ def fold_slots(spec, tech):
             run = _expand(slot, names)
             joined.update(range(len(slots) + 1, len(slots) + len(run)))
             slots += run
-    return slots, placed.devices, joined
+    return slots, placed.devices, joined | written_fingers(slots)
+
+
+def written_fingers(slots):
+    """Indices of the slots that continue the previous slot's fingers as a schematic writes them
+    (finger_name: a row holds finger k + 1 of the device whose finger k the slot before holds),
+    as the retargeter writes a folded device."""
+    joined = set()
+    for k in range(1, len(slots)):
+        a, b = slots[k - 1], slots[k]
+        if not (isinstance(a, list) and isinstance(b, list)):
+            continue
+        for x, y in zip(a, b):
+            fx, fy = finger_owner(x), finger_owner(y)
+            if fx and fy and fx[0] == fy[0] and fy[1] == fx[1] + 1:
+                joined.add(k)
+    return joined
 
 
 def unfold_slots(slots, fingers):

@@ -14,7 +14,7 @@ from ..pcells import ShapeSet, dbu
 from ..pcells.contacts import poly_contact, poly_pad_height, mcon_via, via1
 from ..pcells.mos import island as diff_island, gate_line, licon_rows
 from ..pcells.contacts import licon_column
-from .plan import make_plan, cell_width
+from .plan import make_plan, cell_width, column_step
 from .router import Grid, RouteError, LI, M1, M2
 from .negotiate import Negotiator
 
@@ -92,11 +92,13 @@ def generate(spec, tech):
     errors, last = [], None
     for extra in range(1 if spec.sites else MAX_EXTRA_SITES + 1):
         width = cell_width(plan, tech, extra, spec.sites)
-        for contacts in spec.route.get("contacts", CONTACT_MODES):
+        for pads, contacts in [(p, c) for p in spec.route.get("pads", PAD_PLACEMENTS[:1])
+                               for c in spec.route.get("contacts", CONTACT_MODES)]:
             first, early, stuck = [], set(), 0
             for attempt in range(ORDER_ATTEMPTS):
                 try:
-                    return _generate(spec, tech, plan, width, contacts, attempt, first, early)
+                    return _generate(spec, tech, plan, width, contacts, attempt, first, early,
+                                     gate_pads(plan, tech, pads))
                 except RouteError as e:
                     stuck = stuck + 1 if e.net and e.net == getattr(last, "net", None) else 0
                     last = e
@@ -120,8 +122,10 @@ def net_order(nets, groups, rails, attempt, first=()):
     return [n for n in nets if n in rails] + [n for n in first if n in nets] + signal
 
 
-def _generate(spec, tech, plan, width, contacts_mode="all", attempt=0, first=(), early=()):
+def _generate(spec, tech, plan, width, contacts_mode="all", attempt=0, first=(), early=(),
+              pads=None):
     r, t = tech.rules, tech.template
+    pads, group_pads = gate_pads(plan, tech) if pads is None else pads
     g = Geometry(tech)
     xs = []
     i = 0
@@ -152,21 +156,19 @@ def _generate(spec, tech, plan, width, contacts_mode="all", attempt=0, first=(),
     ports = set(spec.schematic.ports)
 
     # gate pads, all on the gate row (column_step keeps them apart); a strapped finger's gate
-    # is reached through its group's pad
-    for col, net in plan.gate_cols.items():
-        if col in plan.no_pad:
-            continue
+    # is reached through its group's pad (gate_pads)
+    for col, net in pads.items():
         box = licon_box(tech, plan.x(col), g.gate_y, horizontal=True)
         grid.claim((LI, col, gate_j), net, box)
         groups.setdefault(net, []).append([(LI, col, gate_j)])
 
     # diffusion contacts: li1 covers left and right of the licon; beside strapped gates, whose
     # contacts are closer than two column steps, a rail's contacts are covered above and below
-    # (beside a signal's wide cover li.3 then holds; the cover may meet its own rail)
+    # (narrow_covers), so li.3 holds between neighbouring covers
     contacts = []
-    strapped = {c for group in plan.straps for c in group}
     for isl in plan.islands:
         y0, y1 = g.diff_span(isl.row, isl.w)
+        narrow = narrow_covers(plan, isl, rail_rows.values(), tech)
         for k, (col, net) in enumerate(zip(isl.cols, isl.nets)):
             inner = 0 < k < len(isl.cols) - 1
             if inner and uses[net] == 1 and net not in ports and net not in rail_rows.values():
@@ -177,9 +179,8 @@ def _generate(spec, tech, plan, width, contacts_mode="all", attempt=0, first=(),
             rows = contact_rows(rows, g, net, rail_rows, contacts_mode)
             group = []
             for j in rows:
-                wide = net not in rail_rows.values() or (col - 1 not in strapped
-                                                          and col + 1 not in strapped)
-                node, box = (LI, col, j), licon_box(tech, plan.x(col), g.rows[j], horizontal=wide)
+                node, box = (LI, col, j), licon_box(tech, plan.x(col), g.rows[j],
+                                                    horizontal=col not in narrow)
                 if grid.usable(node, net, box):
                     grid.claim(node, net, box)
                     group.append(node)
@@ -199,9 +200,10 @@ def _generate(spec, tech, plan, width, contacts_mode="all", attempt=0, first=(),
             groups.setdefault(net, []).append([(LI, col, j)])
 
     pins = sorted(set(spec.schematic.ports) - set(POWER_PORTS))
-    if spec.route.get("met2"):
+    if spec.route.get("met2") or spec.route.get("negotiate"):
         # a cell with met2 keeps every pin's landing first: met2 routed later stays off the
-        # escapes, where a block router stacks its vias up to met3
+        # escapes, where a block router stacks its vias up to met3; so does a negotiated one,
+        # whose nets all take their metal at once
         for net in pins:
             keep_landing(grid, net, attempt)
     order = net_order(sorted(groups), groups, set(rail_rows.values()), attempt, first)
@@ -217,11 +219,66 @@ def _generate(spec, tech, plan, width, contacts_mode="all", attempt=0, first=(),
         if net not in grid.landings.values():
             keep_landing(grid, net)
 
-    shapes = draw(spec, tech, plan, g, grid, width, contacts)
+    shapes = draw(spec, tech, plan, g, grid, width, contacts, pads, group_pads)
     return CellLayout(spec, tech, shapes, width, grid)
 
 
 CONTACT_MODES = ("all", "one", "few")
+# where the gate contacts go: each on its gate (a strap's on its first finger), or each moved
+# (along the gate row, within its own poly) off the columns where a pfet contact of a signal
+# must come down through the gate row
+PAD_PLACEMENTS = ("on gate", "clear")
+
+
+def gate_groups(plan):
+    """Gate columns that share one gate contact, left to right: each strap, each other gate."""
+    strapped = {c for group in plan.straps for c in group}
+    groups = [list(g) for g in plan.straps] + [[c] for c in plan.gate_cols if c not in strapped]
+    return sorted(groups)
+
+
+def gate_pads(plan, tech, placement="on gate"):
+    """({column: gate net} of the gate contacts, {gate group: its contact's column}): one per
+    gate group (gate_groups). 'clear' puts a group's contact on the column, among its own gates,
+    the contact columns between them and the contact column beside its first or last gate when
+    no other gate is beside that, that is nearest to no pfet contact of a signal (within a gate
+    contact's li1 clearance), keeping two column steps from every contact placed before it;
+    a group with no such column keeps its first gate's, and RouteError if that is too close."""
+    groups = gate_groups(plan)
+    if placement == "on gate":
+        return {g[0]: plan.gate_cols[g[0]] for g in groups}, {tuple(g): g[0] for g in groups}
+    r = tech.rules
+    step = column_step(tech, r["poly.1a"])
+    pitch = 2 * step - 1e-9
+    reach = (r["licon.1"] / 2 + r["li.5"]) + r["li.1"] / 2 + r["li.3"] - 1e-9
+    crossing = [c for isl in plan.islands if isl.row == "p"
+                for c, net in zip(isl.cols, isl.nets) if net not in ("VGND", "VPWR")]
+    gates = set(plan.gate_cols)
+    pads, at = {}, {}
+    for group in groups:
+        inside = list(range(group[0], group[-1] + 1))
+        beside = [c for c in (group[0] - 1, group[-1] + 1)
+                  if 0 <= c <= plan.last_col and not ({c - 1, c + 1} & (gates - set(group)))]
+        options = [c for c in inside + beside
+                   if all(abs(plan.x(c) - plan.x(o)) >= pitch for o in pads)]
+        if not options:
+            raise RouteError(f"no room on the gate row for the gate contact of columns {group}")
+        col = min(options, key=lambda c: (sum(abs(plan.x(c) - plan.x(k)) < reach for k in crossing),
+                                          options.index(c)))
+        pads[col] = plan.gate_cols[group[0]]
+        at[tuple(group)] = col
+    return dict(sorted(pads.items())), at
+
+
+def narrow_covers(plan, isl, rails, tech):
+    """The contact columns of an island whose li1 cover runs above and below the licon: a
+    rail's closer than two column steps to a neighbouring contact (beside a strapped gate; the
+    cover may meet its own rail). Beside it a signal's wide cover keeps li.3; two signals'
+    contacts side by side the plan keeps further apart (plan.spread_signal_contacts)."""
+    need = 2 * column_step(tech, tech.rules["poly.1a"]) - 1e-9
+    cols = isl.cols
+    return {c for k, (c, net) in enumerate(zip(cols, isl.nets)) if net in rails and
+            any(0 <= j < len(cols) and abs(plan.x(cols[j]) - plan.x(c)) < need for j in (k - 1, k + 1))}
 
 
 def contact_rows(rows, g, net, rail_rows, mode):
@@ -282,7 +339,7 @@ def rail_boxes(tech, grid, width):
         grid.rail_shapes.append((M1, net, (-1e3, y - hm, 1e3, y + hm)))
 
 
-def draw(spec, tech, plan, g, grid, width, contacts):
+def draw(spec, tech, plan, g, grid, width, contacts, pads, group_pads):
     r, t = tech.rules, tech.template
     s = ShapeSet()
     H = t.height
@@ -297,12 +354,14 @@ def draw(spec, tech, plan, g, grid, width, contacts):
             y0, y1 = g.diff_span(row, dev.w)
             ys += [y0 - r["poly.8"], y1 + r["poly.8"]]
         s.extend(gate_line(tech, plan.x(col), plan.gate_len[col], min(ys), max(ys)))
-        if col not in plan.no_pad:
-            s.extend(poly_contact(tech, plan.x(col), g.gate_y))
-    for group in plan.straps:       # poly along the gate row, as tall as a gate contact's pad
+    for col in pads:
+        s.extend(poly_contact(tech, plan.x(col), g.gate_y))
+    for group, pad in group_pads.items():    # poly along the gate row from the gates to the pad
+        if len(group) == 1 and pad == group[0]:
+            continue
         half_l = plan.gate_len[group[0]] / 2
-        s.add("poly", plan.x(group[0]) - half_l, g.gate_y - poly_pad_height(tech) / 2,
-              plan.x(group[-1]) + half_l, g.gate_y + poly_pad_height(tech) / 2)
+        s.add("poly", plan.x(min(group[0], pad)) - half_l, g.gate_y - poly_pad_height(tech) / 2,
+              plan.x(max(group[-1], pad)) + half_l, g.gate_y + poly_pad_height(tech) / 2)
     for x, y in contacts:
         s.add_centered("licon1", x, y, r["licon.1"], r["licon.1"])
     # routing, one region per net and layer, closed so that no same-net notch is left

@@ -1,7 +1,10 @@
 """Column plan: from a cell's gate slots to gate columns, diffusion islands and their nodes.
 
 Columns sit on a half-pitch grid: x = x0 + i * step, gates on odd offsets from an island's first
-contact, diffusion contacts between gates. step is half the gate pitch (column_step); x0 keeps diffusion half a diffusion spacing (difftap.3) from the cell edge.
+contact, diffusion contacts between gates. step is half the gate pitch (column_step); x0 keeps
+diffusion half a diffusion spacing (difftap.3) from the cell edge. A row of a slot without a device
+is '-' (its island ends) or '=' (its island runs on under the other row's gate: the retargeter
+places an unfolded device beside the fingers of a folded one so).
 """
 from dataclasses import dataclass, field
 import math
@@ -44,6 +47,9 @@ class Plan:
 
 
 RAILS = ("VGND", "VPWR")
+# a slot row without a device: '-' ends that row's diffusion island, '=' lets it run on under
+# the column (the devices on both sides share it; the other row's gate ends short of it)
+NO_DEVICE = ("-", "=")
 
 
 def orient_chain(cell, devices):
@@ -91,16 +97,19 @@ def strap_step(tech, length):
     return math.ceil(contact_pitch(tech, length) / 2 / r["grid"] - 1e-9) * r["grid"]
 
 
-def half_step(tech, length, slots, joined, k, side):
+def half_step(tech, length, slots, joined, k, side, padded=False):
     """Gate k's distance to its contact column on `side` (-1 left, 1 right). A gate has a
     contact of its own unless it continues a strap (`joined`, fold.fold_slots). column_step,
     which keeps two gate contacts side by side apart, where gate k and the gate beyond that
     contact both have one, or where no gate is beyond and gate k is in no strap (so cells
-    without folding keep their pitch); else the contacted pitch's half (strap_step)."""
+    without folding keep their pitch), or everywhere when `padded` (a cell whose straps keep the
+    gate contacts' pitch, library.yaml route `straps: padded`, so that every contact has a wide
+    li1 cover and a gate contact may sit on any column of its strap); else the contacted
+    pitch's half (strap_step)."""
     beyond = k + side
     has_gate_beyond = 0 <= beyond < len(slots) and isinstance(slots[beyond], list)
     in_strap = k in joined or k + 1 in joined
-    if k not in joined and (beyond not in joined if has_gate_beyond else not in_strap):
+    if padded or (k not in joined and (beyond not in joined if has_gate_beyond else not in_strap)):
         return column_step(tech, length)
     return strap_step(tech, length)
 
@@ -140,12 +149,12 @@ def make_plan(spec, tech):
         gcol = pos + 1
         nets = set()
         plan.gate_devices[gcol] = {}
-        lengths = {devs[n].l for n in slot if n != "-"}
+        lengths = {devs[n].l for n in slot if n not in NO_DEVICE}
         if len(lengths) != 1:
             raise PlanError(f"{spec.name}.slots[{k}]: n and p gates must share one L, got {lengths}")
         plan.gate_len[gcol] = lengths.pop()
-        left, right = (half_step(tech, plan.gate_len[gcol], slots, joined, k, side)
-                       for side in (-1, 1))
+        left, right = (half_step(tech, plan.gate_len[gcol], slots, joined, k, side,
+                                 spec.route.get("straps") == "padded") for side in (-1, 1))
         plan.xs[gcol] = round(plan.xs[pos] + left, 4)
         plan.xs[gcol + 1] = round(plan.xs[pos] + left + right, 4)
         if k in joined:
@@ -155,8 +164,9 @@ def make_plan(spec, tech):
         if k in joined:         # a strap has one gate contact, on its first gate
             plan.no_pad.add(gcol)
         for row, name in zip("np", slot):
-            if name == "-":
-                close(row)
+            if name in NO_DEVICE:
+                if name == "-":          # '=': the row's diffusion runs on under this gate
+                    close(row)
                 continue
             runs[row].append((gcol, devs[name]))
             plan.gate_devices[gcol][row] = devs[name]
@@ -178,8 +188,26 @@ def make_plan(spec, tech):
             if c != g + 1:
                 raise PlanError(f"{spec.name}: gaps inside an island")
         plan.islands.append(Island(row, cols, nodes, run, widths.pop()))
+    spread_signal_contacts(plan, tech)
     check_island_spacing(spec.name, plan, tech)
     return plan
+
+
+def spread_signal_contacts(plan, tech):
+    """Beside a strap, contacts sit at the contacted pitch; a signal's contact there has a wide
+    li1 cover (the generator covers a rail's above and below), so two signals' contacts side
+    by side in one island move apart to two column steps: every column from the second on
+    moves right by the difference."""
+    need = 2 * column_step(tech, tech.rules["poly.1a"])
+    pairs = sorted((b, a) for isl in plan.islands
+                   for (a, na), (b, nb) in zip(zip(isl.cols, isl.nets), zip(isl.cols[1:], isl.nets[1:]))
+                   if na not in RAILS and nb not in RAILS)
+    for b, a in pairs:
+        short = round(need - (plan.x(b) - plan.x(a)), 4)
+        if short > 1e-9:
+            for col in plan.xs:
+                if col >= b:
+                    plan.xs[col] = round(plan.xs[col] + short, 4)
 
 
 def check_device_sizes(spec, tech, devices):

@@ -1,8 +1,9 @@
 """Placement intent read from a layout: library.yaml's slots, breaks, taps and matched sets.
 
 - slot: the devices on one poly column, left to right: [nmos, pmos] by schematic name ('-' for
-  none); an nmos and a pmos form one slot only when one poly shape is the gate of both, above
-  one another (a poly strap joins fingers side by side into one shape: each is its own slot);
+  none, '=' for none where that row's diffusion runs on under the column); an nmos and a pmos
+  form one slot only when one poly shape is the gate of both, above one another (a poly strap
+  joins fingers side by side into one shape: each is its own slot);
 - break: between two slots, a strip across the whole cell height with no diffusion in either
   row (and no tap). The generator draws a break three column steps wide (plan.py), so a wider
   strip counts as that many breaks (mcc4's double break); a narrower one drawn by hand is one;
@@ -120,6 +121,17 @@ def _between(read, x0, x1, tech):
     return ["break"] * max(1, round(width))
 
 
+def _runs_on(read, x0, x1, row):
+    """Whether the diffusion of `row` ('n' or 'p') runs on under the gate strip x0..x1 of a
+    slot without a device in that row ('='), at the height of that row's nearest device."""
+    ys = sorted((abs(d.x - (x0 + x1) / 2), d.y) for d in read.devices if d.kind == row)
+    if not ys:
+        return False
+    y = round(ys[0][1] / read.dbu)
+    line = db.Region(db.Box(round(x0 / read.dbu), y, round(x1 / read.dbu), y + 1))
+    return (line - read.regions["diff"]).is_empty()
+
+
 def slots(read, names, tech):
     """library.yaml slots from the recognized devices (names: layout index -> schematic name)."""
     cols = columns(read, names)
@@ -132,7 +144,8 @@ def slots(read, names, tech):
     for k, col in enumerate(cols):
         sep = _between(read, edges[2 * k], edges[2 * k + 1], tech)
         out += [s for s in sep if s == "tap" or k > 0]     # diffusion ends at the cell edge
-        out.append([col[2].get("n", "-"), col[2].get("p", "-")])
+        out.append([col[2][row] if row in col[2] else
+                    ("=" if _runs_on(read, col[0], col[1], row) else "-") for row in "np"])
     out += [s for s in _between(read, edges[-2], edges[-1], tech) if s == "tap"]
     return out
 

@@ -62,17 +62,19 @@ def named(gds, cell, schematic, source, tech, fold=False):
     return read, names, schematic, fingers
 
 
-def read_cell(gds, spice, cell, tech=None, text=None):
+def read_cell(gds, spice, cell, tech=None, text=None, plan=True):
     """The Intent of `cell` from its GDS and its schematic (`spice`, the subckt of the same
     name; `text` is the schematic's rendered text when the file holds placeholders), checked
-    to be a valid library entry (intent_spec)."""
+    to be a valid library entry (intent_spec; `plan` False leaves out the planner of tech's
+    template, for the retargeter, which plans the cell on its own template: a cell drawn by
+    hand may hold devices our generator does not draw on the source template)."""
     tech = tech or Tech()
     schematic = schematic_of(spice, cell, text)
     read, names, placed, fingers = named(gds, cell, schematic, spice, tech, fold=True)
     intent = read_intent(read, names, placed, tech, short_name(cell))
     if fingers:
         intent = unfolded(intent, fingers)
-    intent_spec(intent, schematic, spice, tech, text or "")
+    intent_spec(intent, schematic, spice, tech, text or "", plan)
     return intent
 
 
@@ -98,7 +100,7 @@ def cross_check_magic(gds, cell, magic_spice, tech=None):
     return len(names)
 
 
-def intent_spec(intent, schematic, spice, tech, text=""):
+def intent_spec(intent, schematic, spice, tech, text="", plan=True):
     """The intent as a library cell (CellSpec), checked as library.yaml entries are: every
     schematic device placed once, in its row, and the generator's column planner accepts the
     slots (one L and one gate net per slot, one W per diffusion island, breaks where islands
@@ -109,7 +111,8 @@ def intent_spec(intent, schematic, spice, tech, text=""):
                     pins=intent.pins)
     try:
         check_slots(spice, spec)
-        make_plan(spec, tech)
+        if plan:
+            make_plan(spec, tech)
     except (CellError, PlanError) as e:
         raise RetargetError(f"intent read from {spice}: {e}") from None
     return spec

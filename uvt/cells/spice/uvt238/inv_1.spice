@@ -1,6 +1,0 @@
-* Dense inverter, drive 1: the template's largest nfet and pfet without folding (0.65 / 0.665).
-* Hand-written schematic.
-.subckt uvt238__inv_1 A VGND VNB VPB VPWR Y
-XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.665 l=0.15
-.ends
