@@ -22,12 +22,11 @@ import pytest
 import yaml
 
 import damage
-from conftest import CELLS, DENSE, ROOT
+from conftest import CELLS, ROOT
 from uvt import unmet
-from uvt.cells import CellError, DENSE_FILE, load_library, read_schematic, retarget_dir
+from uvt.cells import CellError, DENSE_FILE, load_library, retarget_dir
 from uvt.layout.fold import finger_owner
 from uvt.layout.generator import generate
-from uvt.retarget import RetargetError
 from uvt.retarget import library as rl
 from uvt.retarget.__main__ import main
 from uvt.retarget.reader import named, read_cell, schematic_of
@@ -76,18 +75,19 @@ def test_every_listed_cell_is_built_or_recorded_failed():
 
 
 @pytest.mark.check("retarget L, W from both GDS")
-@pytest.mark.parametrize("name", BUILT)
-def test_devices_keep_l_and_w_read_from_both_gds(name, source_gds, generated):
+@pytest.mark.parametrize("cell", [f"uvt238__{n}" for n in BUILT])
+def test_devices_keep_l_and_w_read_from_both_gds(cell, source_gds, generated):
     """Each source device, as the reader reads the source GDS, is its schematic's; its fingers
     in the dense GDS (read by the reader against the dense schematic) keep its L and together
     its W within half a grid step per finger, or are each the template's narrowest nfet."""
+    name = cell.split("__")[1]
     src = SOURCES[name]
     schematic = schematic_of(src.spice, src.cell, src.text)
     source = read_cell(source_gds(name), src.spice, src.cell, Tech(), src.text)
     for dev, d in schematic.devices.items():
         got = source.devices[dev]
         assert (got["w"], got["l"]) == (d.w, d.l), dev
-    spec, _, gds = generated(f"uvt238__{name}")
+    spec, _, gds = generated(cell)
     read, names, _, _ = named(gds, spec.full_name, spec.schematic, spec.spice, tech_for(spec))
     fingers = {}
     for i, d in enumerate(read.devices):

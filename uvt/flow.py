@@ -327,7 +327,7 @@ def run_cells(libraries, corners, base, workroot, jobs):
             for r in waiting[lib]:
                 if dense is None:
                     results[r["cell"]] = dict(r, error="no tap cell to build dense rows with")
-                    print(f"  {r['cell']:<18} FAIL no tap cell", flush=True)
+                    print(f"  {r['cell']:<22} FAIL no tap cell", flush=True)
                 else:
                     pending.add(pool.submit(signoff_cell, specs[r["cell"]], r, workroot, dense))
 
@@ -348,7 +348,7 @@ def run_cells(libraries, corners, base, workroot, jobs):
                               len(d.slews) * len(d.loads) if hasattr(d, "slews") else 1) if d else 0
                     what = "figures measured" if spec.role != "logic" else f"characterized {points} points"
                     liberty = what if d else f"Liberty NOT characterized ({r['error']})"
-                    print(f"  {r['cell']:<18} {r['corner']:<3} check {status}, {liberty} in "
+                    print(f"  {r['cell']:<22} {r['corner']:<3} check {status}, {liberty} in "
                           f"{r['seconds']:.1f} s", flush=True)
                     continue
                 if "checks" not in r and "error" not in r:       # generated
@@ -363,14 +363,14 @@ def run_cells(libraries, corners, base, workroot, jobs):
                     continue
                 results[r["cell"]] = r
                 if "error" in r:
-                    print(f"  {r['cell']:<18} FAIL {r['error']}", flush=True)
+                    print(f"  {r['cell']:<22} FAIL {r['error']}", flush=True)
                     lib = by_lib[spec.library]
                     if is_dense(spec) and all(s.full_name in results for s in lib) and \
                             waiting[spec.library]:
                         start_signoff(spec.library)
                     continue
                 bad = [k for k, (ok, _) in r["checks"].items() if not ok]
-                print(f"  {r['cell']:<18} {r['sites']:>2} sites  DRC {r['drc']:<5} LVS {r['lvs']:<5} "
+                print(f"  {r['cell']:<22} {r['sites']:>2} sites  DRC {r['drc']:<5} LVS {r['lvs']:<5} "
                       f"{r['seconds']:5.1f} s" + (f"  failed: {bad}" if bad else ""), flush=True)
                 if r["netlist"]:
                     for c in corners.values():
@@ -379,6 +379,12 @@ def run_cells(libraries, corners, base, workroot, jobs):
 
 
 def main(argv=None):
+    return build(argv)[0]
+
+
+def build(argv=None):
+    """The main job on a command line: (exit status, {full name: result}) (`make retarget`
+    reads each rebuilt cell's sign-off from the results)."""
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
     ap.add_argument("--cells", default="", help="comma-separated names, short (every library) "
@@ -419,7 +425,7 @@ def main(argv=None):
     if retargeted is not None:
         write_retarget_report(retargeted, Path(args.build), Path(args.reports) / "retarget.md", run)
     wall = time.monotonic() - start
-    print(f"\n{'cell':<18} {'sites':>5} {'DRC':<6} {'LVS':<6} " +
+    print(f"\n{'cell':<22} {'sites':>5} {'DRC':<6} {'LVS':<6} " +
           " ".join(f"{'check ' + c:<9} {'Liberty ' + c:<11}" for c in corners))
     failed = []
     for specs in libraries:
@@ -433,12 +439,12 @@ def main(argv=None):
                 failed.append(s.full_name)
             cols = " ".join(f"{'-' if m is None else ('ok' if m.passed else 'FAIL'):<9} "
                             f"{'ok' if have else 'MISSING':<11}" for m, have in zip(models, tables))
-            print(f"{s.full_name:<18} {r.get('sites', '-'):>5} {r.get('drc', '-'):<6} "
+            print(f"{s.full_name:<22} {r.get('sites', '-'):>5} {r.get('drc', '-'):<6} "
                   f"{r.get('lvs', '-'):<6} {cols}")
     total = sum(map(len, libraries))
     print(f"\nwall {wall:.1f} s on {args.jobs} jobs; libraries in {args.build}; reports in {args.reports}")
     print(f"{total - len(failed)} passed, {len(failed)} failed")
-    return 1 if failed else 0
+    return (1 if failed else 0), results
 
 
 def write_source_comparison(specs, results, datas, corners, all_libs, reports, run, dense=None):

@@ -16,7 +16,6 @@ or net, exit status 1, and nothing written.
 import argparse
 import os
 import sys
-import time
 from pathlib import Path
 
 import yaml
@@ -25,7 +24,7 @@ from . import RetargetError
 from .recognize import read_gds
 from .reader import read_cell, schematic_of, write_intent, intent_yaml
 from ..cells import DENSE_FILE, CellError, library_setting
-from ..tech import Tech, read_yaml
+from ..tech import read_yaml
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 
@@ -78,17 +77,23 @@ def cell_command(args):
 
 def library_command(args):
     """make retarget: rebuild the list, build and sign off the rebuilt cells, write the report."""
-    from .library import retarget_all
+    from .library import retarget_all, progress_line
     from .report import write_report
     from .. import flow, runinfo
     run = runinfo.run_line(runinfo.command("uvt.retarget", ["library", "--jobs", str(args.jobs)]),
                            args.jobs)
     results = retarget_all(DENSE_FILE, args.jobs)
     built = [f"uvt238__{r['name']}" for r in results if "entry" in r]
-    status = flow.main(["--jobs", str(args.jobs), "--cells", ",".join(built + ["uvt238__tap"]),
-                        "--build", args.build, "--reports", str(Path(args.build) / "reports")])
-    lines = write_report(results, Path(args.build), Path(args.reports) / "retarget.md", run)
-    print("\n" + "\n".join(lines))
+    status, built_results = flow.build(["--jobs", str(args.jobs), "--cells",
+                                        ",".join(built + ["uvt238__tap"]), "--build", args.build,
+                                        "--reports", str(Path(args.build) / "reports")])
+    write_report(results, Path(args.build), Path(args.reports) / "retarget.md", run,
+                 committed=ROOT / "library")
+    print("\nretargeted cells: source -> dense width, devices folded, sign-off")
+    for r in results:
+        signed = built_results.get(f"uvt238__{r['name']}", {})
+        print(progress_line(r) + ("" if "error" in r else
+                                  f", DRC {signed.get('drc', 'not run')}, LVS {signed.get('lvs', 'not run')}"))
     failed = [r["name"] for r in results if "error" in r]
     print(f"{len(results) - len(failed)} retargeted, {len(failed)} failed" +
           (f" ({', '.join(failed)})" if failed else ""))

@@ -16,14 +16,15 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
 import yaml
 
 from ..cells import (CellError, DENSE_FILE, LIBRARY_FILE, find_cell, library_setting,
                      retarget_dir, retarget_list)
 from ..layout.generator import generate
-from ..tech import Tech, read_yaml, tech_for
+from ..tech import Layers, Tech, read_yaml, tech_for
 from . import RetargetError
-from .reader import read_cell, schematic_of, short_name
+from .reader import read_cell, schematic_of
 from .rebuild import rebuild
 
 ROOT = Path(__file__).resolve().parent.parent.parent
@@ -114,8 +115,6 @@ def retarget_one(source, library, template, workdir):
 
 def read_width(gds, cell):
     """Width of a cell's prBoundary (um), or of its areaid.standardc when it has none."""
-    import klayout.db as db
-    from ..tech import Layers
     layers = Layers()
     layout = db.Layout()
     layout.read(str(gds))

@@ -8,8 +8,9 @@ drawn) and its schematic, the dense cell is:
   grid rounding of each finger), and an nfet finger that would fall below the template's
   narrowest nfet is that narrowest width (fold.fold with widen), with the model Magic extracts
   at the finger's width. Every difference from the source is a Change;
-- its slots, the source slots with each folded slot's fingers placed by one of ARRANGEMENTS,
-  the first whose plan holds and that routes (so the device order is kept where it routes);
+- its slots, the source slots with the fingers placed by each of arrangements() in turn, with
+  each router option of ROUTES, the first that plans and routes (so the source order is kept
+  where it routes);
 - the layout, drawn by the shared generator (layout/generator.py) on the template.
 A device the template cannot hold (an nfet below its narrowest) is a RetargetError naming the
 device and the limit.
@@ -18,7 +19,7 @@ from dataclasses import dataclass, replace
 from pathlib import Path
 import re
 
-from ..cells import CellSpec, POWER_PORTS, read_schematic
+from ..cells import CellSpec, read_schematic
 from ..layout.fold import device_limits, finger_name, fold
 from ..layout.generator import generate
 from ..layout.plan import PlanError, make_plan
@@ -35,6 +36,7 @@ class Change:
     fingers: int
     finger_w: float
     model: str
+    widened: bool        # the fingers are the narrowest nfet, wider than W / fingers
 
     @property
     def w(self):
@@ -42,7 +44,7 @@ class Change:
 
     def text(self):
         model = "" if self.model == self.source_model else f", {self.source_model} -> {self.model}"
-        widened = " (fingers at the narrowest nfet)" if self.w > self.source_w + self.fingers * 0.0025 + 1e-9 else ""
+        widened = " (fingers at the narrowest nfet)" if self.widened else ""
         return (f"{self.device} W {self.source_w:g} -> {self.fingers} x {self.finger_w:g} = "
                 f"{self.w:g} um{widened}{model}")
 
@@ -64,7 +66,8 @@ def dense_devices(schematic, tech):
         f = fold(d.w, d.kind, tech, d.model if d.kind == "p" else None, widen=True)
         folded[dev] = [replace(d, name=finger_name(dev, k), w=f.w, model=f.model)
                        for k in range(f.count)]
-        changes.append(Change(dev, d.w, d.model, f.count, f.w, f.model))
+        widened = f.count * f.w > d.w + f.count * tech.rules["grid"] / 2 + 1e-9
+        changes.append(Change(dev, d.w, d.model, f.count, f.w, f.model, widened))
     return folded, changes
 
 

@@ -484,83 +484,6 @@ MACRO uvt238__decap_4
   END
 END uvt238__decap_4
 
-MACRO uvt238__inv_1
-  CLASS CORE ;
-  FOREIGN uvt238__inv_1 ;
-  ORIGIN 0.000 0.000 ;
-  SIZE 1.380 BY 2.380 ;
-  SYMMETRY X Y R90 ;
-  SITE uvt238site ;
-  PIN A
-    DIRECTION INPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        RECT 0.345 1.075 0.675 1.245 ;
-    END
-  END A
-  PIN Y
-    DIRECTION OUTPUT ;
-    USE SIGNAL ;
-    PORT
-      LAYER li1 ;
-        RECT 0.595 0.295 0.925 0.805 ;
-        RECT 0.595 1.575 0.925 2.085 ;
-        RECT 0.925 0.635 1.095 1.745 ;
-    END
-  END Y
-  PIN VGND
-    DIRECTION INOUT ;
-    USE GROUND ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 -0.240 1.380 0.240 ;
-    END
-  END VGND
-  PIN VNB
-    DIRECTION INOUT ;
-    USE GROUND ;
-    PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 1.380 1.300 ;
-    END
-  END VNB
-  PIN VPB
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER nwell ;
-        RECT -0.190 1.300 1.570 2.570 ;
-    END
-  END VPB
-  PIN VPWR
-    DIRECTION INOUT ;
-    USE POWER ;
-    SHAPE ABUTMENT ;
-    PORT
-      LAYER met1 ;
-        RECT 0.000 2.140 1.380 2.620 ;
-    END
-  END VPWR
-  OBS
-    LAYER li1 ;
-      RECT 0.000 -0.085 1.380 0.085 ;
-      RECT 0.000 2.295 1.380 2.465 ;
-      RECT 0.095 0.295 0.425 0.805 ;
-      RECT 0.095 1.575 0.425 2.085 ;
-      RECT 0.175 0.085 0.345 0.295 ;
-      RECT 0.175 2.085 0.345 2.295 ;
-    LAYER mcon ;
-      RECT 0.145 -0.085 0.315 0.085 ;
-      RECT 0.145 2.295 0.315 2.465 ;
-      RECT 0.605 -0.085 0.775 0.085 ;
-      RECT 0.605 2.295 0.775 2.465 ;
-      RECT 1.065 -0.085 1.235 0.085 ;
-      RECT 1.065 2.295 1.235 2.465 ;
-  END
-END uvt238__inv_1
-
 MACRO uvt238__inv_2
   CLASS CORE ;
   FOREIGN uvt238__inv_2 ;
@@ -994,5 +917,488 @@ MACRO uvt238__buf_4
       RECT 0.975 1.545 1.265 1.775 ;
   END
 END uvt238__buf_4
+
+MACRO uvt238__inv_1
+  CLASS CORE ;
+  FOREIGN uvt238__inv_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.380 BY 2.380 ;
+  SYMMETRY X Y R90 ;
+  SITE uvt238site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.310 1.075 0.640 1.245 ;
+    END
+  END A
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.095 1.915 0.425 2.085 ;
+        RECT 0.175 1.575 0.345 1.915 ;
+        RECT 0.525 0.295 0.855 0.805 ;
+        RECT 0.855 0.635 1.205 0.805 ;
+        RECT 0.955 1.915 1.285 2.085 ;
+        RECT 1.035 0.805 1.205 1.915 ;
+      LAYER met1 ;
+        RECT 0.115 1.545 0.405 1.590 ;
+        RECT 0.115 1.590 0.975 1.730 ;
+        RECT 0.115 1.730 0.405 1.775 ;
+        RECT 0.975 1.545 1.265 1.775 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.380 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 1.380 1.300 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.300 1.570 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 1.380 2.620 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 1.380 0.085 ;
+      RECT 0.000 2.295 1.380 2.465 ;
+      RECT 0.175 0.085 0.345 0.885 ;
+      RECT 0.605 1.835 0.775 2.295 ;
+    LAYER mcon ;
+      RECT 0.145 -0.085 0.315 0.085 ;
+      RECT 0.145 2.295 0.315 2.465 ;
+      RECT 0.175 1.575 0.345 1.745 ;
+      RECT 0.605 -0.085 0.775 0.085 ;
+      RECT 0.605 2.295 0.775 2.465 ;
+      RECT 1.035 1.575 1.205 1.745 ;
+      RECT 1.065 -0.085 1.235 0.085 ;
+      RECT 1.065 2.295 1.235 2.465 ;
+  END
+END uvt238__inv_1
+
+MACRO uvt238__aoi21_1
+  CLASS CORE ;
+  FOREIGN uvt238__aoi21_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 2.380 ;
+  SYMMETRY X Y R90 ;
+  SITE uvt238site ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.170 1.075 1.500 1.245 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.310 1.075 0.640 1.245 ;
+    END
+  END A2
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.030 1.075 2.360 1.245 ;
+    END
+  END B1
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.385 0.635 2.610 0.805 ;
+        RECT 2.315 1.915 2.645 2.085 ;
+        RECT 2.395 1.575 2.780 1.745 ;
+        RECT 2.395 1.745 2.645 1.915 ;
+        RECT 2.610 0.635 2.780 1.575 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.680 1.300 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.300 3.870 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 3.680 2.620 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 3.680 0.085 ;
+      RECT 0.000 2.295 3.680 2.465 ;
+      RECT 0.095 1.915 0.425 2.085 ;
+      RECT 0.175 0.085 0.345 0.545 ;
+      RECT 0.175 1.575 0.345 1.915 ;
+      RECT 0.605 1.835 0.775 2.295 ;
+      RECT 0.955 1.915 1.285 2.085 ;
+      RECT 1.035 1.575 1.205 1.915 ;
+      RECT 1.465 1.835 1.635 2.295 ;
+      RECT 1.815 1.915 2.145 2.085 ;
+      RECT 1.895 1.575 2.065 1.915 ;
+      RECT 2.315 0.295 2.645 0.465 ;
+      RECT 2.395 0.085 2.565 0.295 ;
+      RECT 2.815 1.915 3.315 2.085 ;
+      RECT 3.145 1.575 3.315 1.915 ;
+    LAYER mcon ;
+      RECT 0.145 -0.085 0.315 0.085 ;
+      RECT 0.145 2.295 0.315 2.465 ;
+      RECT 0.175 1.575 0.345 1.745 ;
+      RECT 0.605 -0.085 0.775 0.085 ;
+      RECT 0.605 2.295 0.775 2.465 ;
+      RECT 1.035 1.575 1.205 1.745 ;
+      RECT 1.065 -0.085 1.235 0.085 ;
+      RECT 1.065 2.295 1.235 2.465 ;
+      RECT 1.525 -0.085 1.695 0.085 ;
+      RECT 1.525 2.295 1.695 2.465 ;
+      RECT 1.895 1.575 2.065 1.745 ;
+      RECT 1.985 -0.085 2.155 0.085 ;
+      RECT 1.985 2.295 2.155 2.465 ;
+      RECT 2.445 -0.085 2.615 0.085 ;
+      RECT 2.445 2.295 2.615 2.465 ;
+      RECT 2.905 -0.085 3.075 0.085 ;
+      RECT 2.905 2.295 3.075 2.465 ;
+      RECT 3.145 1.575 3.315 1.745 ;
+      RECT 3.365 -0.085 3.535 0.085 ;
+      RECT 3.365 2.295 3.535 2.465 ;
+    LAYER met1 ;
+      RECT 0.115 1.545 0.405 1.590 ;
+      RECT 0.115 1.590 3.085 1.730 ;
+      RECT 0.115 1.730 0.405 1.775 ;
+      RECT 0.975 1.545 1.265 1.590 ;
+      RECT 0.975 1.730 1.265 1.775 ;
+      RECT 1.835 1.545 2.125 1.590 ;
+      RECT 1.835 1.730 2.125 1.775 ;
+      RECT 3.085 1.545 3.375 1.775 ;
+  END
+END uvt238__aoi21_1
+
+MACRO uvt238__oai21_1
+  CLASS CORE ;
+  FOREIGN uvt238__oai21_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 2.380 ;
+  SYMMETRY X Y R90 ;
+  SITE uvt238site ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.175 0.295 3.175 0.465 ;
+        RECT 1.175 0.465 1.345 1.075 ;
+        RECT 1.175 1.075 1.675 1.245 ;
+        RECT 3.095 1.075 3.425 1.245 ;
+        RECT 3.175 0.295 3.345 1.075 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.595 1.075 0.925 1.245 ;
+    END
+  END A2
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.095 1.075 2.425 1.245 ;
+    END
+  END B1
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.595 1.915 1.925 2.085 ;
+        RECT 1.675 1.575 2.595 1.745 ;
+        RECT 1.675 1.745 1.925 1.915 ;
+        RECT 2.095 0.635 2.845 0.805 ;
+        RECT 2.595 1.575 2.845 1.915 ;
+        RECT 2.595 1.915 2.925 2.085 ;
+        RECT 2.675 0.805 2.845 1.575 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.680 1.300 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.300 3.870 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 3.680 2.620 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 3.680 0.085 ;
+      RECT 0.000 2.295 3.680 2.465 ;
+      RECT 0.095 0.635 0.425 0.805 ;
+      RECT 0.095 1.915 0.425 2.085 ;
+      RECT 0.175 1.575 1.095 1.745 ;
+      RECT 0.175 1.745 0.425 1.915 ;
+      RECT 0.595 0.295 0.925 0.805 ;
+      RECT 0.595 1.915 0.925 2.085 ;
+      RECT 0.675 0.085 0.845 0.295 ;
+      RECT 0.675 2.085 0.845 2.295 ;
+      RECT 1.095 1.575 1.345 1.915 ;
+      RECT 1.095 1.915 1.425 2.085 ;
+      RECT 1.595 0.635 1.925 0.805 ;
+      RECT 2.095 1.915 2.425 2.085 ;
+      RECT 2.175 2.085 2.345 2.295 ;
+      RECT 3.095 1.915 3.425 2.085 ;
+      RECT 3.175 1.575 3.345 1.915 ;
+    LAYER mcon ;
+      RECT 0.145 -0.085 0.315 0.085 ;
+      RECT 0.145 2.295 0.315 2.465 ;
+      RECT 0.175 0.635 0.345 0.805 ;
+      RECT 0.605 -0.085 0.775 0.085 ;
+      RECT 0.605 2.295 0.775 2.465 ;
+      RECT 1.065 -0.085 1.235 0.085 ;
+      RECT 1.065 2.295 1.235 2.465 ;
+      RECT 1.175 1.575 1.345 1.745 ;
+      RECT 1.525 -0.085 1.695 0.085 ;
+      RECT 1.525 2.295 1.695 2.465 ;
+      RECT 1.675 0.635 1.845 0.805 ;
+      RECT 1.985 -0.085 2.155 0.085 ;
+      RECT 1.985 2.295 2.155 2.465 ;
+      RECT 2.445 -0.085 2.615 0.085 ;
+      RECT 2.445 2.295 2.615 2.465 ;
+      RECT 2.905 -0.085 3.075 0.085 ;
+      RECT 2.905 2.295 3.075 2.465 ;
+      RECT 3.175 1.575 3.345 1.745 ;
+      RECT 3.365 -0.085 3.535 0.085 ;
+      RECT 3.365 2.295 3.535 2.465 ;
+    LAYER met1 ;
+      RECT 0.115 0.605 0.405 0.650 ;
+      RECT 0.115 0.650 1.615 0.790 ;
+      RECT 0.115 0.790 0.405 0.835 ;
+      RECT 1.115 1.545 1.405 1.590 ;
+      RECT 1.115 1.590 3.115 1.730 ;
+      RECT 1.115 1.730 1.405 1.775 ;
+      RECT 1.615 0.605 1.905 0.835 ;
+      RECT 3.115 1.545 3.405 1.775 ;
+  END
+END uvt238__oai21_1
+
+MACRO uvt238__hand_aoi21_1
+  CLASS CORE ;
+  FOREIGN uvt238__hand_aoi21_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 3.680 BY 2.380 ;
+  SYMMETRY X Y R90 ;
+  SITE uvt238site ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.095 1.075 1.845 1.245 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 2.095 1.075 2.425 1.245 ;
+    END
+  END A2
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.095 1.075 0.845 1.245 ;
+        RECT 1.175 0.635 3.175 0.805 ;
+        RECT 3.095 1.075 3.425 1.245 ;
+        RECT 3.175 0.635 3.345 1.075 ;
+      LAYER met1 ;
+        RECT 0.615 1.045 0.905 1.090 ;
+        RECT 0.615 1.090 0.905 1.275 ;
+        RECT 0.905 1.090 1.190 1.230 ;
+        RECT 1.115 0.605 1.405 0.835 ;
+        RECT 1.190 0.835 1.330 1.230 ;
+    END
+  END B1
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.095 1.915 0.425 2.085 ;
+        RECT 0.175 0.635 0.925 0.805 ;
+        RECT 0.175 1.575 0.345 1.915 ;
+        RECT 3.095 1.915 3.425 2.085 ;
+        RECT 3.175 1.575 3.345 1.915 ;
+      LAYER met1 ;
+        RECT 0.115 0.605 0.405 0.835 ;
+        RECT 0.115 1.545 0.405 1.590 ;
+        RECT 0.115 1.590 3.115 1.730 ;
+        RECT 0.115 1.730 0.405 1.775 ;
+        RECT 0.190 0.835 0.330 1.545 ;
+        RECT 3.115 1.545 3.405 1.775 ;
+    END
+  END Y
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 3.680 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.680 1.300 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT -0.190 1.300 3.870 2.570 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 2.140 3.680 2.620 ;
+    END
+  END VPWR
+  OBS
+    LAYER li1 ;
+      RECT 0.000 -0.085 3.680 0.085 ;
+      RECT 0.000 2.295 3.680 2.465 ;
+      RECT 0.095 0.295 0.425 0.465 ;
+      RECT 0.175 0.085 0.345 0.295 ;
+      RECT 0.595 1.915 0.925 2.085 ;
+      RECT 0.675 1.575 2.595 1.745 ;
+      RECT 0.675 1.745 0.925 1.915 ;
+      RECT 1.095 1.915 1.425 2.085 ;
+      RECT 1.175 2.085 1.345 2.295 ;
+      RECT 1.595 1.745 1.925 2.085 ;
+      RECT 2.095 0.295 2.425 0.465 ;
+      RECT 2.095 1.915 2.425 2.085 ;
+      RECT 2.175 0.085 2.345 0.295 ;
+      RECT 2.175 2.085 2.345 2.295 ;
+      RECT 2.595 1.575 2.845 1.915 ;
+      RECT 2.595 1.915 2.925 2.085 ;
+    LAYER mcon ;
+      RECT 0.145 -0.085 0.315 0.085 ;
+      RECT 0.145 2.295 0.315 2.465 ;
+      RECT 0.175 0.635 0.345 0.805 ;
+      RECT 0.175 1.575 0.345 1.745 ;
+      RECT 0.605 -0.085 0.775 0.085 ;
+      RECT 0.605 2.295 0.775 2.465 ;
+      RECT 0.675 1.075 0.845 1.245 ;
+      RECT 1.065 -0.085 1.235 0.085 ;
+      RECT 1.065 2.295 1.235 2.465 ;
+      RECT 1.175 0.635 1.345 0.805 ;
+      RECT 1.525 -0.085 1.695 0.085 ;
+      RECT 1.525 2.295 1.695 2.465 ;
+      RECT 1.985 -0.085 2.155 0.085 ;
+      RECT 1.985 2.295 2.155 2.465 ;
+      RECT 2.445 -0.085 2.615 0.085 ;
+      RECT 2.445 2.295 2.615 2.465 ;
+      RECT 2.905 -0.085 3.075 0.085 ;
+      RECT 2.905 2.295 3.075 2.465 ;
+      RECT 3.175 1.575 3.345 1.745 ;
+      RECT 3.365 -0.085 3.535 0.085 ;
+      RECT 3.365 2.295 3.535 2.465 ;
+  END
+END uvt238__hand_aoi21_1
 
 END LIBRARY

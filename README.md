@@ -22,15 +22,14 @@ depends on seconds: tool timeouts only guard against a hung tool and sit above C
 Tests name their cell, check and damage class through pytest markers (`check`, `damage`) recorded
 as junit properties (`tests/conftest.py`); a new cell in a library file joins every per-cell check.
 
-`make library` writes each library in the kit's libs.ref layout under `build/uvt272/` and
-`build/uvt238/` (`gds/<cell>.gds`, `spice/` hand-written schematics, `verilog/` behavioural
-models, `lef/`, `lib/` one Liberty per corner), the sign-off and simulation work folders under
-`build/verify/<library>/<cell>/`, and regenerates `reports/cells.md` (width, area, DRC, LVS,
-model check against the kit's cells; the dense table with tie levels and decap capacitance) and
-`reports/comparison.md` (delay and energy against the kit's Liberty). `--cells a,b` builds some
-cells only (short names match in both libraries, `uvt238__inv_1` one). The small LEF and Liberty
-files are also written to `library/<library>/` and committed; the tests check that they equal
-what the sources regenerate. Nothing else generated is committed.
+`make library` first rebuilds the retargeted cells (below), then writes each library in the kit's
+libs.ref layout under `build/uvt272/` and `build/uvt238/` (`gds/`, `spice/` schematics, `verilog/`
+models, `lef/`, `lib/` one Liberty per corner), work folders under `build/verify/<library>/<cell>/`,
+and regenerates `reports/cells.md` (width, area, DRC, LVS, model check; tie levels, decap
+capacitance), `reports/comparison.md` (delay and energy against the kit's Liberty) and
+`reports/retarget.md`. `--cells a,b` builds some cells only (short names match in both libraries,
+`uvt238__inv_1` one). The small LEF, Liberty and retargeter outputs are written to
+`library/<library>/` and committed; the tests check that they equal what the sources regenerate.
 
 ## Tools
 
@@ -38,8 +37,8 @@ The commands take their tools from PATH: magic 8.3 (DRC, extraction), netgen (LV
 binary (the kit's DRC deck, run with `thr=1`; the routed block passes its thread count), ngspice 45
 (run with `-n`), OpenSTA `sta` (run with `-no_init`), `openroad` (the routed block) and `stdbuf`
 from coreutils (keeps ngspice's output line-buffered). `-n` and `-no_init` keep a user's
-`~/.spiceinit` or `~/.sta` from changing results. `.ci/run` checks that every tool is on PATH and
-names the missing one. python3 runs everything; the Python packages are pinned in
+`~/.spiceinit` or `~/.sta` from changing results; `.ci/run` names a tool missing from PATH.
+python3 runs everything; the Python packages are pinned in
 `requirements.txt` (klayout, the Python module that provides klayout.db; PyYAML, pytest,
 pytest-xdist, matplotlib, numpy) and installed with pip by `make deps`, which the build and test
 targets run first. Two environment variables place the rest:
@@ -64,10 +63,8 @@ targets run first. Two environment variables place the rest:
 
 `JOBS=N` sets the number of parallel jobs (default: the number of cores).
 
-## Unmet figures
-
-Every figure not yet met is one row of `reports/unmet.md`, generated from `uvt/unmet.yaml`; the
-gate prints it with a count `unmet: N`; `make release` refuses to tag while it has a row.
+Every figure not yet met is one row of `reports/unmet.md` (from `uvt/unmet.yaml`); the gate
+prints it with a count `unmet: N`; `make release` refuses to tag while it has a row.
 
 ## Layout of the code
 
@@ -89,10 +86,10 @@ gate prints it with a count `unmet: N`; `make release` refuses to tag while it h
   benches, row cells (`rowcells.py`: leakage, tie levels, decap capacitance), re-simulation
   check, comparison with the kit, robustness sweeps.
 - `uvt/views/` library folders, Verilog models, LEF read from the GDS, Liberty writer and reader.
-- `uvt/retarget/` Milestone 2's retargeter, so far its reader: `recognize.py` (transistors from
-  the GDS, KLayout LayoutToNetlist; kit models from `uvt/tech/devices.yaml`), `devmap.py`
-  (schematic names, KLayout NetlistComparer), `intent.py` (slots, breaks, taps, matched
-  mirrors), `reader.py`.
+- `uvt/retarget/` Milestone 2's retargeter: `recognize.py` (transistors from the GDS, KLayout
+  LayoutToNetlist; kit models from `uvt/tech/devices.yaml`), `devmap.py` (schematic names,
+  KLayout NetlistComparer), `intent.py` (slots, breaks, taps, mirrors), `reader.py`,
+  `rebuild.py` (dense schematic, finger placement), `library.py` (the list), `report.py`.
 - `uvt/block/` the routed block; `uvt/flow.py` the main job; `uvt/gate.py` the gate;
   `uvt/robust.py` the sweeps.
 - `tests/` the test suite; `tests/cases/` malformed inputs written by the project.
@@ -128,14 +125,19 @@ layout or in the schematic's `.subckt` line (LVS), one device's W or L at 1.011x
 without taps (Magic). Each tool's report is removed, cut before its verdict and garbled in a
 copy, and each must fail; the gate's damage table lists every case with the check that caught it.
 
-## Reading a cell back from its layout
+## Retargeting a cell onto the 2.38 um template
 
+    make retarget     # rebuild library_238.yaml's retarget list, sign it off: reports/retarget.md
+    python3 -m uvt.retarget cell CELL.gds SCHEMATIC.spice --name NEW --function "Y = !A" \
+        --kit sky130_fd_sc_hd__inv_1 [--cell NAME] [-o DIR]      # a cell of your own
     python3 -m uvt.retarget read CELL.gds SCHEMATIC.spice [--cell NAME] [-o intent.yaml]
 
-writes the placement intent of a 2.72 um cell, ours or drawn by hand, in `library.yaml`'s form (pins
-in the schematic's order, slots, breaks, taps, matched mirrors, each device's model, W, L and
-position). Bad input stops with the file and the device or net named, and nothing written. Every cell of both libraries
-reads back to its entry, with W and L equal to Magic's ([docs/retarget.md](docs/retarget.md)).
+It reads a 2.72 um cell, ours or drawn by hand, from its GDS and schematic (`read` writes that
+placement intent alone) and rebuilds it with the shared generator: the dense schematic is written
+from the source one (L kept, a device too wide as fingers totalling its W within the grid rounding,
+nfet fingers never below 0.36 um), the fingers placed, the cell routed. Rebuilt cells go to
+`library/uvt238/retarget/` and join every per-cell check; one that does not fit is listed there
+with the reason and the others complete ([docs/retarget.md](docs/retarget.md)).
 
 ## Simulation and views
 
@@ -177,9 +179,10 @@ figures from reports/cells.md and reports/comparison.md, which name their run):
 | tiehi, tielo | 5, 3 | HI / LO through a driven device, within 50 mV at 10 uA (tt, ss) | conb_1 |
 | fill_1, fill_2, fill_4 | 1, 2, 4 | rails, wells, implants | fill_1, fill_2, fill_4 |
 | decap_3, decap_4 | 3, 4 | long nfet between the rails: 3.16, 3.84 fF/um at tt | decap_3, decap_4 |
-| inv_1 | 3 | Y = !A (nfet 0.65, pfet 0.665 um) | inv_1 |
+| inv_1 | 3 | Y = !A, retargeted from uvt272 inv_1 (pfet in two fingers) | inv_1 |
 | inv_2, inv_4 | 4, 7 | Y = !A at the kit cell's drive (folded, strapped) | inv_2, inv_4 |
 | buf_2, buf_4 | 7, 11 | X = A at the kit cell's drive (folded, strapped) | buf_2, buf_4 |
+| aoi21_1, oai21_1, hand_aoi21_1 | 8 | retargeted from uvt272 and tests/cases (reports/retarget.md) | a21oi_1, o21ai_1 |
 
 ## Measured
 
@@ -196,5 +199,5 @@ nothing else running): 563 passed, unmet: 102, 2642 s wall.
 OpenSTA, kit XOR, comparison), [docs/domino.md](docs/domino.md) (wide ORs, DFD sizing, tap column),
 [docs/datapath.md](docs/datapath.md) (MCC4, ONES8, PENC8), [docs/robustness.md](docs/robustness.md)
 (`make robust`), [docs/dense.md](docs/dense.md) (the 2.38 um template and row cells),
-[docs/retarget.md](docs/retarget.md) (reading a cell back), [docs/block.md](docs/block.md) (the
-routed block and why detailed routing converges slowly).
+[docs/retarget.md](docs/retarget.md) (reading a cell back, rebuilding it), [docs/block.md](docs/block.md)
+(the routed block and why detailed routing converges slowly).

@@ -27,7 +27,7 @@ names its template and schematic folder in the library file; `role` says what a 
 | tielo | 3 | LO from a 0.65 um nfet, gate held high by a diode-connected pfet |
 | fill_1, fill_2, fill_4 | 1, 2, 4 | rails, wells and implant bands, no devices |
 | decap_3, decap_4 | 3, 4 | one nfet, gate on VPWR over VGND, L 0.58 / 1.04 um filling the width |
-| inv_1 | 3 | nfet 0.65 / pfet 0.665 um, the template's largest devices without folding |
+| inv_1 | 3 | retargeted from uvt272 inv_1: nfet 0.65 um, pfet 1.0 um as two strapped fingers of 0.5 um |
 | inv_2 | 4 | nfet 1.3 um in 2 fingers of 0.65, pfet 2.0 um in 3 fingers of 0.665 (kit inv_2's drive) |
 | inv_4 | 7 | nfet 2.6 um in 4 fingers of 0.65, pfet 4.0 um in 6 fingers of 0.665 (kit inv_4's drive) |
 | buf_2 | 7 | input 0.42 / 0.64 um, break, output as inv_2 (kit buf_2's drive) |

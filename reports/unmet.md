@@ -2,7 +2,7 @@
 
 Generated from uvt/unmet.yaml by `make unmet` (`python3 -m uvt.unmet --write`); the gate prints this list before its last line and `make release` refuses to tag while it holds a row. Kinds: figure (measured, off target), cell, view, block, tool (not built), fault (a damage class the gate does not show caught yet).
 
-102 rows.
+106 rows.
 
 | id | milestone | kind | figure | target | measured | issue | why |
 |---|---|---|---|---|---|---|---|
@@ -65,8 +65,8 @@ Generated from uvt/unmet.yaml by `make unmet` (`python3 -m uvt.unmet --write`); 
 | orfs-user-flow | 1 | block | an RTL design through ORFS's own Makefile with our views added as a user adds them (make orfs, reports/orfs.md against a kit-only run) | synthesizes, places, routes; both DRC decks 0 and LVS unique on the final GDS | not built | #27 |  |
 | kit-same-bench | 1 | figure | the kit's cells measured through our extraction and bench beside its Liberty, the reference of every delay and energy row against the kit | reports/comparison.md gives ours, the kit measured the same way and the kit's Liberty; the unmet rows against the kit judged against the kit measured the same way | not built (the rows against the kit compare our extracted simulation with the kit's Liberty) | #40 |  |
 | dense-tiehi-area-vs-kit | 2 | figure | uvt238 tiehi area against the kit's conb_1 (reports/cells.md dense table) | at most the row height ratio, 0.875x the kit cell's area | 1.458x (5 sites, 5.474 um2 against 3.754 um2; conb_1 gives HI and LO in 3 sites) | none yet | holding HI within 50 mV of VPWR while sourcing 10 uA at ss takes three fingers of the template's largest pfet (0.665 um; two fingers leave it 51.0 mV below); conb_1 ties through poly, not a driven device; no issue filed yet |
-| dense-inv-1-delay-vs-kit | 2 | figure | uvt238 inv_1 delay against the kit's inv_1 (reports/comparison.md, dense table) | at most 1.1x the kit cell's delay at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.30, tt 1.41 | none yet | not diagnosed; its pfet is the template's largest (0.665 um, the kit inv_1's 1.0 um), and the kit's Liberty is its own characterization, not our extraction and bench (uvt272 inv_1, with the kit's sizes, is 1.20x at tt; issue 40 measures the kit cells the same way) |
-| dense-inv-1-energy-vs-kit | 2 | figure | uvt238 inv_1 energy per output transition against the kit's inv_1 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit tt 1.10 | none yet | not diagnosed; no issue filed yet |
+| dense-inv-1-delay-vs-kit | 2 | figure | uvt238 inv_1 delay against the kit's inv_1 (reports/comparison.md, dense table) | at most 1.1x the kit cell's delay at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.20, tt 1.30 | none yet | not diagnosed; retargeted from uvt272 inv_1 (the kit's sizes, its pfet in two fingers) it is 1.08x (tt) and 1.12x (ss) our 2.72 um inv_1 (reports/retarget.md), which is 1.20x the kit at tt; the kit's Liberty is its own characterization, not our extraction and bench (issue 40 measures the kit cells the same way) |
+| dense-inv-1-energy-vs-kit | 2 | figure | uvt238 inv_1 energy per output transition against the kit's inv_1 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.38, tt 1.55 | none yet | not diagnosed; 1.20x (tt) our 2.72 um inv_1 (reports/retarget.md); no issue filed yet |
 | dense-inv-2-area-vs-kit | 2 | figure | uvt238 inv_2 area against the kit's inv_2 (reports/comparison.md, dense table) | at most 0.875x the kit cell's area (library_238.yaml aim_vs_kit, the row height ratio) | ours / kit 1.167 (4 sites against the kit's 3) | none yet | at the kit cell's drive the template's largest pfet (0.665 um) takes 3 fingers for the kit's 2 of 1.0 um; strapped at the contacted pitch (0.43 um) they need 1.81 um, one site more than the kit's 1.38 um; no issue filed yet |
 | dense-inv-2-delay-vs-kit | 2 | figure | uvt238 inv_2 delay against the kit's inv_2 (reports/comparison.md, dense table) | at most 1.1x the kit cell's delay at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.13, tt 1.26 | none yet | not diagnosed; the kit's Liberty is its own characterization, not our extraction and bench (issue 40 measures the kit cells the same way) |
 | dense-inv-2-energy-vs-kit | 2 | figure | uvt238 inv_2 energy per output transition against the kit's inv_2 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.66, tt 1.81 | none yet | not diagnosed (the folded cell has more output diffusion and wiring than the kit's; not measured apart); no issue filed yet |
@@ -79,15 +79,19 @@ Generated from uvt/unmet.yaml by `make unmet` (`python3 -m uvt.unmet --write`); 
 | dense-buf-4-area-vs-kit | 2 | figure | uvt238 buf_4 area against the kit's buf_4 (reports/comparison.md, dense table) | at most 0.875x the kit cell's area (library_238.yaml aim_vs_kit, the row height ratio) | ours / kit 1.604 (11 sites against the kit's 6) | none yet | 6 output and 2 input pfet fingers for the kit's 4 and 1 of 1.0 um (as inv_2), and a diffusion break between the stages (their pfet W differ; 3 column steps, 0.75 um); no issue filed yet |
 | dense-buf-4-delay-vs-kit | 2 | figure | uvt238 buf_4 delay against the kit's buf_4 (reports/comparison.md, dense table) | at most 1.1x the kit cell's delay at tt and ss (library_238.yaml aim_vs_kit) | ours / kit tt 1.19 | none yet | not diagnosed; the kit's Liberty is its own characterization, not our extraction and bench (issue 40 measures the kit cells the same way) |
 | dense-buf-4-energy-vs-kit | 2 | figure | uvt238 buf_4 energy per output transition against the kit's buf_4 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.18, tt 1.25 | none yet | not diagnosed (as inv_2); no issue filed yet |
-| retargeter | 2 | tool | make retarget, the retargeter writing each dense cell's schematic from the source one, and reports/retarget.md | every source cell rebuilt on 2.38 um, L kept, W within its fingers' grid rounding, every change listed | not built | #21 |  |
-| retarget-area | 2 | figure | area of every retargeted cell against its 2.72 um source cell | at most 0.875x | not built | #21 |  |
-| retarget-inv-1 | 2 | cell | inv_1 retargeted from its 2.72 um GDS | dense sign-off, model check tt and ss, Liberty, LEF | not built | #21 |  |
-| retarget-aoi21-1 | 2 | cell | aoi21_1 retargeted | dense sign-off, model check tt and ss, Liberty, LEF | not built | #21 |  |
-| retarget-aoi21-2 | 2 | cell | aoi21_2 retargeted | dense sign-off, model check tt and ss, Liberty, LEF | not built | #21 |  |
-| retarget-oai21-1 | 2 | cell | oai21_1 retargeted | dense sign-off, model check tt and ss, Liberty, LEF | not built | #21 |  |
-| retarget-oai21-2 | 2 | cell | oai21_2 retargeted | dense sign-off, model check tt and ss, Liberty, LEF | not built | #21 |  |
-| retarget-ha-1 | 2 | cell | ha_1 retargeted | dense sign-off, model check tt and ss, Liberty, LEF | not built | #21 |  |
-| retarget-hand-aoi21 | 2 | cell | the hand-drawn AOI21 retargeted | dense sign-off, model check tt and ss, Liberty, LEF | not built | #21 |  |
+| dense-aoi21-1-area-vs-kit | 2 | figure | uvt238 aoi21_1 area against the kit's a21oi_1 (reports/comparison.md, dense table) | at most 0.875x the kit cell's area (library_238.yaml aim_vs_kit, the row height ratio) | ours / kit 1.750 | none yet | retargeted with the source's sizes, so every 1.0 um pfet is two 0.5 um fingers on the dense template, 8 sites against the kit's 5 at 2.72 um (retarget-area); no issue filed yet |
+| dense-aoi21-1-delay-vs-kit | 2 | figure | uvt238 aoi21_1 delay against the kit's a21oi_1 (reports/comparison.md, dense table) | at most 1.1x the kit cell's delay at tt and ss (library_238.yaml aim_vs_kit) | ours / kit tt 1.22 | none yet | not diagnosed (reports/retarget.md gives it against our 2.72 um cell); no issue filed yet |
+| dense-aoi21-1-energy-vs-kit | 2 | figure | uvt238 aoi21_1 energy per output transition against the kit's a21oi_1 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.29, tt 1.36 | none yet | not diagnosed (reports/retarget.md gives it against our 2.72 um cell); no issue filed yet |
+| dense-oai21-1-area-vs-kit | 2 | figure | uvt238 oai21_1 area against the kit's o21ai_1 (reports/comparison.md, dense table) | at most 0.875x the kit cell's area (library_238.yaml aim_vs_kit, the row height ratio) | ours / kit 1.750 | none yet | retargeted with the source's sizes, so every 1.0 um pfet is two 0.5 um fingers on the dense template, 8 sites against the kit's 5 at 2.72 um (retarget-area); no issue filed yet |
+| dense-oai21-1-delay-vs-kit | 2 | figure | uvt238 oai21_1 delay against the kit's o21ai_1 (reports/comparison.md, dense table) | at most 1.1x the kit cell's delay at tt and ss (library_238.yaml aim_vs_kit) | ours / kit tt 1.19 | none yet | not diagnosed (reports/retarget.md gives it against our 2.72 um cell); no issue filed yet |
+| dense-oai21-1-energy-vs-kit | 2 | figure | uvt238 oai21_1 energy per output transition against the kit's o21ai_1 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.03, tt 1.03 | none yet | not diagnosed (reports/retarget.md gives it against our 2.72 um cell); no issue filed yet |
+| dense-hand-aoi21-1-area-vs-kit | 2 | figure | uvt238 hand_aoi21_1 area against the kit's a21oi_1 (reports/comparison.md, dense table) | at most 0.875x the kit cell's area (library_238.yaml aim_vs_kit, the row height ratio) | ours / kit 1.750 | none yet | retargeted with the source's sizes, so every 1.0 um pfet is two 0.5 um fingers on the dense template, 8 sites against the kit's 5 at 2.72 um (retarget-area); no issue filed yet |
+| dense-hand-aoi21-1-delay-vs-kit | 2 | figure | uvt238 hand_aoi21_1 delay against the kit's a21oi_1 (reports/comparison.md, dense table) | at most 1.1x the kit cell's delay at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.12, tt 1.31 | none yet | not diagnosed (its source, drawn by hand, has no Liberty to compare with); no issue filed yet |
+| dense-hand-aoi21-1-energy-vs-kit | 2 | figure | uvt238 hand_aoi21_1 energy per output transition against the kit's a21oi_1 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.49, tt 1.59 | none yet | not diagnosed (its source, drawn by hand, has no Liberty to compare with); no issue filed yet |
+| retarget-area | 2 | figure | area of every retargeted cell against its 2.72 um source cell (reports/retarget.md) | at most 0.875x (the row height ratio) | aoi21_1 1.400, oai21_1 1.400, hand_aoi21_1 1.750 (inv_1 is at 0.875) | none yet | every 1.0 um pfet of these cells is two 0.5 um fingers on the dense template (largest pfet 0.665 um), so each gate column of the source becomes two; aoi21_1 and oai21_1 take 8 sites against 5, the hand-drawn AOI21 (4 sites) 8; no issue filed yet |
+| retarget-aoi21-2 | 2 | cell | aoi21_2 retargeted (library/uvt238/retarget/cells.yaml, failed) | dense sign-off, model check tt and ss, Liberty, LEF | uvt238__aoi21_2 does not fit template_238.yaml: 24 placements of its fingers tried, none plans and routes; no path for net Y in 23; no path for net pa in 1 | none yet | on the dense template a 0.5 um pfet finger has one licon row and three met1 rows are clear of the rails; with twelve pfet fingers the pull-up node and Y cross the whole cell and the router finds no path in any placement tried; no issue filed yet |
+| retarget-oai21-2 | 2 | cell | oai21_2 retargeted (library/uvt238/retarget/cells.yaml, failed) | dense sign-off, model check tt and ss, Liberty, LEF | uvt238__oai21_2 does not fit template_238.yaml: 22 placements of its fingers tried, none plans and routes; no path for net pa in 11; no path for net A1 in 10; 1 other failures (first: oai21_2: devices XMPA2a_f0 XMPA2a_f1 XMPA1a_f0 XMPA1a_f1 XMPA1b_f0 XMPA1b_f1 XMPA2b_f0 XMPA2b_f1 XMPB1a_f0 XMPB1a_f1 XMPB1b_f0 XMPB1b_f1 cannot share one diffusion; add 'break') | none yet | as aoi21_2 (the pull-up node and the gate net A1 find no path); no issue filed yet |
+| retarget-ha-1 | 2 | cell | ha_1 retargeted (library/uvt238/retarget/cells.yaml, failed) | dense sign-off, model check tt and ss, Liberty, LEF | uvt238__ha_1 does not fit template_238.yaml: 19 placements of its fingers tried, none plans and routes; no path for net SUM in 9; no path for net z in 6; no path for net n1 in 2; no path for net B in 1; no path for net y in 1; 1 other failures (first: ha_1: devices XMPoA_f0 XMPoA_f1 XMPoB_f0 XMPoB_f1 XMPnB_f0 XMPnB_f1 XMPnA_f0 XMPnA_f1 cannot share one diffusion; add 'break') | none yet | sixteen pfet fingers; SUM and the internal nodes find no path in any placement tried; no issue filed yet |
 | matching-checker | 2 | tool | matching checker from GDS (equal L, equal finger W and count, orientation, side by side) on every source and dense cell | names the device and the property that differs | not built | #22 |  |
 | matching-faults | 2 | fault | mirror folded differently from the footer, moved one column with a device between, L one grid step off (source and dense cells) | each caught by the matching checker; a still-matched copy passes | not built | #22 |  |
 | retarget-dom-or8 | 2 | cell | dom_or8 retargeted | dense sign-off, clocked model check tt and ss, Liberty with clock arcs | not built | #22 |  |
