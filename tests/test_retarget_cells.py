@@ -65,7 +65,7 @@ def test_committed_retarget_output_is_what_the_retargeter_writes(tmp_path):
     assert sorted(p.name for p in (tmp_path / "out").iterdir()) == sorted(p.name for p in committed.iterdir())
     for p in (tmp_path / "out").iterdir():
         assert p.read_text() == (committed / p.name).read_text(), p.name
-    assert len(lines) == 1 + len(SOURCES)       # a progress line per cell
+    assert len(lines) == 2 + len(SOURCES)       # a progress line per cell, a first and a last
 
 
 def test_every_listed_cell_is_built_or_recorded_failed():

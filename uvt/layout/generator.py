@@ -14,7 +14,7 @@ from ..pcells import ShapeSet, dbu
 from ..pcells.contacts import poly_contact, poly_pad_height, mcon_via, via1
 from ..pcells.mos import island as diff_island, gate_line, licon_rows
 from ..pcells.contacts import licon_column
-from .plan import make_plan, cell_width, column_step
+from .plan import RAILS, make_plan, cell_width, column_step
 from .router import Grid, RouteError, LI, M1, M2
 from .negotiate import Negotiator
 
@@ -252,7 +252,7 @@ def gate_pads(plan, tech, placement="on gate"):
     pitch = 2 * step - 1e-9
     reach = (r["licon.1"] / 2 + r["li.5"]) + r["li.1"] / 2 + r["li.3"] - 1e-9
     crossing = [c for isl in plan.islands if isl.row == "p"
-                for c, net in zip(isl.cols, isl.nets) if net not in ("VGND", "VPWR")]
+                for c, net in zip(isl.cols, isl.nets) if net not in RAILS]
     gates = set(plan.gate_cols)
     pads, at = {}, {}
     for group in groups:

@@ -147,6 +147,7 @@ def retarget_all(path=DENSE_FILE, jobs=1, workdir=None, out=None, progress=print
     out = Path(out) if out else retarget_dir(lib)
     workdir = Path(workdir or ROOT / "build" / "retarget")
     items = sources(path)
+    start = time.monotonic()
     progress(f"retargeting {len(items)} cells onto {template.name} with {jobs} jobs")
     with ProcessPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = [pool.submit(retarget_one, s, lib, template, workdir / s.name) for s in items]
@@ -156,6 +157,7 @@ def retarget_all(path=DENSE_FILE, jobs=1, workdir=None, out=None, progress=print
             results.append(r)
             progress(progress_line(r))
     write_outputs(results, out, lib)
+    progress(f"retargeted in {time.monotonic() - start:.1f} s: {out}")
     return results
 
 
