@@ -200,19 +200,22 @@ def test_dense_liberty_equals_fresh_measurement(name, corner, generated, extract
 @pytest.mark.parametrize("corner", CORNERS)
 def test_dense_committed_liberty_read_and_timed_by_opensta(corner, tmp_path):
     """The committed dense Liberty: OpenSTA reads it without a warning and times a path through
-    every logic cell in a chain (a tie's output through inv_1 is read, and starts no path)."""
+    every logic cell in a chain, entering each at its first input (its other inputs on the
+    primary input b; a tie's output through inv_1 is read, and starts no path)."""
     from uvt.verify import opensta
     from test_views import sta_script
     v = tmp_path / "d.v"
     chain, net = [], "a"
     for k, name in enumerate(LOGIC):
-        out = list(DENSE[name].outputs)[0]
+        spec = DENSE[name]
+        out = list(spec.outputs)[0]
         nxt = "y" if k == len(LOGIC) - 1 else f"n{k}"
-        chain.append(f"  {name} c{k} (.A({net}), .{out}({nxt}));")
+        ins = [f".{pin}({net if i == 0 else 'b'})" for i, pin in enumerate(spec.inputs)]
+        chain.append(f"  {name} c{k} ({', '.join(ins)}, .{out}({nxt}));")
         net = nxt
     wires = ", ".join(f"n{k}" for k in range(len(LOGIC) - 1))
-    v.write_text(f"""module chain (a, y, z);
-  input a; output y, z; wire hi, lo, {wires};
+    v.write_text(f"""module chain (a, b, y, z);
+  input a, b; output y, z; wire hi, lo, {wires};
   {DENSE_LIB}__tiehi t1 (.HI(hi));
   {DENSE_LIB}__tielo t0 (.LO(lo));
 """ + "\n".join(chain) + f"""
@@ -220,11 +223,12 @@ def test_dense_committed_liberty_read_and_timed_by_opensta(corner, tmp_path):
 endmodule
 """)
     tcl = tmp_path / "sta.tcl"
-    tcl.write_text(sta_script(dense_liberty(corner), v))
+    tcl.write_text(sta_script(dense_liberty(corner), v) + "report_checks -from [get_ports a] "
+                   "-path_delay max -fields {slew cap input_pins} -digits 4\n")
     text = opensta.run(tcl)
     assert "Warning" not in text and "Error" not in text, text
     pins = {pin for path in opensta.paths(text, tmp_path / "sta.log") for pin in path.pins()}
-    assert {f"c{k}/A" for k in range(len(LOGIC))} <= pins, text
+    assert {f"c{k}/{DENSE[name].inputs[0]}" for k, name in enumerate(LOGIC)} <= pins, text
 
 
 @pytest.mark.check("site grid")

@@ -315,3 +315,28 @@ def test_report_names_every_cell_and_failure():
         assert re.search(rf"^\| {name} \| {SOURCES[name].cell} \|", text, re.M), name
     for name, f in FAILED.items():
         assert f"- {name} (from {f['from']}): {f['error']}" in text, name
+
+
+@pytest.mark.parametrize("order", ["as found", "reversed"])
+def test_failure_summary_names_the_net_that_failed_most_first(order):
+    """Unequal counts in either order: the net with no path in more placements comes first."""
+    from uvt.retarget.rebuild import failure_summary
+    tried = [("a", "x: 3.22 um: net Y: no path; 3.68 um: net Y: no path"),
+             ("b", "x: 3.22 um: net pa: no path"), ("c", "x: 3.22 um: net pa: no path"),
+             ("d", "devices XMP_f0 XMP_f1 cannot share one diffusion; add 'break'")]
+    if order == "reversed":
+        tried = tried[::-1]
+    assert failure_summary(tried) == ("no path for net pa in 2; no path for net Y in 1; 1 other "
+                                      "failures (first: devices XMP_f0 XMP_f1 cannot share one "
+                                      "diffusion; add 'break')")
+
+
+@pytest.mark.damage("a retarget entry drawn elsewhere without its schematic", caught_by="library file reader")
+def test_retarget_entry_drawn_elsewhere_needs_its_schematic(tmp_path):
+    listing = tmp_path / "library_238.yaml"
+    data = yaml.safe_load(DENSE_FILE.read_text())
+    data["retarget"] = [dict(data["retarget"][-1])]
+    del data["retarget"][0]["schematic"]
+    listing.write_text(yaml.safe_dump(data, sort_keys=False))
+    with pytest.raises(CellError, match=r"retarget\[0\] \(hand_aoi21_1\) drawn elsewhere needs \['schematic'\]"):
+        rl.sources(listing)

@@ -118,12 +118,10 @@ our taps, and in a 3-row array (alternate rows flipped) beside itself, its mirro
 dense cell, taps at most 64 sites (29.44 um) apart, the interval that keeps every diffusion within
 Magic's LU.2/LU.3 15 um ([docs/dense.md](docs/dense.md)).
 
-The tests also damage copies of AOI21_1 and require each to be caught: an li1 spacing cut below
-li.3 (both DRC decks), the only contact of input A1 removed (LVS), A1 and B1 swapped in the
-layout or in the schematic's `.subckt` line (LVS), one device's W or L at 1.011x or 0.989x (LVS;
-1.009x passes), the internal node between the pull-up stacks cut (LVS); and the cell alone
-without taps (Magic). Each tool's report is removed, cut before its verdict and garbled in a
-copy, and each must fail; the gate's damage table lists every case with the check that caught it.
+Damaged copies of AOI21_1 must be caught: li1 spacing below li.3 (both DRC decks), A1's only
+contact removed, A1 and B1 swapped in the layout or the `.subckt` line, a W or L at 1.011x or
+0.989x (1.009x passes), the pull-up node cut (all LVS), the cell alone without taps (Magic). Each
+tool's report removed, cut or garbled must fail; the gate lists every case and what caught it.
 
 ## Retargeting a cell onto the 2.38 um template
 
@@ -187,11 +185,10 @@ figures from reports/cells.md and reports/comparison.md, which name their run):
 ## Measured
 
 On this machine (8 vCPUs, shared with other work; timings vary up to 5x with the host's load).
-`make test` from clean clones with an empty HOME: commit d15d8da, 8 workers: 561 passed, unmet:
-102, 1182 s wall (6857 s of test time); commit f2f359e, 2 cores (`taskset -c 0,1 bash .ci/run`,
-nothing else running): 563 passed, unmet: 102, 2642 s wall.
-`make library` (27 cells): 982 s wall (`taskset -c 2-7 make library JOBS=6`, commit 8b8dbf9).
-`make block` (14 cells, 32 input flops): 465 s (reports/block.md, commit b09c4dc).
+`make test` from a clean clone with an empty HOME, commit f2f359e, 2 cores (`taskset -c 0,1 bash
+.ci/run`, nothing else running): 563 passed, unmet: 102, 2642 s wall. `make library` (30 cells,
+`taskset -c 2-7 make library JOBS=6`, commit dc0fb50): 807 s wall after the retargeting, which
+rebuilt 4 of 7 cells (reports/retarget.md). `make block` (14 cells): 465 s (commit b09c4dc).
 
 ## Design notes
 

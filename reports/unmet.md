@@ -89,7 +89,7 @@ Generated from uvt/unmet.yaml by `make unmet` (`python3 -m uvt.unmet --write`); 
 | dense-hand-aoi21-1-delay-vs-kit | 2 | figure | uvt238 hand_aoi21_1 delay against the kit's a21oi_1 (reports/comparison.md, dense table) | at most 1.1x the kit cell's delay at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.12, tt 1.31 | none yet | not diagnosed (its source, drawn by hand, has no Liberty to compare with); no issue filed yet |
 | dense-hand-aoi21-1-energy-vs-kit | 2 | figure | uvt238 hand_aoi21_1 energy per output transition against the kit's a21oi_1 (reports/comparison.md, dense table) | at most the kit cell's energy at tt and ss (library_238.yaml aim_vs_kit) | ours / kit ss 1.49, tt 1.59 | none yet | not diagnosed (its source, drawn by hand, has no Liberty to compare with); no issue filed yet |
 | retarget-area | 2 | figure | area of every retargeted cell against its 2.72 um source cell (reports/retarget.md) | at most 0.875x (the row height ratio) | aoi21_1 1.400, oai21_1 1.400, hand_aoi21_1 1.750 (inv_1 is at 0.875) | none yet | every 1.0 um pfet of these cells is two 0.5 um fingers on the dense template (largest pfet 0.665 um), so each gate column of the source becomes two; aoi21_1 and oai21_1 take 8 sites against 5, the hand-drawn AOI21 (4 sites) 8; no issue filed yet |
-| retarget-aoi21-2 | 2 | cell | aoi21_2 retargeted (library/uvt238/retarget/cells.yaml, failed) | dense sign-off, model check tt and ss, Liberty, LEF | uvt238__aoi21_2 does not fit template_238.yaml: 24 placements of its fingers tried, none plans and routes; no path for net Y in 23; no path for net pa in 1 | none yet | on the dense template a 0.5 um pfet finger has one licon row and three met1 rows are clear of the rails; with twelve pfet fingers the pull-up node and Y cross the whole cell and the router finds no path in any placement tried; no issue filed yet |
+| retarget-aoi21-2 | 2 | cell | aoi21_2 retargeted (library/uvt238/retarget/cells.yaml, failed) | dense sign-off, model check tt and ss, Liberty, LEF | uvt238__aoi21_2 does not fit template_238.yaml: 24 placements of its fingers tried, none plans and routes; no path for net Y in 23; no path for net pa in 1 | none yet | a 0.5 um pfet finger takes its contact only at y = 2.00, leaving li1 and met1 on row 1.66 above the gate row; B1's fingers put every inner Y contact between B1 gate contacts within li1 reach (0.25 - 0.28 um against 0.42), so Y must leave on met1 and walls off the pull-up node; a placement with B1 in an island of its own (drawn by hand) routes Y, pa and na but leaves pin A1 without an mcon landing clear of met1 (A2 crosses it on met1); no issue filed yet |
 | retarget-oai21-2 | 2 | cell | oai21_2 retargeted (library/uvt238/retarget/cells.yaml, failed) | dense sign-off, model check tt and ss, Liberty, LEF | uvt238__oai21_2 does not fit template_238.yaml: 22 placements of its fingers tried, none plans and routes; no path for net pa in 11; no path for net A1 in 10; 1 other failures (first: oai21_2: devices XMPA2a_f0 XMPA2a_f1 XMPA1a_f0 XMPA1a_f1 XMPA1b_f0 XMPA1b_f1 XMPA2b_f0 XMPA2b_f1 XMPB1a_f0 XMPB1a_f1 XMPB1b_f0 XMPB1b_f1 cannot share one diffusion; add 'break') | none yet | as aoi21_2 (the pull-up node and the gate net A1 find no path); no issue filed yet |
 | retarget-ha-1 | 2 | cell | ha_1 retargeted (library/uvt238/retarget/cells.yaml, failed) | dense sign-off, model check tt and ss, Liberty, LEF | uvt238__ha_1 does not fit template_238.yaml: 19 placements of its fingers tried, none plans and routes; no path for net SUM in 9; no path for net z in 6; no path for net n1 in 2; no path for net B in 1; no path for net y in 1; 1 other failures (first: ha_1: devices XMPoA_f0 XMPoA_f1 XMPoB_f0 XMPoB_f1 XMPnB_f0 XMPnB_f1 XMPnA_f0 XMPnA_f1 cannot share one diffusion; add 'break') | none yet | sixteen pfet fingers; SUM and the internal nodes find no path in any placement tried; no issue filed yet |
 | matching-checker | 2 | tool | matching checker from GDS (equal L, equal finger W and count, orientation, side by side) on every source and dense cell | names the device and the property that differs | not built | #22 |  |
