@@ -56,14 +56,18 @@ def orient_chain(cell, devices):
     """Node sequence n0..nk along a chain of devices sharing diffusion; PlanError if impossible.
     Where both orientations work, rails go inside and signal nets to the island ends, where they
     can reach the gate row beside a break."""
-    options = [nodes for nodes in _chains(devices)]
+    options = list(chain_nodes(devices))
     if not options:
         names = " ".join(d.name for d in devices)
         raise PlanError(f"{cell}: devices {names} cannot share one diffusion; add 'break'")
     return min(options, key=lambda nodes: (nodes[0] in RAILS) + (nodes[-1] in RAILS))
 
 
-def _chains(devices):
+def chain_nodes(devices):
+    """Each node sequence n0..nk along which the devices, left to right, share one diffusion
+    (none when they cannot)."""
+    if not devices:
+        return
     first = devices[0]
     for start in dict.fromkeys((first.source, first.drain)):
         nodes, ok = [start], True

@@ -22,7 +22,7 @@ import re
 from ..cells import CellSpec, read_schematic
 from ..layout.fold import device_limits, finger_name, fold
 from ..layout.generator import generate
-from ..layout.plan import PlanError, make_plan
+from ..layout.plan import RAILS, PlanError, chain_nodes, make_plan
 from ..layout.router import RouteError
 from . import RetargetError
 
@@ -140,8 +140,7 @@ def walks(slots, folded, schematic):
     diffusion chain in any order (each finger starts on the net the one before ends on; a
     device's fingers in name order, so side by side they are strapped) and each device of the
     other row sits under a finger of its own slot, that row chained with '=' between: the best
-    WALKS_TRIED by (gate contacts, devices out of source order, spread of each gate net's
-    columns). A run that cannot be walked so keeps the source order."""
+    WALKS_TRIED by _walk_score. A run that cannot be walked so keeps the source order."""
     options = []
     for run in _runs(slots):
         if run in ("break", "tap"):
@@ -208,7 +207,7 @@ def _walk_score(walk, nodes, owner, order, devs):
     order, spread of the gate nets' columns): a signal between strapped fingers has the gate
     contact beside it and no way down through the gate row."""
     joints = [k for k in range(1, len(walk)) if owner[walk[k - 1]] == owner[walk[k]]]
-    enclosed = sum(nodes[k] not in ("VGND", "VPWR") for k in joints)
+    enclosed = sum(nodes[k] not in RAILS for k in joints)
     pads = 1 + sum(owner[a] != owner[b] for a, b in zip(walk, walk[1:]))
     first = list(dict.fromkeys(owner[f] for f in walk))
     out_of_order = sum(1 for i, a in enumerate(first) for b in first[i + 1:]
@@ -229,7 +228,8 @@ def _place_other(walk, owner, run, row, devs):
     chosen = None
     for choice in _choices(under):
         seq = sorted(choice, key=lambda c: c[1])
-        if len({k for _, k in seq}) == len(seq) and _chains([devs[d] for d, _ in seq]):
+        shares = next(chain_nodes([devs[d] for d, _ in seq]), None)
+        if len({k for _, k in seq}) == len(seq) and shares:
             chosen = seq
             break
     if chosen is None and under:
@@ -249,17 +249,6 @@ def _choices(items):
     for k in ks:
         for tail in _choices(rest):
             yield [(d, k)] + tail
-
-
-def _chains(devices):
-    """Whether the devices, left to right, can share one diffusion."""
-    def from_node(node):
-        for d in devices:
-            if node not in (d.source, d.drain):
-                return False
-            node = d.drain if node == d.source else d.source
-        return True
-    return not devices or any(from_node(n) for n in (devices[0].source, devices[0].drain))
 
 
 def arrangements(slots, folded, schematic):
