@@ -185,8 +185,8 @@ figures from reports/cells.md and reports/comparison.md, which name their run):
 ## Measured
 
 On this machine (8 vCPUs, shared with other work; timings vary up to 5x with the host's load).
-`make test` from a clean clone with an empty HOME, commit f2f359e, 2 cores (`taskset -c 0,1 bash
-.ci/run`, nothing else running): 563 passed, unmet: 102, 2642 s wall. `make library` (30 cells,
+`make test` from a clean clone with an empty HOME, commit 0798179, 2 cores (`taskset -c 2,3 bash
+.ci/run`, nothing else running): 629 passed, unmet: 106, 2842 s wall. `make library` (30 cells,
 `taskset -c 2-7 make library JOBS=6`, commit dc0fb50): 807 s wall after the retargeting, which
 rebuilt 4 of 7 cells (reports/retarget.md). `make block` (14 cells): 465 s (commit b09c4dc).
 
