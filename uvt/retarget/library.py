@@ -98,9 +98,9 @@ def retarget_one(source, library, template, workdir):
         rebuilt = rebuild(read, schematic_of(source.spice, source.cell, source.text),
                           source.spice.name, library, source.name, Tech(template=template),
                           {"function": source.function, "kit": source.kit})
+        src_width = read_width(gds, source.cell)
     except (RetargetError, CellError, OSError) as e:
         return dict(base, error=str(e), seconds=time.monotonic() - start)
-    src_width = float(read_width(gds, source.cell))
     dense = rebuilt.layout
     t = dense.tech.template
     out = Path(workdir) / f"{rebuilt.spec.full_name}.gds"
