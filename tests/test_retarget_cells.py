@@ -340,3 +340,19 @@ def test_retarget_entry_drawn_elsewhere_needs_its_schematic(tmp_path):
     listing.write_text(yaml.safe_dump(data, sort_keys=False))
     with pytest.raises(CellError, match=r"retarget\[0\] \(hand_aoi21_1\) drawn elsewhere needs \['schematic'\]"):
         rl.sources(listing)
+
+
+@pytest.mark.parametrize("drop", [(), ("prBoundary",), ("prBoundary", "areaid.standardc")])
+def test_source_width_is_read_from_the_cell_outline(drop, tmp_path):
+    """The source width comes from the prBoundary, else (kit-style) the areaid.standardc, else
+    the cell's bounding box: the hand-drawn AOI21 without them reads 1.84 um, then its extent."""
+    import importlib.util
+    src = SOURCES["hand_aoi21_1"]
+    module_spec = importlib.util.spec_from_file_location("aoi21_hand", src.drawing)
+    script = importlib.util.module_from_spec(module_spec)
+    module_spec.loader.exec_module(script)
+    shapes = [s for s in script.SHAPES if s[0] not in drop]
+    gds = script.draw(tmp_path / "hand.gds", shapes=shapes)
+    intent = read_cell(gds, src.spice, src.cell, Tech(), src.text, plan=False)
+    extent = max(s[3] for s in shapes) - min(s[1] for s in shapes)
+    assert intent.width == (round(extent, 4) if len(drop) == 2 else script.WIDTH)

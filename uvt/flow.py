@@ -273,7 +273,7 @@ def write_library_views(specs, results, datas, corners, base, commit=True):
         have = [s for s in built if (s.full_name, name) in datas]
         if not have:
             continue
-        fname = f"{library}__{corner.liberty_name}.lib"
+        fname = corner.liberty_file(library)
         text = write_liberty(library, corner, have, {s.name: datas[(s.full_name, name)] for s in have},
                              areas, base / "lib" / fname)
         if commit:

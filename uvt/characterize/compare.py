@@ -306,7 +306,7 @@ def committed_rows(specs, corners, lib_dir, kit_area):
     kit_area {kit cell: um2}: the figures the unmet list is held to, as numbers."""
     rows = []
     for corner in corners.values():
-        lib = Path(lib_dir) / f"{specs[0].library}__{corner.liberty_name}.lib"
+        lib = Path(lib_dir) / corner.liberty_file(specs[0].library)
         if not lib.exists():
             raise CompareError(f"no Liberty {lib} for corner {corner.name}")
         areas = {s.name: float(read_cell(lib, s.full_name).attrs["area"]) for s in specs}

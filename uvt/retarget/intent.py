@@ -36,6 +36,7 @@ class Intent:
     matched: list = field(default_factory=list)
     devices: dict = field(default_factory=dict)      # schematic name -> geometry read
     unmatched: list = field(default_factory=list)    # mirrors not drawn matched (why)
+    width: float = 0.0                               # the cell outline's width (um)
 
     def entry(self):
         """The library.yaml fields this intent fills."""
@@ -191,7 +192,8 @@ def read_intent(read, names, schematic, tech, name):
     layout index -> schematic device name)."""
     slot_list = slots(read, names, tech)
     dev = {names[i]: d for i, d in enumerate(read.devices)}
-    intent = Intent(name, slot_list, list(schematic.ports))
+    box = read.box(read.regions["prBoundary"])
+    intent = Intent(name, slot_list, list(schematic.ports), width=round(box[2] - box[0], 4))
     for group in mirrors(read, names):
         why = why_unmatched(group, dev, slot_list)
         if why:

@@ -16,13 +16,12 @@ from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import klayout.db as db
 import yaml
 
 from ..cells import (CellError, DENSE_FILE, LIBRARY_FILE, find_cell, library_setting,
                      retarget_dir, retarget_list)
 from ..layout.generator import generate
-from ..tech import Layers, Tech, read_yaml, tech_for
+from ..tech import Tech, read_yaml, tech_for
 from . import RetargetError
 from .reader import read_cell, schematic_of
 from .rebuild import rebuild
@@ -98,7 +97,6 @@ def retarget_one(source, library, template, workdir):
         rebuilt = rebuild(read, schematic_of(source.spice, source.cell, source.text),
                           source.spice.name, library, source.name, Tech(template=template),
                           {"function": source.function, "kit": source.kit})
-        src_width = read_width(gds, source.cell)
     except (RetargetError, CellError, OSError) as e:
         return dict(base, error=str(e), seconds=time.monotonic() - start)
     dense = rebuilt.layout
@@ -107,23 +105,11 @@ def retarget_one(source, library, template, workdir):
     out.parent.mkdir(parents=True, exist_ok=True)
     dense.write_gds(out)
     return dict(base, entry=entry_of(rebuilt, source), text=rebuilt.spec.spice_text, gds=out,
-                source_sites=site_count(src_width, src_tech), source_area=round(src_width * src_tech.template.height, 4),
+                source_sites=site_count(read.width, src_tech),
+                source_area=round(read.width * src_tech.template.height, 4),
                 sites=dense.sites, area=round(dense.width * t.height, 4),
                 folded=len(rebuilt.changes), changes=[c.text() for c in rebuilt.changes],
                 arrangement=rebuilt.arrangement, seconds=time.monotonic() - start)
-
-
-def read_width(gds, cell):
-    """Width of a cell's prBoundary (um), or of its areaid.standardc when it has none."""
-    layers = Layers()
-    layout = db.Layout()
-    layout.read(str(gds))
-    top = layout.cell(cell)
-    for name in ("prBoundary", "areaid.standardc"):
-        region = db.Region(top.begin_shapes_rec(layout.layer(*layers[name])))
-        if not region.is_empty():
-            return round(region.bbox().width() * layout.dbu, 4)
-    raise RetargetError(f"{gds}: {cell} has neither prBoundary nor areaid.standardc")
 
 
 def entry_of(rebuilt, source):

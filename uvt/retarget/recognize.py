@@ -116,9 +116,12 @@ def recognize(gds, cell, layers=None, table=DEVICE_TABLE):
     implants, models, _ = device_table(table)
     layout, top = load_cell(gds, cell)
     regions = {name: db.Region(top.begin_shapes_rec(layout.layer(*layers[name]))).merged()
-               for name in ("diff", "tap", "poly", "prBoundary")}
-    if regions["prBoundary"].is_empty():
-        regions["prBoundary"] = db.Region(top.bbox())
+               for name in ("diff", "tap", "poly", "prBoundary", "areaid.standardc")}
+    if regions["prBoundary"].is_empty():     # kit-style cells mark their outline by the areaid
+        outline = regions.pop("areaid.standardc")
+        regions["prBoundary"] = outline if not outline.is_empty() else db.Region(top.bbox())
+    else:
+        regions.pop("areaid.standardc")
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
     reg = _layers(l2n, layout, top, layers, implants)
     l2n.extract_devices(db.DeviceExtractorMOS4Transistor("N"),

@@ -16,7 +16,7 @@ SOURCE_LIBRARY = "uvt272"
 
 def liberty_paths(root, library, corners):
     """{corner name: Liberty path} of a library under `root` (a build or the committed folder)."""
-    return {name: Path(root) / library / "lib" / f"{library}__{c.liberty_name}.lib"
+    return {name: Path(root) / library / "lib" / c.liberty_file(library)
             for name, c in corners.items()}
 
 

@@ -139,6 +139,10 @@ class Corner:
         temp = f"n{-self.temp:g}" if self.temp < 0 else f"{self.temp:g}"
         return f"{self.name}_{temp}C_{volts}"
 
+    def liberty_file(self, library):
+        """The file name of a library's Liberty at this corner (<library>__<corner>.lib)."""
+        return f"{library}__{self.liberty_name}.lib"
+
     def __repr__(self):
         return f"Corner({self.liberty_name})"
 
