@@ -2,8 +2,8 @@
 retargeted cells rebuilt first by uvt/retarget/library.py) generate every cell and sign it off
 (DRC, LVS), extract it with parasitics, check it against its Verilog model (a tie: its loaded
 level) and characterize it at every corner (a tap, fill or decap: leakage and capacitance), then
-write the library views (GDS, SPICE, Verilog, LEF, Liberty) and the reports. Parallel: one process per cell and step, then one per cell and corner (one ngspice
-session each).
+write the library views (GDS, SPICE, Verilog, LEF, Liberty) and the reports. Parallel: one
+process per cell and step, then one per cell and corner (one ngspice session each).
 
     python3 -m uvt.flow [--jobs N] [--cells a,b] [--build DIR]
 """

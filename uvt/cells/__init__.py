@@ -23,6 +23,9 @@ LIBRARY_FILE = CELLS_DIR / "library.yaml"           # uvt272: the 2.72 um source
 DENSE_FILE = CELLS_DIR / "library_238.yaml"         # uvt238: the 2.38 um dense library
 LIBRARY_FILES = (LIBRARY_FILE, DENSE_FILE)
 POWER_PORTS = ("VGND", "VNB", "VPB", "VPWR")
+# a slot row without a device: '-' ends that row's diffusion island, '=' lets it run on under
+# the column (the devices on both sides share it; the other row's gate ends short of it)
+NO_DEVICE = ("-", "=")
 # what a cell is for: logic (characterized with arcs), or a row cell with area and leakage only
 ROLES = ("logic", "tap", "tie", "fill", "decap")
 
@@ -345,7 +348,7 @@ def check_slots(path, spec):
         if not (isinstance(slot, list) and len(slot) == 2):
             raise CellError(f"{path}: {spec.name}.slots[{k}] must be [nmos, pmos], 'break' or 'tap'")
         for row, dev in zip("np", slot):
-            if dev in ("-", "="):
+            if dev in NO_DEVICE:
                 continue
             d = spec.schematic.devices.get(dev)
             if d is None:

@@ -125,23 +125,21 @@ def fold_slots(spec, tech):
     """(slots, devices, joined): spec.slots with a slot holding a folded device repeated once
     per finger (the row with fewer fingers gets '-' in the extra columns), the schematic's
     devices with each folded device replaced by its fingers, and the indices of the slots that
-    continue the previous slot's fingers (the generator joins their gates by a poly strap)."""
+    continue the previous slot's fingers, folded here or written so by the retargeter
+    (written_fingers; the generator joins their gates by a poly strap)."""
     placed, names = fold_schematic(spec.schematic, tech)
-    slots, joined = [], set()
+    slots = []
     for slot in spec.slots:
         if slot in ("break", "tap") or not any(n in names for n in slot):
             slots.append(slot)
         else:
-            run = _expand(slot, names)
-            joined.update(range(len(slots) + 1, len(slots) + len(run)))
-            slots += run
-    return slots, placed.devices, joined | written_fingers(slots)
+            slots += _expand(slot, names)
+    return slots, placed.devices, written_fingers(slots)
 
 
 def written_fingers(slots):
-    """Indices of the slots that continue the previous slot's fingers as a schematic writes them
-    (finger_name: a row holds finger k + 1 of the device whose finger k the slot before holds),
-    as the retargeter writes a folded device."""
+    """Indices of the slots that continue the previous slot's fingers (finger_name: a row holds
+    finger k + 1 of the device whose finger k the slot before holds)."""
     joined = set()
     for k in range(1, len(slots)):
         a, b = slots[k - 1], slots[k]

@@ -10,6 +10,7 @@ from dataclasses import dataclass, field
 import math
 
 from ..pcells.mos import contact_pitch, diff_end_extension
+from ..cells import NO_DEVICE
 from .fold import FoldError, device_limits, fold_slots
 
 
@@ -47,9 +48,6 @@ class Plan:
 
 
 RAILS = ("VGND", "VPWR")
-# a slot row without a device: '-' ends that row's diffusion island, '=' lets it run on under
-# the column (the devices on both sides share it; the other row's gate ends short of it)
-NO_DEVICE = ("-", "=")
 
 
 def orient_chain(cell, devices):
